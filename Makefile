@@ -1,0 +1,44 @@
+# ==================================================================================================
+# Makefile   Build, tests and sign-off of the Leawell filter
+# ==================================================================================================
+
+SIGNOFF ?= signoff
+PYTHON  ?= python3
+
+.PHONY: all test signoff corners tables budget clean
+
+# ---- build ---------------------------------------------------------------------------------------
+
+all: build/seq.vvp benches/testmode.sp
+
+build/seq.vvp: rtl/seq.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ $<
+
+benches/testmode.sp: benches/make_testmode.py
+	$(PYTHON) benches/make_testmode.py
+
+# ---- own tests -----------------------------------------------------------------------------------
+
+test: all
+	$(PYTHON) tests/test_measure.py
+	$(PYTHON) tests/test_tables.py
+	$(PYTHON) tests/test_generated.py
+	bash benches/seq_tb.sh
+
+# ---- sign-off ------------------------------------------------------------------------------------
+
+signoff: all
+	$(SIGNOFF) lock
+	$(SIGNOFF) run signoff/leawell.toml
+
+# ---- longer runs, outside CI ---------------------------------------------------------------------
+
+tables:
+	$(MAKE) -C tables tables
+
+budget:
+	$(MAKE) -C tables budget
+
+clean:
+	rm -rf build

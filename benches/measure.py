@@ -1,0 +1,355 @@
+#!/usr/bin/env python3
+# ==================================================================================================
+# measure.py   Figures computed from the benches' waveform files
+# ==================================================================================================
+"""Each subcommand reads a file that a deck wrote with wrdata and prints `name = number` lines.
+
+Any missing file, short record or unreadable line raises, so the bench fails instead of passing.
+"""
+
+import argparse
+import glob
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ---- reading -------------------------------------------------------------------------------------
+
+def read_table(path, columns):
+    """Reads a wrdata file and returns its columns, dropping the repeated sweep columns."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}")
+    if len(rows) < 3:
+        raise MeasureError(f"{path}: {len(rows)} rows, too few to measure")
+    width = len(rows[0])
+    if any(len(row) != width for row in rows):
+        raise MeasureError(f"{path}: rows of unequal length")
+    data = np.array(rows)
+
+    # wrdata writes the scale before every vector, so keep the first scale and each value column
+    if width == 2 * columns:
+        data = data[:, [0] + list(range(1, width, 2))]
+    elif width != columns + 1:
+        raise MeasureError(f"{path}: {width} columns, expected {columns} vectors")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite values")
+    return data
+
+
+def uniform(time, value, start, stop, points):
+    """Resamples value on a uniform grid over [start, stop)."""
+    if start < time[0] or stop > time[-1] + 1e-12:
+        raise MeasureError(f"window {start}..{stop} s lies outside the record {time[0]}..{time[-1]} s")
+    grid = start + (stop - start) * np.arange(points) / points
+    return grid, np.interp(grid, time, value)
+
+
+def harmonic(grid, value, frequency):
+    """Complex amplitude of one frequency over a whole number of its periods."""
+    phase = 2 * math.pi * frequency * grid
+    return 2 * np.mean(value * np.exp(-1j * phase))
+
+
+def sine_fit(time, value, frequency):
+    """Least-squares amplitude of a sine of known frequency with an offset."""
+    basis = np.column_stack([np.sin(2 * math.pi * frequency * time),
+                             np.cos(2 * math.pi * frequency * time),
+                             np.ones_like(time)])
+    coefficients, *_ = np.linalg.lstsq(basis, value, rcond=None)
+    return math.hypot(coefficients[0], coefficients[1])
+
+
+# ---- offset --------------------------------------------------------------------------------------
+
+def input_offset(differential_input, output):
+    """Input-referred offset from a straight-line fit: output = gain * (input + offset)."""
+    slope, intercept = np.polyfit(differential_input, output, 1)
+    if abs(slope) < 1e-3:
+        raise MeasureError(f"gain {slope} is too small to refer the offset to the input")
+    return intercept / slope
+
+
+# ---- THD -----------------------------------------------------------------------------------------
+
+def thd_db(time, value, frequency, periods, harmonics=10):
+    """THD over the last whole periods of the record."""
+    stop = time[-1]
+    start = stop - periods / frequency
+    grid, samples = uniform(time, value, start, stop, 256 * periods * harmonics)
+    fundamental = abs(harmonic(grid, samples, frequency))
+    if fundamental <= 0:
+        raise MeasureError("no fundamental")
+    power = sum(abs(harmonic(grid, samples, k * frequency)) ** 2 for k in range(2, harmonics + 1))
+    return 10 * math.log10(power / fundamental ** 2)
+
+
+# ---- ADC samples ----------------------------------------------------------------------------------
+
+def falling_edges(time, clock):
+    """Times at which a clock falls through half its swing."""
+    threshold = 0.5 * (clock.max() + clock.min())
+    if clock.max() - clock.min() < 0.1:
+        raise MeasureError("clock does not toggle")
+    above = clock > threshold
+    index = np.nonzero(above[:-1] & ~above[1:])[0]
+    edges = []
+    for i in index:
+        fraction = (clock[i] - threshold) / (clock[i] - clock[i + 1])
+        edges.append(time[i] + fraction * (time[i + 1] - time[i]))
+    return np.array(edges)
+
+
+def rising_edges(time, clock):
+    return falling_edges(time, -clock)
+
+
+def held_samples(time, sample, clock, delay=20e-6):
+    """ADC values read shortly after each end of track, while the capacitor holds."""
+    edges = falling_edges(time, clock)
+    edges = edges[edges + delay <= time[-1]]
+    if len(edges) == 0:
+        raise MeasureError("no complete sample")
+    return edges, np.interp(edges + delay, time, sample)
+
+
+def chain_gain(time, stimulus, sample, clock, frequency, start, stop):
+    """Gain of the held ADC samples against the stimulus at the same instants, in dB."""
+    edges, values = held_samples(time, sample, clock)
+    keep = (edges >= start) & (edges <= stop)
+    if keep.sum() < 8:
+        raise MeasureError(f"{keep.sum()} samples in {start}..{stop} s, too few for a fit")
+    times = edges[keep]
+    inputs = np.interp(times, time, stimulus)
+    amplitude_in = sine_fit(times, inputs, frequency)
+    amplitude_out = sine_fit(times, values[keep], frequency)
+    if amplitude_in <= 0:
+        raise MeasureError("no stimulus")
+    return 20 * math.log10(amplitude_out / amplitude_in)
+
+
+def settle_error_pct(short_track, long_track):
+    """Error of a 250 us track against a long one, in percent of the step from VSS."""
+    if long_track <= 0:
+        raise MeasureError("long-track sample is not above VSS")
+    return 100 * abs(short_track - long_track) / long_track
+
+
+# ---- input common-mode range ---------------------------------------------------------------------
+
+def icmr_figures(common_mode, gain, bulk, vsb, vdd, low=0.25, gain_limit=1.0, bulk_limit=2e-9):
+    """Range over which gain and bulk current hold, and the worst values within 0.25 V..VDD-0.25 V."""
+    order = np.argsort(common_mode)
+    common_mode, gain, bulk, vsb = (array[order] for array in (common_mode, gain, bulk, vsb))
+    holds = (np.abs(gain) <= gain_limit) & (np.abs(bulk) <= bulk_limit)
+    middle = int(np.argmin(np.abs(common_mode - vdd / 2)))
+    if not holds[middle]:
+        cm_low, cm_high = vdd, 0.0
+    else:
+        first = middle
+        while first > 0 and holds[first - 1]:
+            first -= 1
+        last = middle
+        while last < len(holds) - 1 and holds[last + 1]:
+            last += 1
+        cm_low, cm_high = common_mode[first], common_mode[last]
+    window = (common_mode >= low - 1e-9) & (common_mode <= vdd - low + 1e-9)
+    if not window.any():
+        raise MeasureError("the sweep does not reach 0.25 V..VDD-0.25 V")
+    return {
+        "cm_low_v": cm_low,
+        "cm_headroom_v": vdd - cm_high,
+        "gain_dev_db": float(np.max(np.abs(gain[window]))),
+        "bulk_na": float(np.max(np.abs(bulk[window]))) * 1e9,
+        "vsb_max_v": float(np.max(vsb[window])),
+    }
+
+
+# ---- loop stability ------------------------------------------------------------------------------
+
+def phase_margin(frequency, loop_gain):
+    """Phase margin at the first fall of |T| through 1, with the phase unwrapped from low frequency."""
+    magnitude = np.abs(loop_gain)
+    if magnitude[0] <= 1:
+        raise MeasureError("loop gain is below 1 at the lowest frequency")
+    below = np.nonzero(magnitude < 1)[0]
+    if len(below) == 0:
+        raise MeasureError("loop gain never falls below 1")
+    i = below[0]
+    phase = np.unwrap(np.angle(loop_gain))
+    # start the unwrapped phase near 0 for a negative-feedback loop gain T
+    phase -= 2 * math.pi * round(phase[0] / (2 * math.pi))
+    fraction = (math.log(magnitude[i - 1])) / (math.log(magnitude[i - 1]) - math.log(magnitude[i]))
+    crossing = phase[i - 1] + fraction * (phase[i] - phase[i - 1])
+    return 180 + math.degrees(crossing)
+
+
+def double_injection(voltage_ratio, injected_current_ratio):
+    """Loop gain from Middlebrook's voltage and current injections at one break point.
+
+    voltage_ratio is Tv = -v(driver side)/v(load side) with the series source driven, and
+    injected_current_ratio is ix, the current into the load per unit of shunt current injected
+    at the driver side. Then Ti = -(ix - 1)/ix and T = (Tv Ti - 1)/(Tv + Ti + 2).
+    """
+    ti = -(injected_current_ratio - 1) / injected_current_ratio
+    return (voltage_ratio * ti - 1) / (voltage_ratio + ti + 2)
+
+
+# ---- test mode -----------------------------------------------------------------------------------
+
+STATES = ["Z", "U1a", "U1b", "U2", "U3", "U4", "U5", "U6", "U7", "U8", "U9"]
+
+
+def state_ends(time, clock, guard=50e-6):
+    """End times of the states that follow each TCK rising edge."""
+    edges = rising_edges(time, clock)
+    if len(edges) < len(STATES):
+        raise MeasureError(f"{len(edges)} TCK edges, {len(STATES)} needed")
+    ends = list(edges[1:len(STATES)] - guard) + [time[-1]]
+    return dict(zip(STATES, ends))
+
+
+def testmode_errors(time, clock, output, unit_inputs, unit_currents, conductance):
+    """Readout of each unit's offset against its direct offset, in mV."""
+    ends = state_ends(time, clock)
+    zero = np.interp(ends["Z"], time, output)
+    errors = {}
+    for unit in STATES[1:]:
+        end = ends[unit]
+        readout = -(np.interp(end, time, output) - zero)
+        direct = np.interp(end, time, unit_inputs[unit]) \
+            - np.interp(end, time, unit_currents[unit]) / conductance[unit]
+        errors[unit] = 1e3 * abs(readout - direct)
+    return errors
+
+
+# ---- commands ------------------------------------------------------------------------------------
+
+def command_offset(arguments):
+    data = read_table(arguments.file, 1)
+    print(f"vos_mv = {1e3 * input_offset(data[:, 0], data[:, 1]):.5f}")
+
+
+def command_thd(arguments):
+    data = read_table(arguments.file, 1)
+    print(f"thd_db = {thd_db(data[:, 0], data[:, 1], arguments.frequency, arguments.periods):.3f}")
+
+
+def command_chain(arguments):
+    data = read_table(arguments.file, 3)
+    time, stimulus, sample, clock = (data[:, i] for i in range(4))
+    gain = chain_gain(time, stimulus, sample, clock, arguments.frequency, arguments.start, arguments.stop)
+    settle = read_table(arguments.settle, 2)
+    error = settle_error_pct(settle[-1, 1], settle[-1, 2])
+    print(f"gain_db = {gain:.4f}")
+    print(f"settle_err_pct = {error:.5f}")
+
+
+def command_icmr(arguments):
+    data = read_table(arguments.file, 1 + arguments.bulk + arguments.vsb)
+    common_mode, gain = data[:, 0], data[:, 1]
+    bulk = np.max(np.abs(data[:, 2:2 + arguments.bulk]), axis=1)
+    vsb = np.max(data[:, 2 + arguments.bulk:], axis=1)
+    figures = icmr_figures(common_mode, gain, bulk, vsb, arguments.vdd)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def command_loop(arguments):
+    pattern = os.path.join(arguments.folder, "loop_*_v.txt")
+    files = sorted(glob.glob(pattern))
+    if not files or len(files) != arguments.count:
+        raise MeasureError(f"{len(files)} loop-gain files match {pattern}, {arguments.count} expected")
+    margins = {}
+    for path in files:
+        voltage = read_table(path, 2)
+        current = read_table(path[:-len("_v.txt")] + "_i.txt", 2)
+        if voltage.shape != current.shape or not np.allclose(voltage[:, 0], current[:, 0]):
+            raise MeasureError(f"{path}: the two injections have different frequencies")
+        loop = double_injection(voltage[:, 1] + 1j * voltage[:, 2], current[:, 1] + 1j * current[:, 2])
+        margins[os.path.basename(path)[:-len("_v.txt")]] = phase_margin(voltage[:, 0], loop)
+    for name, value in margins.items():
+        print(f"# {name}: {value:.2f} deg")
+    print(f"pm_deg = {min(margins.values()):.3f}")
+
+
+def command_testmode(arguments):
+    units = STATES[1:]
+    data = read_table(arguments.file, 2 + 2 * len(units))
+    time, clock, output = data[:, 0], data[:, 1], data[:, 2]
+    inputs = {unit: data[:, 3 + 2 * i] for i, unit in enumerate(units)}
+    currents = {unit: data[:, 4 + 2 * i] for i, unit in enumerate(units)}
+    conductance = {unit: (arguments.g_input if unit.startswith("U1") else arguments.g_unit) for unit in units}
+    errors = testmode_errors(time, clock, output, inputs, currents, conductance)
+    for unit, value in errors.items():
+        print(f"# {unit}: {value:.4f} mV")
+    print(f"err_mv = {max(errors.values()):.5f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    offset = commands.add_parser("offset")
+    offset.add_argument("file")
+    offset.set_defaults(run=command_offset)
+
+    thd = commands.add_parser("thd")
+    thd.add_argument("file")
+    thd.add_argument("--frequency", type=float, default=50.0)
+    thd.add_argument("--periods", type=int, default=2)
+    thd.set_defaults(run=command_thd)
+
+    chain = commands.add_parser("chain")
+    chain.add_argument("file")
+    chain.add_argument("settle")
+    chain.add_argument("--frequency", type=float, default=10.0)
+    chain.add_argument("--start", type=float, required=True)
+    chain.add_argument("--stop", type=float, required=True)
+    chain.set_defaults(run=command_chain)
+
+    icmr = commands.add_parser("icmr")
+    icmr.add_argument("file")
+    icmr.add_argument("--vdd", type=float, required=True)
+    icmr.add_argument("--bulk", type=int, required=True, help="columns of pin and well currents")
+    icmr.add_argument("--vsb", type=int, required=True, help="columns of forward source-well voltage")
+    icmr.set_defaults(run=command_icmr)
+
+    loop = commands.add_parser("loop")
+    loop.add_argument("folder")
+    loop.add_argument("--count", type=int, required=True)
+    loop.set_defaults(run=command_loop)
+
+    testmode = commands.add_parser("testmode")
+    testmode.add_argument("file")
+    testmode.add_argument("--g-unit", type=float, required=True)
+    testmode.add_argument("--g-input", type=float, required=True)
+    testmode.set_defaults(run=command_testmode)
+
+    arguments = parser.parse_args(argv)
+    try:
+        arguments.run(arguments)
+    except MeasureError as error:
+        print(f"measure.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

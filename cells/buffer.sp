@@ -1,0 +1,55 @@
+* ==================================================================================================
+* buffer.sp   Two-stage Miller unity-gain buffer for the ADC
+* ==================================================================================================
+
+* ---- Open-loop amplifier -------------------------------------------------------------------------
+
+.subckt buffer_core inp inn out vbp VDD VSS
+
+* Tail, two vbp units
+xm5   tail  vbp   VDD   VDD   sg13_lv_pmos  w=0.6u  l=20u  ng=1
+
+* Input pair
+* Wells sit on the tail. V_SG is about 0.33 V at the slow corner, and an input of VCM + 75 mV still
+* leaves 0.2 V across the tail, so the wells need no forward bias. The 392 um^2 gates keep flicker
+* noise low.
+xm1   n1    inp   tail  tail  sg13_lv_pmos  w=28u   l=14u  ng=1
+xm2   nm    inn   tail  tail  sg13_lv_pmos  w=28u   l=14u  ng=1
+
+* Mirror load
+* Long devices in moderate inversion, because their flicker noise dominates the buffer's at
+* shorter lengths.
+xm3   n1    nm    VSS   VSS   sg13_lv_nmos  w=1u    l=40u  ng=1
+xm4   nm    nm    VSS   VSS   sg13_lv_nmos  w=1u    l=40u  ng=1
+
+* Second stage
+* Five vbp units against five mirror widths, so the stage matches the mirror's current density and
+* adds little systematic offset.
+xm6   out   n1    VSS   VSS   sg13_lv_nmos  w=5u    l=40u  ng=1
+xm7   out   vbp   VDD   VDD   sg13_lv_pmos  w=1.5u  l=20u  ng=1
+
+* Miller capacitor and nulling resistor
+* 2 pF against the pair's 0.29 uS gives a unity-gain frequency near 20 kHz. The resistor is about
+* 2.7 MOhm at typical and puts the left-half-plane zero near the output pole that the 2 pF sampling
+* capacitor makes, which holds the margin at the fast corner.
+xrz   n1    nz    VSS   rhigh         w=0.5u   l=900u
+xcc   nz    out   cap_cmim      w=36.5u  l=36.5u
+
+* Estimated parasitics
+* The schematic has no wiring and the kit's MIM model no bottom plate, so small cap_cmim devices to
+* VSS stand in for both. They are estimates: 20 fF of wiring on each node, and 10 aF/um^2 of the
+* Miller capacitor's bottom plate on the output.
+xcw1  tail  VSS   cap_cmim      w=3.65u  l=3.65u
+xcw2  n1    VSS   cap_cmim      w=3.65u  l=3.65u
+xcw3  nm    VSS   cap_cmim      w=3.65u  l=3.65u
+xcw4  nz    VSS   cap_cmim      w=3.65u  l=3.65u
+xcw5  out   VSS   cap_cmim      w=3.65u  l=3.65u
+xcbp  out   VSS   cap_cmim      w=3.16u  l=3.16u
+
+.ends buffer_core
+
+* ---- Unity-gain buffer ---------------------------------------------------------------------------
+
+.subckt buffer in out vbp VDD VSS
+xcore  in  out  out  vbp  VDD  VSS  buffer_core
+.ends buffer

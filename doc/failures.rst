@@ -1,0 +1,121 @@
+Design failures
+===============
+
+Each failure below was met in a simulation of the schematic while the first circuit was built. It
+gives what was seen, its cause and the fix now in the cells. The runs named are ``signoff sim`` runs
+of one bench at one corner, or hand runs of a single block with the kit's typical models.
+
+1. Level shift with the wrong density ratio
+-------------------------------------------
+
+The first gm_unit ran its gate level-shift diodes at six times the current density of the input
+fingers and put the wells only 0.03 V below the sources, with the gate 18 mV above VSS and the
+shift sink out of saturation. A diode at higher density needs a larger V_SG, which the fingers can
+match only with less forward bias. The diodes now run at about a quarter of the fingers' density
+(10u/40u at 1.8 nA), which gives 0.23 V of forward V_SB at the three corners (unit run, hand deck).
+
+2. Floating bus and operating point
+-----------------------------------
+
+The ac bench at tt stopped with "Transient op failed" and NaN on every node. In normal operation
+the test bus had no DC path at all, because every bus switch and both mux switches were open. The
+bus now rests on vcm through two transmission gates whenever the buffers do not read it.
+
+3. Mirror port left open in the bias cell
+-----------------------------------------
+
+The first bias cell had a vbp port that nothing drove, so the cmfb tails were dead and the node CM
+sat at 0.66 V to 0.76 V. The reference gate is now the IBIAS net itself, which every PMOS mirror
+uses.
+
+4. Extra current of the input units
+-----------------------------------
+
+U1a and U1b run 20% above the other units to make up the ladder's DC gain loss. With the loads of
+the other units their surplus had to be sunk by cmfb1, X1 settled 40 mV above the other nodes, and
+U3 (X2 to X1) kept only 0.04 V of V_SD at the signal peaks. The thd bench read -29 dB. The input
+units now have their own load bias (vbli) fed by a copy of their tail, and the load biases follow
+the tails, so every node sits within 5 mV of vcm (hand run of the thd deck at tt).
+
+5. Gate-driven and bulk-driven CM sensing
+-----------------------------------------
+
+With +-80 mV on each side of a node, a weak-inversion differential-difference pair loses about two
+thirds of its CM gain at the peaks. Wherever the loop had a static error, the node CM rippled at
+twice the signal frequency by up to 17 mV. A bulk-driven sensing pair was tried and kept its gain
+at the peaks, but its gain was five times lower and the static CM error grew to 0.1 V. The fix kept
+the gate-driven pair and removed the static error instead (failure 4), which brought the ripple
+below 1 mV at X2 to X4.
+
+6. Doublet ratio and V_SB against HD3
+-------------------------------------
+
+With a 4:1 doublet and 0.2 V of V_SB the whole filter gave -33.7 dB THD at 300 mVpp, although
+each unit alone gave -45 dB to -50 dB: ten units add their third harmonic almost coherently near
+0.2 fc. A unit-level sweep of the doublet ratio and V_SB, with the outputs swinging as in the
+ladder, found -60 dB to -66 dB at a 5:1 ratio and 0.25 V of V_SB. The thd bench now reads -47.7 dB
+at tt, which meets the -40 dB row and misses the -50 dB stretch goal.
+
+7. CM loop margin at four units a node
+--------------------------------------
+
+Voltage injection alone gave 43 degrees at X4 and loop gains that did not fall below one above
+100 kHz, because the gates on cmc load the cmfb's output diode more than it can drive there. The
+bench now uses Middlebrook's double injection. It then gave 21 degrees at X1, where four units
+hang on cmc. Two changes brought X1 to 65 degrees at tt: each unit steers 2 nA instead of 4 nA
+through a narrower device, and a standing 10 nA in the cmfb's output diode doubles its gm against
+the gate capacitance while halving the loop gain.
+
+8. Operating point of the test states
+-------------------------------------
+
+In every unit state the operating point failed and fell back to a transient that settled with the
+bias block dead. Two or three filter nodes had no DC path, because all units on them were off. The
+sequencer now parks each node that is neither the tested unit's input nor its output on vcm
+(ctl[27:24]), and keeps insw closed in states U2 to U9 so that the pins hold the input units'
+wells.
+
+9. Leakage of the enable switches
+---------------------------------
+
+With the test states solved, the node under test sat 0.1 V below vcm and the cmfb loop gain fell
+below one. The 2u/0.5u enable switches below the loads of the disabled units leaked about 0.4 nA
+into each node. The enable switches are now 0.3u/4u (NMOS) and 0.5u/2u (PMOS), and the node CM
+returns to within 20 mV of vcm.
+
+10. Output conductance of the NMOS loads
+----------------------------------------
+
+The kit's lv NMOS has an Early voltage near 9 V at 300 um length and 0.2 V to 0.6 V of V_DS, so
+each load adds about 1.8 nS per side and a unit has G/go near 15. The ladder loses about 5 go/G of
+DC gain. The input units' 20% extra current cancels most of it at tt and slow, but at fast the
+ac bench reads -1.6 dB at 10 Hz. This is not yet fixed and stands in signoff/pending.
+
+11. Floating sampling capacitor
+-------------------------------
+
+With both ADC switches open the sampling node floated and the slow-corner operating point
+returned NaN. The ADC model's reset now starts high, so the node is tied to VSS at t = 0.
+
+12. Buffer noise and margin
+---------------------------
+
+The first buffer gave 20 uVrms from 1 Hz to 250 Hz, set by the flicker noise of a 0.5u/10u NMOS
+mirror. Moving the mirror to 40 um and the input pair to 28u/14u gave 9.8 uVrms, but the slower
+mirror pole dropped the fast-corner margin to 49 degrees. The second stage went to five units
+(40 nA) and the nulling resistor to about 2.7 MOhm, which gives 64.9 degrees at fast.
+
+13. Bulk sign in the first device sweep
+---------------------------------------
+
+The first sweep negated the PMOS bulk voltage twice, so forward bias was really reverse and Vt
+rose with it. The sweep now sets the bulk from the polarity and the forward bias, and rejects any
+curve whose Vt does not fall with forward bias.
+
+14. Sequencer in Icarus and d_cosim
+-----------------------------------
+
+Icarus 13 does not support unpacked array parameters, so the testbench's expected words became a
+function. ngspice does not expand $ROOT inside d_cosim's sim_args when run by hand and only warns
+when the compiled module is missing, leaving every ctl line low. The hand deck writes the path in
+before it runs and checks the normal word, so a missing module fails it.

@@ -1,0 +1,322 @@
+#!/usr/bin/env python3
+# ==================================================================================================
+# test_measure.py   Known-answer tests of the bench measurements
+# ==================================================================================================
+
+import math
+import os
+import shutil
+import sys
+import tempfile
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import measure  # noqa: E402
+
+
+def close(value, expected, tolerance):
+    assert abs(value - expected) <= tolerance, f"{value} against {expected}"
+
+
+def raises(function, *arguments):
+    try:
+        function(*arguments)
+    except measure.MeasureError:
+        return
+    raise AssertionError(f"{function.__name__} accepted a bad input")
+
+
+def write(folder, name, rows):
+    path = os.path.join(folder, name)
+    with open(path, "w") as handle:
+        for row in rows:
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+    return path
+
+
+# ---- offset --------------------------------------------------------------------------------------
+
+def test_offset_known_answer():
+    vd = np.linspace(-0.01, 0.01, 5)
+    close(measure.input_offset(vd, 0.98 * (vd + 3e-3)), 3e-3, 1e-9)
+    close(measure.input_offset(vd, 0.98 * (vd - 3e-3)), -3e-3, 1e-9)
+    # a doubled gain leaves the input-referred offset where it is
+    close(measure.input_offset(vd, 1.96 * (vd + 3e-3)), 3e-3, 1e-9)
+    raises(measure.input_offset, vd, np.full_like(vd, 0.01))
+
+
+# ---- THD -----------------------------------------------------------------------------------------
+
+def test_thd_known_answer():
+    time = np.linspace(0, 0.1, 20001)
+    tone = np.sin(2 * math.pi * 50 * time) + 0.01 * np.sin(2 * math.pi * 150 * time)
+    close(measure.thd_db(time, tone, 50, 2), -40.0, 0.05)
+    tone = tone + 0.01 * np.cos(2 * math.pi * 250 * time)
+    close(measure.thd_db(time, tone, 50, 2), -36.99, 0.05)
+    # a factor of 2 in the harmonic moves the figure by 6 dB
+    doubled = np.sin(2 * math.pi * 50 * time) + 0.02 * np.sin(2 * math.pi * 150 * time)
+    close(measure.thd_db(time, doubled, 50, 2), -33.98, 0.05)
+
+
+def test_thd_window_outside_record():
+    time = np.linspace(0, 0.01, 1001)
+    raises(measure.thd_db, time, np.sin(2 * math.pi * 50 * time), 50, 2)
+
+
+# ---- ADC samples ---------------------------------------------------------------------------------
+
+def adc_record(gain, offset=0.3, delay=0.0):
+    time = np.arange(0, 0.2, 5e-6)
+    stimulus = 0.1 * np.sin(2 * math.pi * 10 * time)
+    output = offset + gain * 0.1 * np.sin(2 * math.pi * 10 * (time - delay))
+    phase = np.mod(time, 1e-3)
+    clock = np.where((phase > 5e-6) & (phase < 255e-6), 1.0, 0.0)
+    sample = np.zeros_like(time)
+    held = 0.0
+    for i, (moment, level) in enumerate(zip(phase, clock)):
+        if level:
+            held = output[i]
+        elif moment <= 5e-6:
+            held = 0.0
+        sample[i] = held
+    return time, stimulus, sample, clock
+
+
+def test_chain_gain_known_answer():
+    time, stimulus, sample, clock = adc_record(1.0, delay=3e-3)
+    close(measure.chain_gain(time, stimulus, sample, clock, 10, 0.05, 0.15), 0.0, 0.02)
+    time, stimulus, sample, clock = adc_record(0.5)
+    close(measure.chain_gain(time, stimulus, sample, clock, 10, 0.05, 0.15), -6.02, 0.02)
+
+
+def test_chain_sign_of_gain_is_not_hidden():
+    # an inverted output has the same amplitude; the fit reads amplitude only, so check the edges
+    time = np.arange(0, 0.01, 1e-6)
+    clock = np.where(np.mod(time, 1e-3) < 0.5e-3, 1.0, 0.0)
+    edges = measure.falling_edges(time, clock)
+    close(edges[0], 0.5e-3, 2e-6)
+    rises = measure.rising_edges(time, clock)
+    close(rises[0], 1e-3, 2e-6)
+
+
+def test_chain_too_few_samples():
+    time, stimulus, sample, clock = adc_record(1.0)
+    raises(measure.chain_gain, time, stimulus, sample, clock, 10, 0.05, 0.055)
+    raises(measure.chain_gain, time, stimulus, sample, np.zeros_like(clock), 10, 0.05, 0.15)
+
+
+def test_settle_error():
+    close(measure.settle_error_pct(0.2997, 0.3), 0.1, 1e-9)
+    close(measure.settle_error_pct(0.3003, 0.3), 0.1, 1e-9)
+    raises(measure.settle_error_pct, 0.1, 0.0)
+
+
+# ---- input common-mode range ---------------------------------------------------------------------
+
+def test_icmr_known_answer():
+    vdd = 1.0
+    common_mode = np.arange(0, 1.0001, 0.025)
+    gain = np.where((common_mode > 0.16) & (common_mode < 0.79), 0.2, -3.0)
+    bulk = np.full_like(common_mode, -1e-12)
+    bulk[common_mode > 0.71] = -3e-9
+    vsb = 0.1 + 0.1 * common_mode
+    figures = measure.icmr_figures(common_mode, gain, bulk, vsb, vdd)
+    close(figures["cm_low_v"], 0.175, 1e-9)
+    close(figures["cm_headroom_v"], 0.3, 1e-9)
+    close(figures["gain_dev_db"], 0.2, 1e-9)
+    close(figures["bulk_na"], 3.0, 1e-9)
+    close(figures["vsb_max_v"], 0.175, 1e-9)
+
+
+def test_icmr_worst_in_both_orders():
+    vdd = 1.0
+    common_mode = np.arange(0, 1.0001, 0.025)
+    gain = np.zeros_like(common_mode)
+    gain[10] = 0.7
+    gain[30] = -0.4
+    bulk = np.zeros_like(common_mode)
+    vsb = np.zeros_like(common_mode)
+    forward = measure.icmr_figures(common_mode, gain, bulk, vsb, vdd)
+    backward = measure.icmr_figures(common_mode[::-1], gain[::-1], bulk, vsb, vdd)
+    close(forward["gain_dev_db"], 0.7, 1e-9)
+    close(backward["gain_dev_db"], 0.7, 1e-9)
+    gain[10], gain[30] = -0.4, 0.7
+    close(measure.icmr_figures(common_mode, gain, bulk, vsb, vdd)["gain_dev_db"], 0.7, 1e-9)
+
+
+def test_icmr_command_takes_worst_column():
+    folder = tempfile.mkdtemp()
+    try:
+        common_mode = np.arange(0, 1.0001, 0.025)
+        gain = np.zeros_like(common_mode)
+        rows = [(cm, g, -1e-12, 5e-10 if cm == 0.5 else 0.0, 0.1, 0.2 if cm == 0.3 else 0.0)
+                for cm, g in zip(common_mode, gain)]
+        path = write(folder, "icmr.txt", rows)
+        assert measure.main(["icmr", path, "--vdd", "1.0", "--bulk", "2", "--vsb", "2"]) == 0
+        data = measure.read_table(path, 5)
+        bulk = np.max(np.abs(data[:, 2:4]), axis=1)
+        close(max(bulk), 5e-10, 1e-15)
+        assert measure.main(["icmr", path, "--vdd", "1.0", "--bulk", "3", "--vsb", "2"]) == 1
+    finally:
+        shutil.rmtree(folder)
+
+
+def test_icmr_nothing_holds():
+    common_mode = np.arange(0, 1.0001, 0.025)
+    gain = np.full_like(common_mode, -6.0)
+    zeros = np.zeros_like(common_mode)
+    figures = measure.icmr_figures(common_mode, gain, zeros, zeros, 1.0)
+    assert figures["cm_low_v"] == 1.0 and figures["cm_headroom_v"] == 1.0
+    raises(measure.icmr_figures, np.array([0.0, 0.1]), np.zeros(2), np.zeros(2), np.zeros(2), 1.0)
+
+
+# ---- phase margin --------------------------------------------------------------------------------
+
+def two_pole(frequency, dc_gain, first, second):
+    s = 1j * frequency
+    return dc_gain / ((1 + s / first) * (1 + s / second))
+
+
+def test_phase_margin_known_answer():
+    frequency = np.logspace(0, 7, 2001)
+    # one pole: 90 degrees
+    close(measure.phase_margin(frequency, 1000 / (1 + 1j * frequency / 10)), 90.0, 0.5)
+    # two poles: solve (1 + x/p1^2)(1 + x/p2^2) = A^2 for the crossing x = f^2
+    first, second = 10.0, 9990.0
+    roots = np.roots([1 / (first * second) ** 2, 1 / first ** 2 + 1 / second ** 2, 1 - 1000.0 ** 2])
+    crossing = math.sqrt(max(roots.real))
+    expected = 180 - math.degrees(math.atan(crossing / first)) - math.degrees(math.atan(crossing / second))
+    close(expected, 51.9, 0.1)
+    close(measure.phase_margin(frequency, two_pole(frequency, 1000, first, second)), expected, 0.2)
+    # three poles past the crossing go negative, not wrapped back up
+    loop = 1000 / (1 + 1j * frequency / 10) ** 3
+    assert measure.phase_margin(frequency, loop) < 0
+
+
+def test_phase_margin_no_crossing():
+    frequency = np.logspace(0, 3, 100)
+    raises(measure.phase_margin, frequency, 0.5 / (1 + 1j * frequency))
+    raises(measure.phase_margin, frequency, 1e6 / (1 + 1j * frequency / 1e9))
+
+
+def injections(loop, source, load):
+    """Both injection ratios of a loop broken between a driver of impedance source and a load."""
+    # the driver is a gain -A on the load voltage behind its source impedance, so the unbroken
+    # loop gain is A load/(source + load); voltage injection sets v_load = v_driver + 1
+    gain = loop * (source + load) / load
+    v_load = 1 / (1 + gain + source / load)
+    v_driver = v_load - 1
+    voltage_ratio = -v_driver / v_load
+    # current injection into the driver side: node voltage v, ix = v/load
+    # driver current (-gain*v - v)/source; KCL: (-gain*v - v)/source + 1 = v/load
+    v = 1 / (1 / load + (1 + gain) / source)
+    current_ratio = v / load
+    return voltage_ratio, current_ratio
+
+
+def test_double_injection_known_answer():
+    frequency = np.logspace(0, 7, 2001)
+    loop = two_pole(frequency, 1000, 10, 9990)
+    # a driver much stiffer than its load, then one much softer: both give back the loop
+    for source, load in ((1.0, 1e6), (1e6, 1.0 / (1j * frequency * 1e-6) + 1.0)):
+        voltage_ratio, current_ratio = injections(loop, source, load)
+        recovered = measure.double_injection(voltage_ratio, current_ratio)
+        assert np.allclose(recovered, loop, rtol=1e-6)
+    # voltage injection alone is wrong where the load is the softer side
+    voltage_ratio, _ = injections(loop, 1e6, 1.0)
+    assert not np.allclose(voltage_ratio, loop, rtol=0.1)
+
+
+def test_loop_picks_worst_in_both_orders():
+    folder = tempfile.mkdtemp()
+    try:
+        frequency = np.logspace(0, 7, 2001)
+        good = 1000 / (1 + 1j * frequency / 10)
+        poor = two_pole(frequency, 1000, 10, 2000)
+        for names in (("a_good", "b_poor"), ("a_poor", "b_good")):
+            for name in names:
+                loop = good if "good" in name else poor
+                voltage_ratio, current_ratio = injections(loop, 1e3, 1e6)
+                write(folder, f"loop_{name}_v.txt", zip(frequency, voltage_ratio.real, voltage_ratio.imag))
+                write(folder, f"loop_{name}_i.txt", zip(frequency, current_ratio.real, current_ratio.imag))
+            assert measure.main(["loop", folder, "--count", "2"]) == 0
+            assert measure.main(["loop", folder, "--count", "3"]) == 1
+            for name in names:
+                os.remove(os.path.join(folder, f"loop_{name}_v.txt"))
+        assert measure.main(["loop", folder, "--count", "0"]) == 1
+        # a voltage record without its current record fails
+        write(folder, "loop_x_v.txt", zip(frequency, good.real, good.imag))
+        assert measure.main(["loop", folder, "--count", "1"]) == 1
+    finally:
+        shutil.rmtree(folder)
+
+
+# ---- test mode -----------------------------------------------------------------------------------
+
+def test_testmode_known_answer():
+    step = 1e-3
+    time = np.arange(0, 11.4 * step, 1e-5)
+    clock = np.where(np.mod(time, step) < 0.5 * step, 0.0, 1.0)
+    edges = measure.rising_edges(time, clock)
+    assert len(edges) == 11
+    index = np.searchsorted(edges, time, side="right") - 1
+    units = measure.STATES[1:]
+    offsets = {unit: 1e-3 * (k + 1) * (-1) ** k for k, unit in enumerate(units)}
+    output = np.full_like(time, 0.002)  # the buffers' own offset, seen in state Z
+    inputs, currents = {}, {}
+    for k, unit in enumerate(units):
+        active = index == k + 1
+        output[active] = 0.002 - offsets[unit]
+        inputs[unit] = np.full_like(time, offsets[unit] + 0.25e-3)
+        currents[unit] = np.full_like(time, 0.25e-3 * 40e-9)
+    conductance = {unit: 40e-9 for unit in units}
+    errors = measure.testmode_errors(time, clock, output, inputs, currents, conductance)
+    for value in errors.values():
+        close(value, 0.0, 1e-6)
+
+    # a readout off by 0.3 mV on one unit only, and a current of the wrong sign on another
+    output[index == 5] += 0.3e-3
+    currents["U7"] = -currents["U7"]
+    errors = measure.testmode_errors(time, clock, output, inputs, currents, conductance)
+    close(errors["U4"], 0.3, 1e-6)
+    close(errors["U7"], 0.5, 1e-6)
+    close(max(errors.values()), 0.5, 1e-6)
+
+
+def test_testmode_missing_edges():
+    time = np.arange(0, 3e-3, 1e-5)
+    clock = np.where(np.mod(time, 1e-3) < 0.5e-3, 0.0, 1.0)
+    empty = {unit: np.zeros_like(time) for unit in measure.STATES[1:]}
+    raises(measure.testmode_errors, time, clock, np.zeros_like(time), empty, empty,
+           {unit: 40e-9 for unit in measure.STATES[1:]})
+
+
+# ---- files ---------------------------------------------------------------------------------------
+
+def test_missing_and_garbled_files():
+    folder = tempfile.mkdtemp()
+    try:
+        raises(measure.read_table, os.path.join(folder, "absent.txt"), 1)
+        garbled = os.path.join(folder, "garbled.txt")
+        with open(garbled, "w") as handle:
+            handle.write("0 1 0 2\n1e-3 0.5 1e-3 x\n2e-3 0.2 2e-3 0.1\n")
+        raises(measure.read_table, garbled, 2)
+        short = write(folder, "short.txt", [(0, 1), (1, 2)])
+        raises(measure.read_table, short, 1)
+        wide = write(folder, "wide.txt", [(0, 1, 2, 3, 4)] * 4)
+        raises(measure.read_table, wide, 1)
+        assert measure.main(["thd", os.path.join(folder, "absent.txt")]) == 1
+        assert measure.main(["icmr", garbled, "--vdd", "1.0", "--bulk", "1", "--vsb", "1"]) == 1
+    finally:
+        shutil.rmtree(folder)
+
+
+if __name__ == "__main__":
+    tests = [value for name, value in sorted(globals().items()) if name.startswith("test_")]
+    for test in tests:
+        test()
+        print("passed  %s" % test.__name__)
+    print("%d tests passed" % len(tests))
