@@ -21,9 +21,7 @@ benches/testmode.sp: benches/make_testmode.py
 # ---- own tests -----------------------------------------------------------------------------------
 
 test: all
-	$(PYTHON) tests/test_measure.py
-	$(PYTHON) tests/test_tables.py
-	$(PYTHON) tests/test_generated.py
+	$(PYTHON) tests/run_tests.py
 	bash benches/seq_tb.sh
 
 # ---- sign-off ------------------------------------------------------------------------------------

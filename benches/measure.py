@@ -100,6 +100,27 @@ def thd_db(time, value, frequency, periods, harmonics=10):
     return 10 * math.log10(power / fundamental ** 2)
 
 
+# ---- unit transfer -------------------------------------------------------------------------------
+
+def unit_transfer(differential_input, output_current, amplitude):
+    """Small-signal G at zero input and HD3 of a sine of the given peak through a DC transfer."""
+    order = np.argsort(differential_input)
+    voltage, current = differential_input[order], output_current[order]
+    if voltage[0] > -amplitude or voltage[-1] < amplitude:
+        raise MeasureError(f"the sweep does not reach +-{amplitude} V")
+    step = np.min(np.diff(voltage))
+    if step <= 0:
+        raise MeasureError("repeated input values in the sweep")
+    conductance = (np.interp(step, voltage, current) - np.interp(-step, voltage, current)) / (2 * step)
+    phase = 2 * math.pi * np.arange(4096) / 4096
+    samples = np.interp(amplitude * np.sin(phase), voltage, current)
+    first = abs(2 * np.mean(samples * np.exp(-1j * phase)))
+    third = abs(2 * np.mean(samples * np.exp(-3j * phase)))
+    if first <= 0:
+        raise MeasureError("no fundamental in the unit's output current")
+    return conductance, 20 * math.log10(max(third, 1e-30) / first)
+
+
 # ---- ADC samples ----------------------------------------------------------------------------------
 
 def falling_edges(time, clock):
@@ -241,6 +262,14 @@ def testmode_errors(time, clock, output, unit_inputs, unit_currents, conductance
 
 # ---- commands ------------------------------------------------------------------------------------
 
+def command_unit(arguments):
+    data = read_table(arguments.file, 2)
+    for column, name in ((1, "term"), (2, "input")):
+        conductance, hd3 = unit_transfer(data[:, 0], data[:, column], arguments.amplitude)
+        print(f"g_{name}_ns = {conductance * 1e9:.4f}")
+        print(f"hd3_{name}_db = {hd3:.3f}")
+
+
 def command_offset(arguments):
     data = read_table(arguments.file, 1)
     print(f"vos_mv = {1e3 * input_offset(data[:, 0], data[:, 1]):.5f}")
@@ -305,6 +334,11 @@ def command_testmode(arguments):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
+
+    unit = commands.add_parser("unit")
+    unit.add_argument("file")
+    unit.add_argument("--amplitude", type=float, default=0.15)
+    unit.set_defaults(run=command_unit)
 
     offset = commands.add_parser("offset")
     offset.add_argument("file")

@@ -4,12 +4,8 @@
 *
 * Two PMOS pairs compare xp and xn with vref. The reference-side drains sum into the diode that
 * sets cmc, so cmc is a mirror gate and its node is fast. The node itself is then the loop's one
-* slow pole. The diode is 10 times a 2 nA steering device, so every unit on the node steers 2 nA
-* at balance whatever the fan-out.
-*
-* A fixed 10 nA joins the pairs' 10 nA in the diode. It doubles the diode's gm against the gates
-* of up to eight steering devices on cmc, and halves the loop gain, so X1 with four units keeps
-* its margin.
+* slow pole. The diode is 5 times a 2 nA steering device, so every unit on the node steers 2 nA
+* at balance whatever the fan-out, and up to 4 nA when the pairs are fully steered.
 
 .subckt cmfb xp xn vref cmc vbp VDD VSS
 
@@ -26,7 +22,6 @@ xb1   VSS xn tb tb sg13_lv_pmos w=10u l=10u ng=1
 xb2   cmc vref tb tb sg13_lv_pmos w=10u l=10u ng=1
 
 * ---- output diode ------------------------------------------------------------------------
-xbst  cmc vbp VDD VDD sg13_lv_pmos w=0.3u l=20u ng=1         ; 10 nA standing current
-xd    cmc cmc VSS VSS sg13_lv_nmos w=1.5u l=150u ng=1        ; 20 nA, 10x a 2 nA steering device
+xd    cmc cmc VSS VSS sg13_lv_nmos w=0.75u l=150u ng=1       ; 10 nA, 5x a 2 nA steering device
 
 .ends cmfb

@@ -13,4 +13,4 @@ budget:
 	python3 $(HERE)budget.py --tables $(HERE)
 
 test:
-	python3 $(HERE)../tests/test_tables.py
+	python3 $(HERE)../tests/run_tests.py

@@ -23,11 +23,3 @@ def test_testmode_deck_probes_every_unit():
     for unit in make_testmode.UNITS:
         assert f"ires_{unit.lower()}" in deck
     assert deck.count("[ids]") >= 10 * 8
-
-
-if __name__ == "__main__":
-    tests = [value for name, value in sorted(globals().items()) if name.startswith("test_")]
-    for test in tests:
-        test()
-        print("passed  %s" % test.__name__)
-    print("%d tests passed" % len(tests))

@@ -37,6 +37,31 @@ def write(folder, name, rows):
     return path
 
 
+# ---- unit transfer -------------------------------------------------------------------------------
+
+def test_unit_transfer_known_answer():
+    voltage = np.linspace(-0.3, 0.3, 601)
+    # i = g (v - a v^3): HD3 = (a A^2 / 4) / (1 - 3 a A^2 / 4)
+    g, a, amplitude = 40e-9, 2.0, 0.15
+    conductance, hd3 = measure.unit_transfer(voltage, g * (voltage - a * voltage ** 3), amplitude)
+    close(conductance, 40e-9, 1e-11)
+    expected = 20 * math.log10((a * amplitude ** 2 / 4) / (1 - 3 * a * amplitude ** 2 / 4))
+    close(hd3, expected, 0.05)
+    # twice the cubic term is 6 dB more distortion, and the sign of G is kept
+    _, doubled = measure.unit_transfer(voltage, g * (voltage - 2 * a * voltage ** 3), amplitude)
+    assert 5.5 < doubled - hd3 < 6.6
+    inverted, _ = measure.unit_transfer(voltage, -g * voltage, amplitude)
+    close(inverted, -40e-9, 1e-11)
+    # sweep order does not matter
+    reverse, _ = measure.unit_transfer(voltage[::-1], (g * voltage)[::-1], amplitude)
+    close(reverse, 40e-9, 1e-11)
+
+
+def test_unit_transfer_short_sweep():
+    voltage = np.linspace(-0.1, 0.1, 101)
+    raises(measure.unit_transfer, voltage, voltage, 0.15)
+
+
 # ---- offset --------------------------------------------------------------------------------------
 
 def test_offset_known_answer():
@@ -312,11 +337,3 @@ def test_missing_and_garbled_files():
         assert measure.main(["icmr", garbled, "--vdd", "1.0", "--bulk", "1", "--vsb", "1"]) == 1
     finally:
         shutil.rmtree(folder)
-
-
-if __name__ == "__main__":
-    tests = [value for name, value in sorted(globals().items()) if name.startswith("test_")]
-    for test in tests:
-        test()
-        print("passed  %s" % test.__name__)
-    print("%d tests passed" % len(tests))

@@ -213,11 +213,3 @@ def test_failed_ngspice_run():
             raise AssertionError("a failing ngspice run was accepted")
     finally:
         shutil.rmtree(folder)
-
-
-if __name__ == "__main__":
-    tests = [value for name, value in sorted(globals().items()) if name.startswith("test_")]
-    for test in tests:
-        test()
-        print("passed  %s" % test.__name__)
-    print("%d tests passed" % len(tests))
