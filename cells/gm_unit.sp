@@ -39,13 +39,19 @@ xgoff g en VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1         ; gate to VDD when disa
 * ---- output loads ----------------------------------------------------------------------------
 * Loads sit in moderate-to-strong inversion with 450 um^2 each, because their gm over G refers
 * their offset and noise to the input about five times over. cmc steers a tenth of each load
-* through a narrow device, because the gates on cmc are the second pole of the CM loop, and at
-* four units a node the 4 nA steering devices left the loop 21 degrees of margin.
-xlp   outp vbl lp VSS sg13_lv_nmos w=1.5u l=300u ng=1   ; 21 nA main sink
-xln   outn vbl ln VSS sg13_lv_nmos w=1.5u l=300u ng=1
-xcp   outp cmc lp VSS sg13_lv_nmos w=0.15u l=150u ng=1  ; CM steering, 2 nA at balance
-xcn   outn cmc ln VSS sg13_lv_nmos w=0.15u l=150u ng=1
-xlep  lp en VSS VSS sg13_lv_nmos w=0.3u l=4u ng=1       ; enable, below the loads so their Vds is kept
-xlen  ln en VSS VSS sg13_lv_nmos w=0.3u l=4u ng=1
+* through a narrow device, because the gates on cmc are the second pole of the CM loop.
+xlp   outp lg VSS VSS sg13_lv_nmos w=1.5u l=300u ng=1   ; 21 nA main sink
+xln   outn lg VSS VSS sg13_lv_nmos w=1.5u l=300u ng=1
+xcp   outp cg VSS VSS sg13_lv_nmos w=0.15u l=150u ng=1  ; CM steering, 2 nA at balance
+xcn   outn cg VSS VSS sg13_lv_nmos w=0.15u l=150u ng=1
+
+* ---- load gate switches ----------------------------------------------------------------------
+* A disabled unit grounds its load and steering gates. Source switches below the loads leaked
+* about 1.2 nA a unit into the node under test at the fast corner, more than cmfb can steer. The
+* switches are long because each leaks from vbl or cmc, and 1 um ones drew nA at the fast corner.
+xlgp  vbl en lg VSS sg13_lv_nmos w=0.15u l=10u ng=1
+xlgd  lg en_b VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1
+xcgp  cmc en cg VSS sg13_lv_nmos w=0.15u l=10u ng=1
+xcgd  cg en_b VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1
 
 .ends gm_unit
