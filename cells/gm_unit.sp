@@ -47,11 +47,13 @@ xcn   outn cg VSS VSS sg13_lv_nmos w=0.15u l=150u ng=1
 
 * ---- load gate switches ----------------------------------------------------------------------
 * A disabled unit grounds its load and steering gates. Source switches below the loads leaked
-* about 1.2 nA a unit into the node under test at the fast corner, more than cmfb can steer. The
-* switches are long because each leaks from vbl or cmc, and 1 um ones drew nA at the fast corner.
-xlgp  vbl en lg VSS sg13_lv_nmos w=0.15u l=10u ng=1
+* about 1.2 nA a unit into the node under test at the fast corner, more than cmfb can steer.
+* The pass switches are 1u/1u, because 0.15u/10u ones cost the thd bench 7 dB at tt. The
+* pull-downs are 0.15u/10u, because at the fast corner ten 1u/1u ones leaked enough from vbl to
+* stop the filter. The fast corner still loses gain to this leakage, which remains open.
+xlgp  vbl en lg VSS sg13_lv_nmos w=1u l=1u ng=1
 xlgd  lg en_b VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1
-xcgp  cmc en cg VSS sg13_lv_nmos w=0.15u l=10u ng=1
+xcgp  cmc en cg VSS sg13_lv_nmos w=1u l=1u ng=1
 xcgd  cg en_b VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1
 
 .ends gm_unit

@@ -62,9 +62,10 @@ at tt, which meets the -40 dB row and misses the -50 dB stretch goal.
 Voltage injection alone gave 43 degrees at X4 and loop gains that did not fall below one above
 100 kHz, because the gates on cmc load the cmfb's output diode more than it can drive there. The
 bench now uses Middlebrook's double injection. It then gave 21 degrees at X1, where four units
-hang on cmc. Two changes brought X1 to 65 degrees at tt: each unit steers 2 nA instead of 4 nA
-through a narrower device, and a standing 10 nA in the cmfb's output diode doubles its gm against
-the gate capacitance while halving the loop gain.
+hang on cmc. Each unit now steers 2 nA instead of 4 nA through a narrower device, and X1 carries
+2 pF a side to VSS, which lowers its CM pole (55 degrees at tt, cmfb_loop bench). A standing
+current in the cmfb's output diode was tried first and gave 65 degrees, but it cut the steering
+range to +-1 nA, and at the slow corner X1 then ran to 0.54 V and the filter lost 58 dB.
 
 8. Operating point of the test states
 -------------------------------------
@@ -80,8 +81,11 @@ wells.
 
 With the test states solved, the node under test sat 0.1 V below vcm and the cmfb loop gain fell
 below one. The 2u/0.5u enable switches below the loads of the disabled units leaked about 0.4 nA
-into each node. The enable switches are now 0.3u/4u (NMOS) and 0.5u/2u (PMOS), and the node CM
-returns to within 20 mV of vcm.
+into each node at tt, and 0.3u/4u switches still leaked 1.2 nA at the fast corner. A disabled unit
+now grounds the gates of its loads and steering devices through 0.15u/10u switches instead. At the
+fast corner the lv NMOS still leaks about 0.7 nA at V_GS = 0 even at that size, which drains vbl
+in the test states and leaves their CM loops without gain. This is not yet fixed and stands in
+signoff/pending.
 
 10. Output conductance of the NMOS loads
 ----------------------------------------
