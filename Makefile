@@ -5,7 +5,7 @@
 SIGNOFF ?= signoff
 PYTHON  ?= python3
 
-.PHONY: all test signoff corners tables budget clean
+.PHONY: all test signoff unit tables budget clean
 
 # ---- build ---------------------------------------------------------------------------------------
 
@@ -31,6 +31,9 @@ signoff: all
 	$(SIGNOFF) run signoff/leawell.toml
 
 # ---- longer runs, outside CI ---------------------------------------------------------------------
+
+unit:
+	$(SIGNOFF) sim signoff/leawell.toml unit --corner tt
 
 tables:
 	$(MAKE) -C tables tables

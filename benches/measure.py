@@ -47,7 +47,7 @@ def read_table(path, columns):
     if width == 2 * columns:
         data = data[:, [0] + list(range(1, width, 2))]
     elif width != columns + 1:
-        raise MeasureError(f"{path}: {width} columns, expected {columns} vectors")
+        raise MeasureError(f"{path}: {width} columns, expected {columns} vectors and the scale")
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: non-finite values")
     return data

@@ -25,7 +25,7 @@ otherwise, and name the sign-off bench that made them.
      - Each core is a multi-tanh doublet of two sub-pairs at 5:1 and 1:5 finger ratios. The ratio
        and the V_SB were set by a unit-level sweep with the outputs swinging (-60 dB to -66 dB per
        unit at 0.25 V of V_SB).
-     - thd row (thd bench, -47.7 dB); unit sweep recorded in the failure log, item 6
+     - thd row (thd bench, -45.1 dB); unit bench (HD3 of one unit at 150 mV peak)
    * - DR-2
      - The budgets assumed eta of 0.2 to 0.4, then 0.13; the kit's value decides current, noise and
        offset.
@@ -38,13 +38,13 @@ otherwise, and name the sign-off bench that made them.
      - major
      - Loads and tails near strong inversion with large area, input fingers of 1000 um^2 a side,
        buffers near 10 uVrms each, C = 20.3 pF per unit of G/wc.
-     - noise row (noise bench, 64.0 uVrms)
+     - noise row (noise bench, 64.2 uVrms)
    * - DR-4
      - The offset budget counted only the pairs and missed the 5 mV row.
      - major
      - Loads of 450 um^2 directly on the outputs, no fold, tails of 120 um^2, CM steering cut to a
        tenth of each load.
-     - offset row (offset bench, sigma 3.19 mV over 30 samples)
+     - offset row (offset bench, sigma 2.71 mV over 30 samples)
    * - DR-5
      - A gate-driven CM sensor cannot follow the input range at 0.9 V, so the input gm drifts.
      - major
@@ -54,15 +54,17 @@ otherwise, and name the sign-off bench that made them.
    * - DR-6
      - Floating capacitors add no CM capacitance, so the CM loop has no dominant pole.
      - blocker
-     - Current-mode cmfb output into a diode, 2 nA of steering a unit, a standing current in the
-       diode, measured with double injection in normal mode and in all eleven test states.
-     - cmfb_pm row (cmfb_loop bench, 64.8 degrees worst, at X1 in normal mode)
+     - Current-mode cmfb output into a diode, 2 nA of steering a unit, 2 pF a side to VSS at X1,
+       measured with double injection in normal mode and in all eleven test states.
+     - cmfb_pm row (cmfb_loop bench, 51.5 degrees at tt, 81.4 degrees at slow); fast is open, in
+       signoff/pending
    * - DR-7
      - The reference for the test readout came from the same node as the readout.
      - major
      - The direct offset is the unit's own input voltage less its residual current over G, read from
        the schematic devices of the unit.
-     - testmode row (testmode bench)
+     - testmode row (testmode bench, worst unit 0.123 mV in 8 samples); in signoff/pending because
+       two samples stopped in d_cosim
    * - DR-8
      - A wait of six time constants leaves 5.8% of the step in a coupling unit's state.
      - major
@@ -79,7 +81,7 @@ otherwise, and name the sign-off bench that made them.
      - major
      - The bench prints the largest magnitude in nA, lists it in as_printed and prints vsb_max_v
        beside it.
-     - icmr_bulk row (icmr bench, 0.24 nA at tt and 70 C)
+     - icmr_bulk row (icmr bench, 0.37 nA worst, slow corner at 70 C)
    * - DR-11
      - Thirty test-mode samples would use most of CI's time.
      - minor
@@ -117,16 +119,17 @@ shows it.
        VDD - 0.25 V, because the tail and the gate both run out of room.
      - major
      - Held. The input units run at about 0.16 V of V_SB against 0.23 V elsewhere, which keeps the
-       low end, but their tails leave saturation near the top of the range. Still open.
+       low end at tt (0.225 V), but their tails leave saturation near the top of the range, and at
+       slow the low end fails too. Still open.
      - icmr_high and icmr_gain rows, in signoff/pending
    * - 2
      - The gain budget leaves out the output conductance of ten uncascoded units.
      - major
      - Held, and worse than the case assumed. The kit's lv NMOS has an Early voltage near 9 V even
        at 300 um, so G/go is about 15. The pairs keep 0.23 V of V_SD and the input units run 20%
-       above the others, which cancels the loss at tt and slow. At fast the gain is still 1.6 dB
-       low.
-     - function_tt row (chain bench, -0.17 dB); function row at fast, in signoff/pending
+       above the others, which cancels the loss at tt and slow. At fast, where off-state leakage
+       also lowers the node CM, the chain bench reads -6.4 dB.
+     - function_tt row (chain bench, -0.24 dB); function row at fast (-6.4 dB), in signoff/pending
    * - 3
      - The test-mode reference read the residual current from the loads only.
      - major
@@ -137,7 +140,7 @@ shows it.
 3. Changes since the review
 ---------------------------
 
-The circuit departs from the reviewed plan in five ways, none of which has had an independent
+The circuit departs from the reviewed plan in six ways, none of which has had an independent
 review yet: the doublet core, separate tail, load and level-shift biases for the input units, the
 node CM reference taken from an NMOS diode, the control word widened to 28 bits to park idle
-nodes, and insw kept closed in the states U2 to U9.
+nodes, insw kept closed in the states U2 to U9, and unit loads disabled at their gates.

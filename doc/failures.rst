@@ -53,8 +53,9 @@ below 1 mV at X2 to X4.
 With a 4:1 doublet and 0.2 V of V_SB the whole filter gave -33.7 dB THD at 300 mVpp, although
 each unit alone gave -45 dB to -50 dB: ten units add their third harmonic almost coherently near
 0.2 fc. A unit-level sweep of the doublet ratio and V_SB, with the outputs swinging as in the
-ladder, found -60 dB to -66 dB at a 5:1 ratio and 0.25 V of V_SB. The thd bench now reads -47.7 dB
-at tt, which meets the -40 dB row and misses the -50 dB stretch goal.
+ladder, found -60 dB to -66 dB at a 5:1 ratio and 0.25 V of V_SB. The thd bench then read
+-47.7 dB at tt, and -45.1 dB with the final load switches (item 9), which meets the -40 dB row and
+misses the -50 dB stretch goal.
 
 7. CM loop margin at four units a node
 --------------------------------------
@@ -82,10 +83,12 @@ wells.
 With the test states solved, the node under test sat 0.1 V below vcm and the cmfb loop gain fell
 below one. The 2u/0.5u enable switches below the loads of the disabled units leaked about 0.4 nA
 into each node at tt, and 0.3u/4u switches still leaked 1.2 nA at the fast corner. A disabled unit
-now grounds the gates of its loads and steering devices through 0.15u/10u switches instead. At the
-fast corner the lv NMOS still leaks about 0.7 nA at V_GS = 0 even at that size, which drains vbl
-in the test states and leaves their CM loops without gain. This is not yet fixed and stands in
-signoff/pending.
+now grounds the gates of its loads and steering devices instead. With 0.15u/10u gate switches the
+thd bench fell to -38.2 dB at tt, and with 1u/1u pull-downs the fast corner's leakage from vbl
+stopped the filter. The pass switches are now 1u/1u and the pull-downs 0.15u/10u (-45.1 dB at tt).
+At the fast corner the lv NMOS still leaks about 0.7 nA at V_GS = 0, which drains vbl in the test
+states, leaves their CM loops without gain and costs gain in normal operation. This is not yet
+fixed and stands in signoff/pending.
 
 10. Output conductance of the NMOS loads
 ----------------------------------------

@@ -3,6 +3,8 @@
 # test_measure.py   Known-answer tests of the bench measurements
 # ==================================================================================================
 
+import contextlib
+import io
 import math
 import os
 import shutil
@@ -267,7 +269,11 @@ def test_loop_picks_worst_in_both_orders():
                 voltage_ratio, current_ratio = injections(loop, 1e3, 1e6)
                 write(folder, f"loop_{name}_v.txt", zip(frequency, voltage_ratio.real, voltage_ratio.imag))
                 write(folder, f"loop_{name}_i.txt", zip(frequency, current_ratio.real, current_ratio.imag))
-            assert measure.main(["loop", folder, "--count", "2"]) == 0
+            printed = io.StringIO()
+            with contextlib.redirect_stdout(printed):
+                assert measure.main(["loop", folder, "--count", "2"]) == 0
+            figure = float(printed.getvalue().split("pm_deg = ")[1])
+            close(figure, measure.phase_margin(frequency, poor), 0.01)
             assert measure.main(["loop", folder, "--count", "3"]) == 1
             for name in names:
                 os.remove(os.path.join(folder, f"loop_{name}_v.txt"))

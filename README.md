@@ -29,16 +29,48 @@ gm_unit, cmfb, bias, buffer, tgate, testbus, filter, leawell_core (the analog to
 
 ## 2. Results
 
-Every figure below comes from the schematic with the kit's models, in the `signoff run` of
-signoff/leawell.toml recorded in section 4, at the corner given. Nothing is extracted yet and the
-Python model does not exist yet. The limits are the specification's.
+The table below lists every row of the specification as locked, with the worst figure of the
+run and where it occurred. All transistor figures are schematic-level. No layout is extracted yet
+and the Python model does not exist yet.
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| cutoff | 187.5 Hz to 312.5 Hz | 194.75 Hz (249.87 Hz at tt) | fast | met |
+| icmr_low | at most 0.25 V | 1.1 V (0.225 V at tt) | fast | missed, pending |
+| icmr_high | at most 0.25 V | 1.1 V (0.25 V at tt) | fast | missed, pending |
+| icmr_gain | at most 1 dB | 11.45 dB (0.96 dB at tt) | fast | missed, pending |
+| icmr_bulk | at most 2 nA | 0.372 nA | slow, 70 C | met |
+| offset | sigma at most 5 mV | 2.71 mV | tt, 30 samples | met |
+| testmode | at most 0.5 mV | 0.123 mV in 8 of 10 samples, 2 stopped in d_cosim | tt | not measured, pending |
+| noise | at most 80 uVrms | 64.2 uVrms | tt | met |
+| thd | at most -40 dB | -45.1 dB | tt | met |
+| thd_stretch | at most -50 dB | -45.1 dB | tt | missed (stretch) |
+| supply | at most 1.5 uA | 0.822 uA | tt | met |
+| function_tt | -1 dB to 1 dB | -0.24 dB | tt | met |
+| function | -1 dB to 1 dB | -6.40 dB (-0.07 dB at slow) | fast | missed, pending |
+| settling | at most 0.1 % | 0.030 % | tt | met |
+| cmfb_pm | at least 45 deg | 51.5 deg at tt, 81.4 deg at slow, not measured at fast | fast | pending |
+| buffer_pm | at least 60 deg | 64.9 deg | fast | met |
+| bus_ron | at most 1000 kOhm | 300 kOhm | slow | met |
+| model_cutoff | at most 5 % | no model yet | | pending |
+| seq_bench | 0 failures | 0 | Icarus | met |
+| seq_route, seq_setup, seq_hold | 0, at least 0 ns | no flow yet | | pending |
+
+The figures come from the `signoff run` of .ci/run on a clean clone of commit 4b925eb. The two
+cmfb_pm margins are the per-corner figures of that run's cmfb_loop bench, since the row as a whole
+was not measured. The unit bench (`make unit`, not run by sign-off because no row reads it) gives a
+unit G of 39.8 nS and HD3 of -66.4 dB at 150 mV peak as a termination, and 41.9 nS and -56.1 dB
+as an input unit, at tt.
+
+The limits are the specification's. What is open, and why, is in signoff/pending.
 
 ## 3. Run time
 
 The two long benches were timed in CPU seconds per simulated millisecond on this machine, one
-thread each: RUNTIME_LINE
+thread each. The chain bench took 3.45 CPU s per simulated ms alone at tt (`signoff sim`, 553 s
+for 160.4 ms) and 4.2 s of wall time per ms in the CI run. A testmode sample took about 7 s of
+wall time per simulated ms in the CI run, with ten samples and the other benches sharing eight
+cores. The whole `signoff run` took 31 minutes in that CI run.
 
 ## 4. Use
 
