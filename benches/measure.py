@@ -112,10 +112,10 @@ def unit_transfer(differential_input, output_current, amplitude):
     if step <= 0:
         raise MeasureError("repeated input values in the sweep")
     conductance = (np.interp(step, voltage, current) - np.interp(-step, voltage, current)) / (2 * step)
-    phase = 2 * math.pi * np.arange(4096) / 4096
-    samples = np.interp(amplitude * np.sin(phase), voltage, current)
-    first = abs(2 * np.mean(samples * np.exp(-1j * phase)))
-    third = abs(2 * np.mean(samples * np.exp(-3j * phase)))
+    grid = np.arange(4096) / 4096
+    samples = np.interp(amplitude * np.sin(2 * math.pi * grid), voltage, current)
+    first = abs(harmonic(grid, samples, 1))
+    third = abs(harmonic(grid, samples, 3))
     if first <= 0:
         raise MeasureError("no fundamental in the unit's output current")
     return conductance, 20 * math.log10(max(third, 1e-30) / first)
