@@ -121,6 +121,16 @@ def unit_transfer(differential_input, output_current, amplitude):
     return conductance, 20 * math.log10(max(third, 1e-30) / first)
 
 
+def output_conductance(differential_output, output_current):
+    """Differential output conductance of a unit with its inputs held, from a straight-line fit.
+    output_current is (I_n - I_p) / 2, the same difference that unit_transfer reads, so a resistive
+    output gives a positive slope against V_p - V_n."""
+    slope = np.polyfit(differential_output, output_current, 1)[0]
+    if not slope > 0:
+        raise MeasureError(f"output conductance {slope} S is not positive")
+    return slope
+
+
 # ---- ADC samples ----------------------------------------------------------------------------------
 
 def falling_edges(time, clock):
@@ -264,10 +274,14 @@ def testmode_errors(time, clock, output, unit_inputs, unit_currents, conductance
 
 def command_unit(arguments):
     data = read_table(arguments.file, 2)
+    output = read_table(arguments.output, 2)
     for column, name in ((1, "term"), (2, "input")):
         conductance, hd3 = unit_transfer(data[:, 0], data[:, column], arguments.amplitude)
+        loss = output_conductance(output[:, 0], output[:, column])
         print(f"g_{name}_ns = {conductance * 1e9:.4f}")
         print(f"hd3_{name}_db = {hd3:.3f}")
+        print(f"go_{name}_ns = {loss * 1e9:.4f}")
+        print(f"g_go_{name} = {conductance / loss:.2f}")
 
 
 def command_offset(arguments):
@@ -337,6 +351,7 @@ def main(argv=None):
 
     unit = commands.add_parser("unit")
     unit.add_argument("file")
+    unit.add_argument("output")
     unit.add_argument("--amplitude", type=float, default=0.15)
     unit.set_defaults(run=command_unit)
 

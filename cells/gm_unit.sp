@@ -6,10 +6,13 @@
 * current density than the input fingers. V_SG is then fixed by the diodes, so the tails hold
 * the input fingers at a constant V_SB and g_mb stays flat over the input common mode. The
 * density ratio, set by the current at vls, fixes how far the wells sit below the sources.
-* en low cuts tails, level shift and loads, and pulls the core's gate to VDD so that a
-* disabled unit neither sources nor sinks current on its nodes.
+*
+* The unit biases its load and steering gates from legs of its own, and en_b cuts every leg on
+* its PMOS side. No NMOS switch then holds a shared bias line, and a disabled unit leaves its
+* load and steering gates near VSS and its core's gate at VDD, so it neither sources nor sinks
+* current on its nodes.
 
-.subckt gm_unit inp inn outp outn cmc en en_b vbt vbl vls VDD VSS
+.subckt gm_unit inp inn outp outn cmc en en_b vbt vls VDD VSS
 
 xcore inp inn s1 s2 outp outn g VDD VSS gm_core           ; dp carries +G(inp-inn)
 
@@ -18,8 +21,6 @@ xcore inp inn s1 s2 outp outn g VDD VSS gm_core           ; dp carries +G(inp-in
 * output. Tails therefore run near strong inversion with 120 um^2 each, like the loads.
 xt1   t1 vbt VDD VDD sg13_lv_pmos w=1.5u l=80u ng=1    ; 25 nA from vbt, gm/ID about 10
 xt2   t2 vbt VDD VDD sg13_lv_pmos w=1.5u l=80u ng=1
-* Enable switches are long. When off they leak into the nodes of a unit under test, and short
-* 0.5 um switches sank about 0.4 nA a node, which pulled its CM below the cmfb's reach.
 xte1  s1 en_b t1 VDD sg13_lv_pmos w=0.5u l=2u ng=1     ; enable, 3 mV at 25 nA
 xte2  s2 en_b t2 VDD sg13_lv_pmos w=0.5u l=2u ng=1
 
@@ -27,33 +28,43 @@ xte2  s2 en_b t2 VDD sg13_lv_pmos w=0.5u l=2u ng=1
 * 10u/40u at 1.8 nA against 5u/40u fingers at 3.9 nA: the diodes run at a quarter of the fingers'
 * density, so the fingers need about 0.23 V of forward V_SB to carry their share at the same V_SG.
 * That V_SB also keeps 0.15 V of V_SD on the fingers at the +-80 mV peaks of the nodes, where the
-* unit-level sweep found HD3 falling fast below 0.2 V. The input units get 6 nA and sit nearer
-* 0.15 V, which leaves their tails room at an input common mode of VDD - 0.25 V. Each diode
-* lives in a well tied to its own source.
+* unit-level sweep found HD3 falling fast below 0.2 V. Each diode lives in a well tied to its own
+* source.
 xls1  g g s1 s1 sg13_lv_pmos w=10u l=40u ng=1
 xls2  g g s2 s2 sg13_lv_pmos w=10u l=40u ng=1
-xlk   lk vls VSS VSS sg13_lv_nmos w=1.5u l=300u ng=1    ; 3.6 nA (6 nA in the input units)
+xlk   lk vls VSS VSS sg13_lv_nmos w=1.5u l=300u ng=1    ; 3.6 nA
 xlke  g en lk VSS sg13_lv_nmos w=0.3u l=4u ng=1
 xgoff g en VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1         ; gate to VDD when disabled
 
-* ---- output loads ----------------------------------------------------------------------------
+* ---- output loads --------------------------------------------------------------------------
 * Loads sit in moderate-to-strong inversion with 450 um^2 each, because their gm over G refers
-* their offset and noise to the input about five times over. cmc steers a tenth of each load
-* through a narrow device, because the gates on cmc are the second pole of the CM loop.
-xlp   outp lg VSS VSS sg13_lv_nmos w=1.5u l=300u ng=1   ; 21 nA main sink
+* their offset and noise to the input about five times over. They sink the pair's 23.2 nA and the
+* 2 nA that the CM steering adds at balance.
+xlp   outp lg VSS VSS sg13_lv_nmos w=1.5u l=300u ng=1   ; 25 nA main sink
 xln   outn lg VSS VSS sg13_lv_nmos w=1.5u l=300u ng=1
-xcp   outp cg VSS VSS sg13_lv_nmos w=0.15u l=150u ng=1  ; CM steering, 2 nA at balance
-xcn   outn cg VSS VSS sg13_lv_nmos w=0.15u l=150u ng=1
 
-* ---- load gate switches ----------------------------------------------------------------------
-* A disabled unit grounds its load and steering gates. Source switches below the loads leaked
-* about 1.2 nA a unit into the node under test at the fast corner, more than cmfb can steer.
-* The pass switches are 1u/1u, because 0.15u/10u ones cost the thd bench 7 dB at tt. The
-* pull-downs are 0.15u/10u, because at the fast corner ten 1u/1u ones leaked enough from vbl to
-* stop the filter. The fast corner still loses gain to this leakage, which remains open.
-xlgp  vbl en lg VSS sg13_lv_nmos w=1u l=1u ng=1
-xlgd  lg en_b VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1
-xcgp  cmc en cg VSS sg13_lv_nmos w=1u l=1u ng=1
-xcgd  cg en_b VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1
+* ---- load bias leg -------------------------------------------------------------------------
+* A tail device feeds a load device, so each load copies one tail exactly and the pair's deficit
+* of half the level-shift current (1.8 nA) is what the steering returns at balance, at every
+* corner. Half-current legs ratioed by width, length or series devices drifted by 10% to 20%
+* between corners, which is more than cmfb can steer. The leg's noise and mismatch reach both
+* loads alike, so they only move the node CM.
+xlt   lt vbt VDD VDD sg13_lv_pmos w=1.5u l=80u ng=1     ; one tail
+xlte  lg en_b lt VDD sg13_lv_pmos w=0.5u l=2u ng=1
+xld   lg lg VSS VSS sg13_lv_nmos w=1.5u l=300u ng=1     ; one load
+
+* ---- CM steering ---------------------------------------------------------------------------
+* cmc is the gate of the cmfb's output diode. Each unit mirrors it into a PMOS diode of its own,
+* whose gate sets two small PMOS sources onto the outputs, a tenth of each load at balance. A
+* rising node CM lowers cmc, so less current is steered into the node. The steering devices are
+* 50 um^2 because their gm is close to G and their mismatch reaches the input almost one to one.
+xsm   sn cmc VSS VSS sg13_lv_nmos w=0.3u l=50u ng=1     ; 8 nA at balance
+* The enable's source sits one diode drop below VDD, only 0.43 V above its gate at the slow
+* corner, so it is short and wide. A 0.5u/2u switch there left the leg starved and stopped the
+* filter's operating point from converging.
+xse   sn en_b cp VDD sg13_lv_pmos w=2u l=0.5u ng=1
+xsd   cp cp VDD VDD sg13_lv_pmos w=2u l=100u ng=1       ; four steering widths
+xcp   outp cp VDD VDD sg13_lv_pmos w=0.5u l=100u ng=1   ; 2 nA
+xcn   outn cp VDD VDD sg13_lv_pmos w=0.5u l=100u ng=1
 
 .ends gm_unit

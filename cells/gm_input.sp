@@ -1,0 +1,100 @@
+* ==================================================================================================
+* gm_input.sp   Folded input unit with the shared core
+* ==================================================================================================
+*
+* The input units take the pins on their wells, so their common source spans 0.25 V + V_SB to
+* VDD - 0.25 V + V_SB. The pair's V_SD at the bottom and the tail's at the top add up to
+* 0.5 V - V_drain, which direct drains at the node CM cannot share out. The drains therefore fold
+* into NMOS sinks near 0.2 V, and NMOS cascodes carry the difference up to X1, where PMOS sources
+* balance it. The unit runs at a smaller V_SB than the others (about 0.1 V) to leave its tails room
+* at the top of the range.
+*
+* Every bias gate of the fold comes from a leg of the unit's own, cut on the PMOS side by en_b.
+
+.subckt gm_input inp inn outp outn cmc en en_b vbt vls VDD VSS
+
+xcore inp inn s1 s2 fp fn g VDD VSS gm_core              ; fp carries +G(inp-inn)
+
+* ---- tails ---------------------------------------------------------------------------------
+xt1   t1 vbt VDD VDD sg13_lv_pmos w=1.5u l=80u ng=1    ; 30 nA from vbti
+xt2   t2 vbt VDD VDD sg13_lv_pmos w=1.5u l=80u ng=1
+xte1  s1 en_b t1 VDD sg13_lv_pmos w=0.5u l=2u ng=1
+xte2  s2 en_b t2 VDD sg13_lv_pmos w=0.5u l=2u ng=1
+
+* ---- gate level shift ----------------------------------------------------------------------
+* The diodes run at about half the fingers' density, which gives about 0.1 V of forward V_SB.
+* At an input of 0.25 V and the slow corner the gate reaches VSS and the shift sink leaves
+* saturation, so V_SB rises by a few tens of mV at the very bottom of the range.
+xls1  g g s1 s1 sg13_lv_pmos w=10u l=40u ng=1
+xls2  g g s2 s2 sg13_lv_pmos w=10u l=40u ng=1
+xlk   lk vls VSS VSS sg13_lv_nmos w=1.5u l=300u ng=1    ; from vlsi
+xlke  g en lk VSS sg13_lv_nmos w=0.3u l=4u ng=1
+xgoff g en VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1
+
+* ---- fold sinks ----------------------------------------------------------------------------
+* Four 1.5u/300u devices a side, 1800 um^2 at about 37 nA, because their gm over G (about 12)
+* refers their mismatch and noise to the input. The pair's 27 nA and 15 nA of cascode current flow
+* in each side. The replica below is one such device, since wider lv NMOS devices carry more
+* current per square and a single 6 um sink copied 4.7 times instead of 4.
+xfp1  fp fg VSS VSS sg13_lv_nmos w=1.5u l=300u ng=1
+xfp2  fp fg VSS VSS sg13_lv_nmos w=1.5u l=300u ng=1
+xfp3  fp fg VSS VSS sg13_lv_nmos w=1.5u l=300u ng=1
+xfp4  fp fg VSS VSS sg13_lv_nmos w=1.5u l=300u ng=1
+xfn1  fn fg VSS VSS sg13_lv_nmos w=1.5u l=300u ng=1
+xfn2  fn fg VSS VSS sg13_lv_nmos w=1.5u l=300u ng=1
+xfn3  fn fg VSS VSS sg13_lv_nmos w=1.5u l=300u ng=1
+xfn4  fn fg VSS VSS sg13_lv_nmos w=1.5u l=300u ng=1
+
+* ---- cascodes ------------------------------------------------------------------------------
+* Weak inversion at 15 nA. Their gate sits one long-diode V_GS above VSS, which puts the fold
+* nodes 0.17 V (ss 0 C) to 0.23 V (ff 70 C) above VSS, tracking the sinks' knee.
+xkp   outp vk fp VSS sg13_lv_nmos w=2u l=4u ng=1
+xkn   outn vk fn VSS sg13_lv_nmos w=2u l=4u ng=1
+
+* ---- output sources ------------------------------------------------------------------------
+* A quarter of a tail each, as four tail devices in series, which copies to within a few percent
+* at every corner. The replica leg below is a third of a tail, so the sinks carry 4/3 of a tail
+* and the cascodes about 0.33 of a tail plus half the level-shift current (8 nA at ff 70 C to
+* 15 nA at ss 0 C). The steering returns the rest, 1 nA to 7 nA over the corners. The cascodes
+* need their current because the pair's current swings by about 10 nA a side at the 150 mV peaks,
+* and HD3 rose to -30 dB at 5 nA.
+xop1  o1 vbt VDD VDD sg13_lv_pmos w=1.5u l=80u ng=1
+xop2  o2 vbt o1 VDD sg13_lv_pmos w=1.5u l=80u ng=1
+xop3  o3 vbt o2 VDD sg13_lv_pmos w=1.5u l=80u ng=1
+xop4  ot vbt o3 VDD sg13_lv_pmos w=1.5u l=80u ng=1
+xon1  n1 vbt VDD VDD sg13_lv_pmos w=1.5u l=80u ng=1
+xon2  n2 vbt n1 VDD sg13_lv_pmos w=1.5u l=80u ng=1
+xon3  n3 vbt n2 VDD sg13_lv_pmos w=1.5u l=80u ng=1
+xon4  on vbt n3 VDD sg13_lv_pmos w=1.5u l=80u ng=1
+xope  outp en_b ot VDD sg13_lv_pmos w=0.5u l=2u ng=1
+xone  outn en_b on VDD sg13_lv_pmos w=0.5u l=2u ng=1
+
+* ---- cascode gate leg ----------------------------------------------------------------------
+xkt   kt vbt VDD VDD sg13_lv_pmos w=1.5u l=240u ng=1    ; a third of a tail
+xkte  vk en_b kt VDD sg13_lv_pmos w=0.5u l=2u ng=1
+xkd   vk vk VSS VSS sg13_lv_nmos w=0.5u l=300u ng=1
+
+* ---- fold sink leg -------------------------------------------------------------------------
+* A quarter-scale replica of one fold branch. Its cascode shares vk, and the sink's gate is taken
+* from the top of the stack, so the replica sink sees the fold node's V_DS and the fold sinks
+* copy it exactly.
+xft1  f1 vbt VDD VDD sg13_lv_pmos w=1.5u l=80u ng=1     ; a third of a tail
+xft2  f2 vbt f1 VDD sg13_lv_pmos w=1.5u l=80u ng=1
+xft3  ft vbt f2 VDD sg13_lv_pmos w=1.5u l=80u ng=1
+xfte  fg en_b ft VDD sg13_lv_pmos w=0.5u l=2u ng=1
+xfk   fg vk fr VSS sg13_lv_nmos w=1.7u l=4u ng=1     ; the cascodes' density
+xfr   fr fg VSS VSS sg13_lv_nmos w=1.5u l=300u ng=1
+
+* ---- CM steering ---------------------------------------------------------------------------
+* As in gm_unit, with steering devices twice as wide, because the input units return up to 7 nA
+* a side.
+xsm   sn cmc VSS VSS sg13_lv_nmos w=0.3u l=50u ng=1
+* The enable's source sits one diode drop below VDD, only 0.43 V above its gate at the slow
+* corner, so it is short and wide. A 0.5u/2u switch there left the leg starved and stopped the
+* filter's operating point from converging.
+xse   sn en_b cp VDD sg13_lv_pmos w=2u l=0.5u ng=1
+xsd   cp cp VDD VDD sg13_lv_pmos w=2u l=100u ng=1
+xcp   outp cp VDD VDD sg13_lv_pmos w=1u l=100u ng=1
+xcn   outn cp VDD VDD sg13_lv_pmos w=1u l=100u ng=1
+
+.ends gm_input
