@@ -9,7 +9,7 @@ PYTHON  ?= python3
 
 # ---- build ---------------------------------------------------------------------------------------
 
-all: build/seq.vvp benches/testmode.sp
+all: build/seq.vvp benches/testmode.sp build/gds/gm_core.gds
 
 build/seq.vvp: rtl/seq.sv
 	mkdir -p build
@@ -17,6 +17,9 @@ build/seq.vvp: rtl/seq.sv
 
 benches/testmode.sp: benches/make_testmode.py
 	$(PYTHON) benches/make_testmode.py
+
+build/gds/gm_core.gds: layout/gm_core.py
+	$(PYTHON) layout/gm_core.py $@
 
 # ---- own tests -----------------------------------------------------------------------------------
 

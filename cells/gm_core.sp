@@ -21,10 +21,4 @@ xb2  dp g s2 inn sg13_lv_pmos w=25u l=40u ng=5
 xdl  VDD VDD VDD VDD sg13_lv_pmos w=5u l=40u ng=1
 xdr  VDD VDD VDD VDD sg13_lv_pmos w=5u l=40u ng=1
 
-* n-well to substrate, estimated
-* Each input net carries six 5u x 40u fingers in wells of about 1700 um^2 and 400 um of edge.
-* At 0.1 fF/um^2 and 0.5 fF/um that is about 0.37 pF, placed as a cap_cmim until the core is extracted.
-xcwp inp VSS cap_cmim w=15.7u l=15.7u
-xcwn inn VSS cap_cmim w=15.7u l=15.7u
-
 .ends gm_core
