@@ -44,5 +44,8 @@ tables:
 budget:
 	$(MAKE) -C tables budget
 
+doc/plots/gm_core.png: layout/plot_gm_core.py build/gds/gm_core.gds
+	klayout -zz -r layout/plot_gm_core.py -rd gds=build/gds/gm_core.gds -rd png=$@
+
 clean:
 	rm -rf build

@@ -21,4 +21,10 @@ xb2  dp g s2 inn sg13_lv_pmos w=25u l=40u ng=5
 xdl  VDD VDD VDD VDD sg13_lv_pmos w=5u l=40u ng=1
 xdr  VDD VDD VDD VDD sg13_lv_pmos w=5u l=40u ng=1
 
+* n-well to substrate, outside the core
+* The drawn wells hold 1747 um^2 and 520 um of edge on each of inp and inn. Magic's IHP rules give
+* a well no capacitance, so the extracted core has only about 10 fF of wiring from each input to
+* VSS. The junction must stay as an estimate in gm_unit: 0.37 pF a net at zero bias (0.31 pF at
+* 0.35 V reverse) from the kit's NWell junction data, 70 aF/um^2 and 0.47 fF/um (ddnwpsub).
+
 .ends gm_core

@@ -27,23 +27,21 @@ M3_LABEL = (30, 25)
 GRID          = 0.005
 CONT_SIZE     = 0.16    # Cnt.a
 CONT_SPACE    = 0.18    # Cnt.b
-CONT_TO_GATE  = 0.11    # Cnt.f
-POLY_CONT_GAP = 0.14    # Cnt.e, poly contact to Activ
-GATE_ENDCAP   = 0.18    # Gat.c
 VIA_SIZE      = 0.19    # V1.a, Vn.a
+GATE_ENDCAP   = 0.18    # Gat.c
+PSD_ON_GATE   = 0.3     # pSD.i
 NWELL_SPACE   = 1.8     # NW.b1, wells on different nets
 NWELL_TO_PTAP = 0.24    # NW.f
-PSD_ON_GATE   = 0.3     # pSD.i
-TIE_REACH     = 20.0    # LU.a and LU.b
-TIE_CONT_GAP  = 6.0     # LU.c, LU.d, tie Activ beyond its last contact
+TIE_REACH     = 20.0    # LU.a, LU.b
+TIE_CONT_GAP  = 6.0     # LU.c, LU.d
 
-# Wide-line spacing: (width above which, parallel run above which, space)
+# wide-line spacing: (width above, parallel run above, space)
+MIN_SPACE  = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21}
 WIDE_SPACE = {
     "Metal1": [(0.3, 1.0, 0.22), (10.0, 10.0, 0.6)],     # M1.e, M1.f
     "Metal2": [(0.39, 1.0, 0.24), (10.0, 10.0, 0.6)],    # Mn.e, Mn.f
     "Metal3": [(0.39, 1.0, 0.24), (10.0, 10.0, 0.6)],
 }
-MIN_SPACE = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21}
 
 # ---- devices -------------------------------------------------------------------------------------
 FINGER_W = 5.0
@@ -57,30 +55,27 @@ ROWS = [
     ("xb2", BIG, "inn", "s2", "dp"),
     ("xa2", 1,   "inp", "s2", "dn"),
 ]
-PORTS = ["inp", "inn", "s1", "s2", "dp", "dn", "g", "VDD", "VSS"]
 
-# ---- geometry (um, about a row's active centre) --------------------------------------------------
-SD_WIDTH     = 0.5     # diffusion between gates and at the ends
-STRAP_WIDTH  = 0.26    # Metal1 over a contact column
-STRAP_REACH  = 2.3     # half height of the S/D straps
-GATE_TOP     = 3.0     # poly extension holding the gate contacts
-GATE_CONT_Y  = FINGER_W / 2 + 0.2
-NTAP_GAP     = 0.5     # P+ Activ to the well tie
-NTAP_HEIGHT  = 0.6
-WELL_MARGIN  = 0.5     # well beyond its Activ
-DUMMY_GAP    = WELL_MARGIN + 2.0 + WELL_MARGIN
-PTAP_HEIGHT  = 0.5
-TIE_PITCH    = 1.0     # contacts along a tie
-TRACK_WIDTH  = 0.8
-TRACK_THIN   = 0.56
-SPINE_WIDTH  = 0.6
+# ---- geometry (um, from a row's active centre) ---------------------------------------------------
+SD_WIDTH    = 0.5      # diffusion between gates and at the ends
+STRAP_WIDTH = 0.26     # Metal1 over a contact line
+STRAP_REACH = 2.3      # half height of the S/D straps
+GATE_CONT_Y = FINGER_W / 2 + 0.2
+GATE_TOP    = FINGER_W / 2 + 0.5
+NTAP_GAP    = 0.5      # P+ Activ to the well tie
+NTAP_HEIGHT = 0.6
+WELL_MARGIN = 0.5      # well beyond its Activ
+WELL_GAP    = NWELL_SPACE + 0.2
+PTAP_HEIGHT = 0.5
+TIE_PITCH   = 1.0      # contacts along a tie or a gate
+TRACK_WIDTH = 0.8
+TRACK_THIN  = 0.56
+SPINE_WIDTH = 0.6
 
-# Metal2 tracks over each row: net role, centre, width
-TRACKS = [("gate", FINGER_W / 2 + 0.28, TRACK_THIN), ("vdd", 1.2, TRACK_WIDTH), ("source", 0.0, TRACK_WIDTH),
-          ("drain", -1.2, TRACK_WIDTH), ("well", -(FINGER_W / 2 + NTAP_GAP + NTAP_HEIGHT / 2), TRACK_THIN)]
-
-# Metal3 spines, mirrored about x = 0 so that each pair of nets sees the same neighbours
-SPINES = ["inp", "dn", "s1", "VDD", "g", "VSS", "s2", "dp", "inn"]
+WELL_ABOVE  = FINGER_W / 2 + WELL_MARGIN
+WELL_BELOW  = FINGER_W / 2 + NTAP_GAP + NTAP_HEIGHT + WELL_MARGIN
+GATE_Y      = GATE_CONT_Y + CONT_SIZE / 2
+TIE_Y       = -(FINGER_W / 2 + NTAP_GAP + NTAP_HEIGHT / 2)
 
 
 def snap(value):
@@ -96,12 +91,49 @@ def wide_space(metal, width, run):
     return space
 
 
+# Metal2 tracks over a row (role, centre, width) and Metal3 spines. The spines are mirrored about
+# x = 0, so that each pair of nets sees the same neighbours.
+TRACK_PITCH = TRACK_WIDTH + wide_space("Metal2", TRACK_WIDTH, FINGER_L)
+TRACKS      = [("gate", GATE_Y, TRACK_THIN), ("vdd", TRACK_PITCH, TRACK_WIDTH), ("source", 0.0, TRACK_WIDTH),
+               ("drain", -TRACK_PITCH, TRACK_WIDTH), ("well", TIE_Y, TRACK_THIN)]
+SPINES      = ["inp", "dn", "s1", "VDD", "g", "VSS", "s2", "dp", "inn"]
+
+
+def centroid(points):
+    return (sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points))
+
+
+def spread(x0, x1, step):
+    count = max(1, int((x1 - x0) / step))
+    return [x0 + (k + 0.5) * (x1 - x0) / count for k in range(count)]
+
+
+def check_spacing(run):
+    """Tracks and straps keep the wide-line space of their widths over a row's run."""
+    ordered = sorted(TRACKS, key=lambda track: track[1])
+    for (_, low, low_width), (_, high, high_width) in zip(ordered, ordered[1:]):
+        gap = (high - high_width / 2) - (low + low_width / 2)
+        assert gap >= wide_space("Metal2", max(low_width, high_width), run), f"Metal2 tracks {gap:.3f} um apart"
+    gap = (GATE_Y - STRAP_WIDTH / 2) - STRAP_REACH
+    assert gap >= wide_space("Metal1", STRAP_WIDTH, FINGER_L), f"gate strip {gap:.3f} um from the straps"
+    assert FINGER_W + NTAP_GAP < TIE_REACH and TIE_PITCH < TIE_CONT_GAP
+
+
+def row_heights():
+    """Row centres that put the inp and inn fingers on one centroid in both axes.
+
+    Every row has the same orientation. The big rows sit as close as their wells allow, and the
+    single fingers go BIG times as far out, since BIG * (y_xa1 - y_xb2) = y_xb1 - y_xa2.
+    """
+    inner = (WELL_ABOVE + WELL_BELOW + WELL_GAP) / 2
+    return [BIG * inner, inner, -inner, -BIG * inner]
+
+
 class Drawing:
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
-        self.fingers = []    # (net of the well, x, y) of every input finger
-        self.wells = {}      # net: [polygon]
-        self.vias = []
+        self.fingers = []    # (well net, x, y) of every input finger
+        self.wells = {}      # net: [well rectangles]
 
     def box(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
@@ -131,10 +163,7 @@ class Drawing:
         for k in range(count):
             self.square(CONT, x, first + k * pitch, CONT_SIZE)
 
-    def via(self, layer, x, y):
-        self.square(layer, x, y, VIA_SIZE)
-
-    # ---- one row of fingers sharing diffusion ----------------------------------------------------
+    # ---- fingers sharing diffusion ---------------------------------------------------------------
     def fingers_row(self, x_left, y, count, well, dummy=False):
         """count fingers from x_left, source first. A dummy ties every terminal to its well tie."""
         pitch = FINGER_L + SD_WIDTH
@@ -143,75 +172,65 @@ class Drawing:
         self.box(ACTIV, x_left, y - half, x_right, y + half)
         self.box(PSD, x_left - PSD_ON_GATE, y - half - PSD_ON_GATE, x_right + PSD_ON_GATE, y + half + PSD_ON_GATE)
 
-        # gates and their contacts
+        # gates
         for k in range(count):
             gate_left = x_left + SD_WIDTH + k * pitch
             self.box(GATPOLY, gate_left, y - half - GATE_ENDCAP, gate_left + FINGER_L, y + GATE_TOP)
             self.contacts(gate_left + 0.3, y + GATE_CONT_Y, gate_left + FINGER_L - 0.3, y + GATE_CONT_Y + CONT_SIZE)
             if not dummy:
                 self.fingers.append((well, gate_left + FINGER_L / 2, y))
-        gate_y = y + GATE_CONT_Y + CONT_SIZE / 2
         inset = 0 if dummy else SD_WIDTH
-        self.box(METAL1, x_left + inset, gate_y - STRAP_WIDTH / 2, x_right - inset, gate_y + STRAP_WIDTH / 2)
+        self.box(METAL1, x_left + inset, y + GATE_Y - STRAP_WIDTH / 2, x_right - inset, y + GATE_Y + STRAP_WIDTH / 2)
 
         # source and drain straps
         centres = []
         for k in range(count + 1):
             x = x_left + SD_WIDTH / 2 + k * pitch
             self.contact_column(x, y - STRAP_REACH + 0.05, y + STRAP_REACH - 0.05)
-            top = gate_y if dummy else y + STRAP_REACH
-            bottom = y - half - NTAP_GAP - NTAP_HEIGHT / 2 if dummy else y - STRAP_REACH
+            top, bottom = (y + GATE_Y, y + TIE_Y) if dummy else (y + STRAP_REACH, y - STRAP_REACH)
             self.box(METAL1, x - STRAP_WIDTH / 2, bottom, x + STRAP_WIDTH / 2, top)
             centres.append(x)
 
-        # well tie along the bottom, and the well
-        tie_top = y - half - NTAP_GAP
+        # well tie and well
+        tie_top = y + TIE_Y + NTAP_HEIGHT / 2
         self.box(ACTIV, x_left, tie_top - NTAP_HEIGHT, x_right, tie_top)
         self.contacts(x_left + 0.1, tie_top - NTAP_HEIGHT, x_right - 0.1, tie_top)
-        tie_y = tie_top - NTAP_HEIGHT / 2
-        self.box(METAL1, x_left, tie_y - STRAP_WIDTH / 2, x_right, tie_y + STRAP_WIDTH / 2)
-        shape = self.box(NWELL, x_left - WELL_MARGIN, tie_top - NTAP_HEIGHT - WELL_MARGIN, x_right + WELL_MARGIN, y + half + WELL_MARGIN)
+        self.box(METAL1, x_left, y + TIE_Y - STRAP_WIDTH / 2, x_right, y + TIE_Y + STRAP_WIDTH / 2)
+        shape = self.box(NWELL, x_left - WELL_MARGIN, y - WELL_BELOW, x_right + WELL_MARGIN, y + WELL_ABOVE)
         self.wells.setdefault(well, []).append(shape)
-        assert FINGER_W + NTAP_GAP < TIE_REACH and TIE_PITCH < TIE_CONT_GAP
-        return centres, gate_y, tie_y, x_right
+        return centres, x_right
 
-    def track_y(self, y, role):
-        return next(y + centre for name, centre, _ in TRACKS if name == role)
-
-    def vias1(self, x, y):
-        self.via(VIA1, x, y)
-
-    def row(self, name, count, well, source, drain, y):
-        """A device row closed by a dummy at each end, with its Metal2 tracks."""
+    def row(self, count, well, source, drain, y):
+        """A device row closed by a dummy at each end, and its Metal2 tracks. Returns {net: track y}."""
         pitch = FINGER_L + SD_WIDTH
-        length = count * pitch + SD_WIDTH
-        x_left = -length / 2
-        centres, gate_y, tie_y, x_right = self.fingers_row(x_left, y, count, well)
+        x_left = -(count * pitch + SD_WIDTH) / 2
+        tracks = {role: y + centre for role, centre, _ in TRACKS}
+        centres, x_right = self.fingers_row(x_left, y, count, well)
         for k, x in enumerate(centres):
-            self.vias1(x, self.track_y(y, "source" if k % 2 == 0 else "drain"))
+            self.square(VIA1, x, tracks["source" if k % 2 == 0 else "drain"], VIA_SIZE)
         for x in spread(x_left + SD_WIDTH, x_right - SD_WIDTH, 5.0):
-            self.vias1(x, gate_y)
-            self.vias1(x, tie_y)
+            self.square(VIA1, x, tracks["gate"], VIA_SIZE)
+            self.square(VIA1, x, tracks["well"], VIA_SIZE)
 
         # dummies, each in a well of its own on VDD
         dummy_length = pitch + SD_WIDTH
-        ends = []
-        for start in (x_left - DUMMY_GAP - dummy_length, x_right + DUMMY_GAP):
-            straps, _, _, end = self.fingers_row(start, y, 1, "VDD", dummy=True)
+        gap = 2 * WELL_MARGIN + WELL_GAP
+        starts = (x_left - gap - dummy_length, x_right + gap)
+        for start in starts:
+            straps, _ = self.fingers_row(start, y, 1, "VDD", dummy=True)
             for x in straps:
-                self.vias1(x, self.track_y(y, "vdd"))
-            ends.append((start, end))
-        x0, x1 = ends[0][0], ends[1][1]
+                self.square(VIA1, x, tracks["vdd"], VIA_SIZE)
 
         # tracks run the whole row, so that every spine crosses them
+        x0, x1 = starts[0], starts[1] + dummy_length
+        check_spacing(x1 - x0)
         for role, centre, width in TRACKS:
             self.box(METAL2, x0, y + centre - width / 2, x1, y + centre + width / 2)
         nets = {"gate": "g", "vdd": "VDD", "source": source, "drain": drain, "well": well}
-        return x0 - WELL_MARGIN, x1 + WELL_MARGIN, {nets[role]: self.track_y(y, role) for role, _, _ in TRACKS}
+        return x0 - WELL_MARGIN, x1 + WELL_MARGIN, {nets[role]: at for role, at in tracks.items()}
 
-    # ---- substrate ties ----------------------------------------------------------------------------
-    def ptap(self, x0, y0, x1, y1, clear=0.0):
-        """A P+ tie on VSS. Its contacts keep clear of the ends, where crossing ties bring their own."""
+    def ptap(self, x0, y0, x1, y1, clear):
+        """A P+ substrate tie. Its contacts keep clear of the ends, where crossing ties bring their own."""
         self.box(ACTIV, x0, y0, x1, y1)
         self.box(PSD, x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
         if (x1 - x0) > (y1 - y0):
@@ -222,85 +241,63 @@ class Drawing:
             self.box(METAL1, (x0 + x1) / 2 - STRAP_WIDTH / 2, y0, (x0 + x1) / 2 + STRAP_WIDTH / 2, y1)
 
 
-def spread(x0, x1, step):
-    count = max(1, int((x1 - x0) / step))
-    return [x0 + (k + 0.5) * (x1 - x0) / count for k in range(count)]
-
-
-def row_centres():
-    """Row heights that put the inp and inn fingers on one centroid in both axes.
-
-    All rows share one orientation, so the big rows sit as close as their wells allow, and the
-    single fingers go BIG times as far out: BIG * (y_xa1 - y_xb2) = y_xb1 - y_xa2.
-    """
-    top = FINGER_W / 2 + WELL_MARGIN
-    bottom = FINGER_W / 2 + NTAP_GAP + NTAP_HEIGHT + WELL_MARGIN
-    inner = (top + bottom + NWELL_SPACE + 0.2) / 2
-    return [BIG * inner, inner, -inner, -BIG * inner]
-
-
-def centroid(points):
-    return (sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points))
-
-
 def draw():
     drawing = Drawing("gm_core")
-    heights = row_centres()
+    heights = row_heights()
     extents, crossings = [], []
-    for (name, count, well, source, drain), y in zip(ROWS, heights):
-        x0, x1, tracks = drawing.row(name, count, well, source, drain, y)
+    for (_, count, well, source, drain), y in zip(ROWS, heights):
+        x0, x1, tracks = drawing.row(count, well, source, drain, y)
         extents.append((x0, x1))
         crossings.append(tracks)
 
-    # ---- substrate tie ring and rows ----
-    # Only P+ sits in the wells, so LU.b has no N+ to reach. The ring and the rows between the
-    # device rows still tie the substrate to VSS within TIE_REACH of every well.
-    x_low = min(x0 for x0, _ in extents) - NWELL_TO_PTAP - 0.5
-    x_high = max(x1 for _, x1 in extents) + NWELL_TO_PTAP + 0.5
-    top = heights[0] + GATE_TOP + 0.75
-    bottom = heights[-1] - (FINGER_W / 2 + NTAP_GAP + NTAP_HEIGHT + WELL_MARGIN) - 0.75 - PTAP_HEIGHT
-    gaps = [top]
+    # ---- substrate ties ----
+    # The wells hold the only N+ (their ties), so LU.b finds nothing to reach. A ring and a row in
+    # every gap between device rows still tie the substrate to VSS beside every well.
+    margin = NWELL_TO_PTAP + 0.5
+    x_low = min(x0 for x0, _ in extents) - margin
+    x_high = max(x1 for _, x1 in extents) + margin
+    rows = [heights[0] + max(WELL_ABOVE, GATE_TOP) + margin]
     for upper, lower in zip(heights, heights[1:]):
-        well_bottom = upper - (FINGER_W / 2 + NTAP_GAP + NTAP_HEIGHT + WELL_MARGIN)
-        well_top = lower + FINGER_W / 2 + WELL_MARGIN
-        gaps.append((well_bottom + well_top - PTAP_HEIGHT) / 2)
-    gaps.append(bottom)
-    for y in gaps:
-        drawing.ptap(x_low, y, x_high, y + PTAP_HEIGHT, clear=PTAP_HEIGHT + 0.3)
+        rows.append((upper - WELL_BELOW + lower + WELL_ABOVE - PTAP_HEIGHT) / 2)
+    rows.append(heights[-1] - WELL_BELOW - margin - PTAP_HEIGHT)
+    clear = PTAP_HEIGHT + 0.3
+    for y in rows:
+        drawing.ptap(x_low, y, x_high, y + PTAP_HEIGHT, clear)
     for x in (x_low, x_high - PTAP_HEIGHT):
-        for upper, lower in zip(gaps, gaps[1:]):
-            drawing.ptap(x, lower, x + PTAP_HEIGHT, upper + PTAP_HEIGHT, clear=PTAP_HEIGHT + 0.3)
-    assert max(b - a for a, b in zip(gaps[1:], gaps)) < 2 * TIE_REACH
+        for upper, lower in zip(rows, rows[1:]):
+            drawing.ptap(x, lower, x + PTAP_HEIGHT, upper + PTAP_HEIGHT, clear)
+    assert max(upper - lower for upper, lower in zip(rows, rows[1:])) < 2 * TIE_REACH
+    bottom, top = rows[-1], rows[0] + PTAP_HEIGHT
 
-    # ---- spines on Metal3 ----
+    # ---- spines ----
     pitch = SPINE_WIDTH + wide_space("Metal3", SPINE_WIDTH, top - bottom)
     for k, net in enumerate(SPINES):
         x = (k - (len(SPINES) - 1) / 2) * pitch
-        drawing.box(METAL3, x - SPINE_WIDTH / 2, bottom, x + SPINE_WIDTH / 2, top + PTAP_HEIGHT)
+        drawing.box(METAL3, x - SPINE_WIDTH / 2, bottom, x + SPINE_WIDTH / 2, top)
         for tracks in crossings:
             if net in tracks:
-                drawing.via(VIA2, x, tracks[net])
+                drawing.square(VIA2, x, tracks[net], VIA_SIZE)
         if net == "VSS":
-            for y in gaps:
+            for y in rows:
                 centre = y + PTAP_HEIGHT / 2
-                drawing.via(VIA1, x, centre)
-                drawing.box(METAL2, x - 0.3, centre - 0.3, x + 0.3, centre + 0.3)
-                drawing.via(VIA2, x, centre)
-        drawing.cell.add(gdstk.Label(net, (snap(x), snap(top)), layer=M3_LABEL[0], texttype=M3_LABEL[1]))
-    return drawing, (x_low, bottom, x_high, top + PTAP_HEIGHT)
+                drawing.square(VIA1, x, centre, VIA_SIZE)
+                drawing.square(METAL2, x, centre, SPINE_WIDTH)
+                drawing.square(VIA2, x, centre, VIA_SIZE)
+        drawing.cell.add(gdstk.Label(net, (snap(x), snap(top - PTAP_HEIGHT)), layer=M3_LABEL[0], texttype=M3_LABEL[1]))
+    return drawing, (x_low, bottom, x_high, top)
 
 
 def report(drawing, bounds):
     for net in ("inp", "inn"):
         points = [(x, y) for well, x, y in drawing.fingers if well == net]
         x, y = centroid(points)
-        print(f"centroid {net:3s} = ({x:.4f}, {y:.4f}) um over {len(points)} fingers")
+        print(f"centroid {net} = ({round(x, 4) + 0.0:.4f}, {round(y, 4) + 0.0:.4f}) um over {len(points)} fingers")
     for net in ("inp", "inn"):
         area = sum(shape.area() for shape in drawing.wells[net])
         edge = sum(shape.perimeter() for shape in drawing.wells[net])
-        print(f"nwell {net:3s} = {area:.1f} um^2, {edge:.1f} um of edge")
+        print(f"nwell {net} = {area:.1f} um^2 and {edge:.1f} um of edge in {len(drawing.wells[net])} wells")
     width, height = bounds[2] - bounds[0], bounds[3] - bounds[1]
-    print(f"area     = {width:.2f} um x {height:.2f} um = {width * height:.0f} um^2")
+    print(f"area = {width:.2f} um x {height:.2f} um = {width * height:.0f} um^2")
 
 
 def main():
