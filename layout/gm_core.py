@@ -123,7 +123,9 @@ def row_heights():
     """Row centres that put the inp and inn fingers on one centroid in both axes.
 
     Every row has the same orientation. The big rows sit as close as their wells allow, and the
-    single fingers go BIG times as far out, since BIG * (y_xa1 - y_xb2) = y_xb1 - y_xa2.
+    single fingers go BIG times as far out, since BIG * (y_xa1 - y_xb2) = y_xb1 - y_xa2. Each
+    sub-pair's own two devices then sit about 18 um apart in y, so a threshold gradient along y
+    still leaves an input offset near 36 um times the gradient over eta.
     """
     inner = (WELL_ABOVE + WELL_BELOW + WELL_GAP) / 2
     return [BIG * inner, inner, -inner, -BIG * inner]
