@@ -260,6 +260,41 @@ def testmode_errors(time, clock, output, unit_inputs, unit_currents, conductance
     return errors
 
 
+# ---- load knee -----------------------------------------------------------------------------------
+
+def load_knee(vds, current, vcm, swing, fraction=0.9, fit=(0.45, 0.55)):
+    """Knee of an NMOS load, and its Early voltage at the low peak vcm - swing of the node.
+
+    The knee is the last rise of the Early voltage ID/gds through `fraction` of the straight
+    saturation line through its values at the two `fit` voltages, below the first of them.
+    """
+    order = np.argsort(vds)
+    vds, current = vds[order], current[order]
+    if np.any(np.diff(vds) <= 0):
+        raise MeasureError("repeated drain voltages in the sweep")
+    if np.any(current <= 0):
+        raise MeasureError("load current is not positive into the drain")
+    if vds[0] > 0.1 or vds[-1] < fit[1]:
+        raise MeasureError(f"the sweep {vds[0]}..{vds[-1]} V does not span 0.1 V..{fit[1]} V")
+    early = current / np.gradient(current, vds)
+    low, high = np.interp(fit, vds, early)
+    ratio = early / (low + (vds - fit[0]) * (high - low) / (fit[1] - fit[0]))
+    below = np.nonzero((ratio < fraction) & (vds < fit[0]))[0]
+    if len(below) == 0 or ratio[0] >= fraction:
+        raise MeasureError("the load is saturated over the whole sweep, no knee")
+    i = below[-1]
+    knee = vds[i] + (fraction - ratio[i]) * (vds[i + 1] - vds[i]) / (ratio[i + 1] - ratio[i])
+    peak = vcm - swing
+    if not vds[0] <= peak <= vds[-1]:
+        raise MeasureError(f"the low peak {peak} V lies outside the sweep")
+    return {
+        "knee_v": knee,
+        "margin_v": peak - knee,
+        "va_low_v": float(np.interp(peak, vds, early)),
+        "load_current_na": float(np.interp(peak, vds, current)) * 1e9,
+    }
+
+
 # ---- commands ------------------------------------------------------------------------------------
 
 def command_unit(arguments):
@@ -331,6 +366,16 @@ def command_testmode(arguments):
     print(f"err_mv = {max(errors.values()):.5f}")
 
 
+def command_knee(arguments):
+    data = read_table(arguments.file, 2)
+    vcm = data[:, 2]
+    if np.ptp(vcm) > 1e-9:
+        raise MeasureError(f"{arguments.file}: vcm is not one value")
+    figures = load_knee(data[:, 0], data[:, 1], vcm[0], arguments.swing)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -375,6 +420,11 @@ def main(argv=None):
     testmode.add_argument("--g-unit", type=float, required=True)
     testmode.add_argument("--g-input", type=float, required=True)
     testmode.set_defaults(run=command_testmode)
+
+    knee = commands.add_parser("knee")
+    knee.add_argument("file")
+    knee.add_argument("--swing", type=float, required=True, help="low peak of the node below vcm, V")
+    knee.set_defaults(run=command_knee)
 
     arguments = parser.parse_args(argv)
     try:

@@ -325,6 +325,40 @@ def test_testmode_missing_edges():
            {unit: 40e-9 for unit in measure.STATES[1:]})
 
 
+# ---- load knee -----------------------------------------------------------------------------------
+
+def knee_sweep(width):
+    """Drain sweep of a load whose Early voltage is (8 + 15 V) (1 - exp(-V / width))."""
+    vds = np.arange(0.02, 0.6005, 0.001)
+    early = (8 + 15 * vds) * (1 - np.exp(-vds / width))
+    steps = np.diff(vds) * 0.5 * (1 / early[1:] + 1 / early[:-1])
+    return vds, 20e-9 * np.exp(np.concatenate([[0], np.cumsum(steps)]))
+
+
+def test_knee_known_answer():
+    # the ratio to the saturation line is 1 - exp(-V / width), so the knee is width ln 10
+    vds, current = knee_sweep(0.06)
+    figures = measure.load_knee(vds, current, 0.38, 0.08)
+    close(figures["knee_v"], 0.06 * math.log(10), 2e-3)
+    close(figures["margin_v"], 0.30 - 0.06 * math.log(10), 2e-3)
+    close(figures["va_low_v"], (8 + 15 * 0.30) * (1 - math.exp(-5)), 0.05)
+    close(figures["load_current_na"], 1e9 * np.interp(0.30, vds, current), 1e-6)
+    # half the width halves the knee, and the sweep order does not matter
+    vds, current = knee_sweep(0.03)
+    close(measure.load_knee(vds, current, 0.38, 0.08)["knee_v"], 0.03 * math.log(10), 2e-3)
+    reverse = measure.load_knee(vds[::-1], current[::-1], 0.38, 0.08)
+    close(reverse["knee_v"], 0.03 * math.log(10), 2e-3)
+
+
+def test_knee_bad_sweeps():
+    vds, current = knee_sweep(0.06)
+    # current of the wrong sign, a load saturated from the start, and a peak off the sweep
+    raises(measure.load_knee, vds, -current, 0.38, 0.08)
+    raises(measure.load_knee, vds, 20e-9 * (1 + vds / 8), 0.38, 0.08)
+    raises(measure.load_knee, vds, current, 0.70, 0.08)
+    raises(measure.load_knee, vds[:300], current[:300], 0.38, 0.08)
+
+
 # ---- files ---------------------------------------------------------------------------------------
 
 def test_missing_and_garbled_files():
@@ -341,5 +375,7 @@ def test_missing_and_garbled_files():
         raises(measure.read_table, wide, 1)
         assert measure.main(["thd", os.path.join(folder, "absent.txt")]) == 1
         assert measure.main(["icmr", garbled, "--vdd", "1.0", "--bulk", "1", "--vsb", "1"]) == 1
+        assert measure.main(["knee", os.path.join(folder, "absent.txt"), "--swing", "0.08"]) == 1
+        assert measure.main(["knee", garbled, "--swing", "0.08"]) == 1
     finally:
         shutil.rmtree(folder)
