@@ -5,7 +5,7 @@
 SIGNOFF ?= signoff
 PYTHON  ?= python3
 
-.PHONY: all test signoff unit tables budget clean
+.PHONY: all test signoff unit crossings tables budget clean
 
 # ---- build ---------------------------------------------------------------------------------------
 
@@ -34,6 +34,18 @@ signoff: all
 
 unit:
 	$(SIGNOFF) sim signoff/leawell.toml unit --corner tt
+
+# Each block's shortest bench at the crossing corners. The figures are kept even when a run fails.
+CROSSING_CORNERS ?= slow_hot,slow_high,fast_low,fast_low_cold,slow_bcs,fast_wcs
+CROSSING_BENCHES ?= unit ac icmr cmfb_loop buffer_loop bus vcm
+
+crossings:
+	mkdir -p build/crossings
+	$(SIGNOFF) sim flow/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+	    --out build/crossings/runs -j 2 > build/crossings/figures.txt 2>&1; \
+	status=$$?; cat build/crossings/figures.txt; \
+	cp build/crossings/runs/spec/values.csv build/crossings/runs/spec/table.md build/crossings/; \
+	exit $$status
 
 tables:
 	$(MAKE) -C tables tables

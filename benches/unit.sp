@@ -6,6 +6,7 @@
 * settles to at the typical corner; the differential current does not depend on it to first order.
 .include $ROOT/cells/gm_core.sp
 .include $ROOT/cells/gm_unit.sp
+.include $ROOT/cells/vcm_ref.sp
 .include $ROOT/cells/bias.sp
 
 vdd   VDD 0 {vdd}

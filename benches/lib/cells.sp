@@ -5,6 +5,7 @@
 .include $ROOT/cells/gm_core.sp
 .include $ROOT/cells/gm_unit.sp
 .include $ROOT/cells/cmfb.sp
+.include $ROOT/cells/vcm_ref.sp
 .include $ROOT/cells/bias.sp
 .include $ROOT/cells/tgate.sp
 .include $ROOT/cells/testbus.sp
