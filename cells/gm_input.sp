@@ -15,6 +15,13 @@
 
 xcore inp inn s1 s2 fp fn g VDD VSS gm_core              ; fp carries +G(inp-inn)
 
+* ---- n-well to substrate, estimated ------------------------------------------------------------
+* The core's extraction holds no well junction, so its two n-wells on each input (1747 um^2 and
+* 520 um of edge a net, about 0.37 pF at zero bias from the kit's NWell junction data) stay here
+* as an estimate, placed as a cap_cmim.
+xcwp  inp VSS cap_cmim w=15.7u l=15.7u
+xcwn  inn VSS cap_cmim w=15.7u l=15.7u
+
 * ---- tails ---------------------------------------------------------------------------------
 xt1   t1 vbt VDD VDD sg13_lv_pmos w=1.5u l=80u ng=1    ; 30 nA from vbti
 xt2   t2 vbt VDD VDD sg13_lv_pmos w=1.5u l=80u ng=1

@@ -16,6 +16,13 @@
 
 xcore inp inn s1 s2 outp outn g VDD VSS gm_core           ; dp carries +G(inp-inn)
 
+* ---- n-well to substrate, estimated ------------------------------------------------------------
+* The core's extraction holds no well junction, so its two n-wells on each input (1747 um^2 and
+* 520 um of edge a net, about 0.37 pF at zero bias from the kit's NWell junction data) stay here
+* as an estimate, placed as a cap_cmim.
+xcwp  inp VSS cap_cmim w=15.7u l=15.7u
+xcwn  inn VSS cap_cmim w=15.7u l=15.7u
+
 * ---- tails ---------------------------------------------------------------------------------
 * The doublet's sub-pairs split their tails 4:1 at rest, so 0.6 of any tail mismatch reaches the
 * output. Tails therefore run near strong inversion with 120 um^2 each, like the loads.
