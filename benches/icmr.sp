@@ -27,7 +27,10 @@ let vhi = v(smpp)-v(smpn)
 alter vd dc = -5m
 dc vcmin 0 $supply 0.025
 let vlo = v(smpp)-v(smpn)
-let gain_db = db((dc1.vhi-vlo)/10m)
+* A sweep point where the output inverts or dies is clamped to a gain of 1e-9, so it reads -180 dB
+* and fails, rather than stopping the run with a negative argument to db().
+let rise = dc1.vhi-vlo
+let gain_db = db((rise+abs(rise))/2/10m + 1e-9)
 
 * forward V_S - V_B of every input device of U1a, U1b and the extra unit
 let s1a = v(xdut.xfilt.xu1a.s1)

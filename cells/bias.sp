@@ -20,9 +20,9 @@ xtr   vbt vbt VDD VDD sg13_lv_pmos w=1.5u l=80u ng=1         ; tail-sized diode,
 * ---- input-unit tail bias vbti ----------------------------------------------------------------
 * U1a and U1b run 20% above the other units. Their extra G makes up the DC gain that the ten
 * units' output conductance takes from the ladder (about 5 go/G at G/go near 34).
-xm6   n2 ibias VDD VDD sg13_lv_pmos w=1.16u l=20u ng=1       ; 39 nA
-xn3   n2 n2 VSS VSS sg13_lv_nmos w=0.58u l=40u ng=1
-xn4   vbti n2 VSS VSS sg13_lv_nmos w=0.58u l=40u ng=1
+xm6   n2 ibias VDD VDD sg13_lv_pmos w=1.05u l=20u ng=1       ; 35 nA
+xn3   n2 n2 VSS VSS sg13_lv_nmos w=0.525u l=40u ng=1
+xn4   vbti n2 VSS VSS sg13_lv_nmos w=0.525u l=40u ng=1
 xti   vbti vbti VDD VDD sg13_lv_pmos w=1.5u l=80u ng=1       ; tail-sized diode, 30 nA
 
 * ---- level-shift bias, internal units (vls) and input units (vlsi) ------------------------

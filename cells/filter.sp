@@ -76,22 +76,29 @@ xcm4  x4p x4n vcm cmo4 vbp VDD VSS cmfb
 
 * ---- node capacitors, anti-parallel MIM halves -----------------------------------------------
 * C1 = C4 = 15.5 pF and C2 = C3 = 37.5 pF, each as two halves with the bottom plate on opposite
-* nodes so that both sides see the same parasitic. C1's floating part is 14.5 pF because X1 also
-* carries 2 pF a side to VSS, which counts as 1 pF across the node.
-xc1a  x1p x1n cap_cmim w=69.5u  l=69.5u
-xc1b  x1n x1p cap_cmim w=69.5u  l=69.5u
-xc2a  x2p x2n cap_cmim w=111.8u l=111.8u
-xc2b  x2n x2p cap_cmim w=111.8u l=111.8u
-xc3a  x3p x3n cap_cmim w=111.8u l=111.8u
-xc3b  x3n x3p cap_cmim w=111.8u l=111.8u
-xc4a  x4p x4n cap_cmim w=71.9u  l=71.9u
-xc4b  x4n x4p cap_cmim w=71.9u  l=71.9u
+* nodes so that both sides see the same parasitic. Each node's grounded CM capacitance counts
+* as half its value across the node, so the floating parts are 13.0, 37.25, 37.25 and 15.0 pF.
+xc1a  x1p x1n cap_cmim w=65.8u  l=65.8u
+xc1b  x1n x1p cap_cmim w=65.8u  l=65.8u
+xc2a  x2p x2n cap_cmim w=111.4u l=111.4u
+xc2b  x2n x2p cap_cmim w=111.4u l=111.4u
+xc3a  x3p x3n cap_cmim w=111.4u l=111.4u
+xc3b  x3n x3p cap_cmim w=111.4u l=111.4u
+xc4a  x4p x4n cap_cmim w=70.7u  l=70.7u
+xc4b  x4n x4p cap_cmim w=70.7u  l=70.7u
 
-* ---- CM capacitance of X1 ---------------------------------------------------------------------
-* Four units hang on cmi1, and their gates make the cmfb's output the loop's second pole. A
-* grounded 2 pF a side lowers the node's CM pole so that X1 keeps its margin.
-xg1p  x1p VSS cap_cmim w=36.5u l=36.5u
-xg1n  x1n VSS cap_cmim w=36.5u l=36.5u
+* ---- CM capacitance ---------------------------------------------------------------------------
+* The node is the CM loop's dominant pole, and each unit's steering diode is its second. X1
+* carries four units' steering, so it gets 5 pF a side, X4 1 pF and X2 and X3 0.5 pF, which puts
+* every loop's unity-gain frequency well below the steering diodes' poles.
+xg1p  x1p VSS cap_cmim w=57.7u l=57.7u
+xg1n  x1n VSS cap_cmim w=57.7u l=57.7u
+xg2p  x2p VSS cap_cmim w=18.3u l=18.3u
+xg2n  x2n VSS cap_cmim w=18.3u l=18.3u
+xg3p  x3p VSS cap_cmim w=18.3u l=18.3u
+xg3n  x3n VSS cap_cmim w=18.3u l=18.3u
+xg4p  x4p VSS cap_cmim w=25.8u l=25.8u
+xg4n  x4n VSS cap_cmim w=25.8u l=25.8u
 
 * ---- bottom plate and wiring, estimated ------------------------------------------------------
 * Bottom plate about 1% of each half, plus 50 fF of wiring a side. The kit's cap_cmim has no

@@ -10,6 +10,7 @@
 * at the top of the range.
 *
 * Every bias gate of the fold comes from a leg of the unit's own, cut on the PMOS side by en_b.
+* In a disabled unit the legs' diodes then pull the sink and cascode gates to VSS.
 
 .subckt gm_input inp inn outp outn cmc en en_b vbt vls VDD VSS
 
@@ -39,40 +40,32 @@ xlke  g en lk VSS sg13_lv_nmos w=0.3u l=4u ng=1
 xgoff g en VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1
 
 * ---- fold sinks ----------------------------------------------------------------------------
-* Four 1.5u/300u devices a side, 1800 um^2 at about 37 nA, because their gm over G (about 12)
-* refers their mismatch and noise to the input. The pair's 27 nA and 15 nA of cascode current flow
-* in each side. The replica below is one such device, since wider lv NMOS devices carry more
-* current per square and a single 6 um sink copied 4.7 times instead of 4.
+* Two 1.5u/300u devices a side, 900 um^2 at about 62 nA, sized for offset against gate leakage.
+* Their gm over G (about 16) refers their mismatch and noise to the input. The gates on fg leak
+* about 0.6 pA/um^2 at ff 70 C, which the replica leg cannot supply at low currents: with four
+* devices a side and a quarter-scale replica the sinks lost 15% of their current there.
 xfp1  fp fg VSS VSS sg13_lv_nmos w=1.5u l=300u ng=1
 xfp2  fp fg VSS VSS sg13_lv_nmos w=1.5u l=300u ng=1
-xfp3  fp fg VSS VSS sg13_lv_nmos w=1.5u l=300u ng=1
-xfp4  fp fg VSS VSS sg13_lv_nmos w=1.5u l=300u ng=1
 xfn1  fn fg VSS VSS sg13_lv_nmos w=1.5u l=300u ng=1
 xfn2  fn fg VSS VSS sg13_lv_nmos w=1.5u l=300u ng=1
-xfn3  fn fg VSS VSS sg13_lv_nmos w=1.5u l=300u ng=1
-xfn4  fn fg VSS VSS sg13_lv_nmos w=1.5u l=300u ng=1
 
 * ---- cascodes ------------------------------------------------------------------------------
-* Weak inversion at 15 nA. Their gate sits one long-diode V_GS above VSS, which puts the fold
+* Weak inversion at about 35 nA. Their gate sits one long-diode V_GS above VSS, which puts the fold
 * nodes 0.17 V (ss 0 C) to 0.23 V (ff 70 C) above VSS, tracking the sinks' knee.
-xkp   outp vk fp VSS sg13_lv_nmos w=2u l=4u ng=1
-xkn   outn vk fn VSS sg13_lv_nmos w=2u l=4u ng=1
+xkp   outp vk fp VSS sg13_lv_nmos w=6u l=4u ng=1
+xkn   outn vk fn VSS sg13_lv_nmos w=6u l=4u ng=1
 
 * ---- output sources ------------------------------------------------------------------------
-* A quarter of a tail each, as four tail devices in series, which copies to within a few percent
-* at every corner. The replica leg below is a third of a tail, so the sinks carry 4/3 of a tail
-* and the cascodes about 0.33 of a tail plus half the level-shift current (8 nA at ff 70 C to
-* 15 nA at ss 0 C). The steering returns the rest, 1 nA to 7 nA over the corners. The cascodes
-* need their current because the pair's current swings by about 10 nA a side at the 150 mV peaks,
-* and HD3 rose to -30 dB at 5 nA.
-xop1  o1 vbt VDD VDD sg13_lv_pmos w=1.5u l=80u ng=1
-xop2  o2 vbt o1 VDD sg13_lv_pmos w=1.5u l=80u ng=1
-xop3  o3 vbt o2 VDD sg13_lv_pmos w=1.5u l=80u ng=1
-xop4  ot vbt o3 VDD sg13_lv_pmos w=1.5u l=80u ng=1
-xon1  n1 vbt VDD VDD sg13_lv_pmos w=1.5u l=80u ng=1
-xon2  n2 vbt n1 VDD sg13_lv_pmos w=1.5u l=80u ng=1
-xon3  n3 vbt n2 VDD sg13_lv_pmos w=1.5u l=80u ng=1
-xon4  on vbt n3 VDD sg13_lv_pmos w=1.5u l=80u ng=1
+* 0.95 of a tail each. The replica leg below is one tail into one of two sink devices, so the
+* sinks carry two tails and the cascodes about one tail plus half the level-shift current. The
+* steering returns the rest, the half level-shift current and a twentieth of a tail less the
+* sinks' gate leakage (2.7 nA at ff 70 C), which puts cmfb1 at its balance at the typical corner.
+* The thd bench is steep in this ratio: 0.9 of a tail read -33 dB and a whole tail -47.5 dB,
+* because a static CM error at X1 turns the sensing pairs' curvature into ripple at twice the
+* signal frequency. A whole tail left X1 0.12 V above vcm at the fast corner. The cascodes need that much because the pair's current
+* swings by about 10 nA a side at the 150 mV peaks: at 13 nA the thd bench read -37.8 dB.
+xop   ot vbt VDD VDD sg13_lv_pmos w=1.5u l=84u ng=1     ; 0.95 of a tail
+xon   on vbt VDD VDD sg13_lv_pmos w=1.5u l=84u ng=1
 xope  outp en_b ot VDD sg13_lv_pmos w=0.5u l=2u ng=1
 xone  outn en_b on VDD sg13_lv_pmos w=0.5u l=2u ng=1
 
@@ -82,15 +75,12 @@ xkte  vk en_b kt VDD sg13_lv_pmos w=0.5u l=2u ng=1
 xkd   vk vk VSS VSS sg13_lv_nmos w=0.5u l=300u ng=1
 
 * ---- fold sink leg -------------------------------------------------------------------------
-* A quarter-scale replica of one fold branch. Its cascode shares vk, and the sink's gate is taken
-* from the top of the stack, so the replica sink sees the fold node's V_DS and the fold sinks
-* copy it exactly.
-xft1  f1 vbt VDD VDD sg13_lv_pmos w=1.5u l=80u ng=1     ; a third of a tail
-xft2  f2 vbt f1 VDD sg13_lv_pmos w=1.5u l=80u ng=1
-xft3  ft vbt f2 VDD sg13_lv_pmos w=1.5u l=80u ng=1
+* One tail into one sink device. Its V_DS is its V_GS, 0.05 V to 0.1 V above the fold nodes', which
+* moves the copy by 1% to 2% only. A replica with its own cascode on vk copied exactly, but left
+* fg floating in a disabled unit, and the test states' operating points then failed.
+xft   ft vbt VDD VDD sg13_lv_pmos w=1.5u l=80u ng=1     ; one tail
 xfte  fg en_b ft VDD sg13_lv_pmos w=0.5u l=2u ng=1
-xfk   fg vk fr VSS sg13_lv_nmos w=1.7u l=4u ng=1     ; the cascodes' density
-xfr   fr fg VSS VSS sg13_lv_nmos w=1.5u l=300u ng=1
+xfr   fg fg VSS VSS sg13_lv_nmos w=1.5u l=300u ng=1
 
 * ---- CM steering ---------------------------------------------------------------------------
 * As in gm_unit, with steering devices twice as wide, because the input units return up to 7 nA
