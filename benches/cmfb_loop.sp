@@ -30,7 +30,8 @@ xadn  OUTN smpn clk rst VDDA 0 adc_model
 .control
 * normal and Z: all four loops
 foreach state 0 1
-  alter vstate dc = $state
+  alterparam state = $state
+  reset
   op
   foreach k 1 2 3 4
     alter vj$k ac = 1
@@ -49,7 +50,8 @@ foreach state 0 1
 end
 
 * unit states: the loop of the unit's output node alone
-alter vstate dc = 2
+alterparam state = 2
+reset
 op
 alter vj1 ac = 1
 ac dec 20 1 10meg
@@ -62,7 +64,8 @@ let ix = -i(vj1)
 wrdata loop_s2_n1_i.txt ix
 alter ij1 ac = 0
 
-alter vstate dc = 3
+alterparam state = 3
+reset
 op
 alter vj1 ac = 1
 ac dec 20 1 10meg
@@ -75,7 +78,8 @@ let ix = -i(vj1)
 wrdata loop_s3_n1_i.txt ix
 alter ij1 ac = 0
 
-alter vstate dc = 4
+alterparam state = 4
+reset
 op
 alter vj1 ac = 1
 ac dec 20 1 10meg
@@ -88,7 +92,8 @@ let ix = -i(vj1)
 wrdata loop_s4_n1_i.txt ix
 alter ij1 ac = 0
 
-alter vstate dc = 5
+alterparam state = 5
+reset
 op
 alter vj1 ac = 1
 ac dec 20 1 10meg
@@ -101,7 +106,8 @@ let ix = -i(vj1)
 wrdata loop_s5_n1_i.txt ix
 alter ij1 ac = 0
 
-alter vstate dc = 6
+alterparam state = 6
+reset
 op
 alter vj2 ac = 1
 ac dec 20 1 10meg
@@ -114,7 +120,8 @@ let ix = -i(vj2)
 wrdata loop_s6_n2_i.txt ix
 alter ij2 ac = 0
 
-alter vstate dc = 7
+alterparam state = 7
+reset
 op
 alter vj2 ac = 1
 ac dec 20 1 10meg
@@ -127,7 +134,8 @@ let ix = -i(vj2)
 wrdata loop_s7_n2_i.txt ix
 alter ij2 ac = 0
 
-alter vstate dc = 8
+alterparam state = 8
+reset
 op
 alter vj3 ac = 1
 ac dec 20 1 10meg
@@ -140,7 +148,8 @@ let ix = -i(vj3)
 wrdata loop_s8_n3_i.txt ix
 alter ij3 ac = 0
 
-alter vstate dc = 9
+alterparam state = 9
+reset
 op
 alter vj3 ac = 1
 ac dec 20 1 10meg
@@ -153,7 +162,8 @@ let ix = -i(vj3)
 wrdata loop_s9_n3_i.txt ix
 alter ij3 ac = 0
 
-alter vstate dc = 10
+alterparam state = 10
+reset
 op
 alter vj4 ac = 1
 ac dec 20 1 10meg
@@ -166,7 +176,8 @@ let ix = -i(vj4)
 wrdata loop_s10_n4_i.txt ix
 alter ij4 ac = 0
 
-alter vstate dc = 11
+alterparam state = 11
+reset
 op
 alter vj4 ac = 1
 ac dec 20 1 10meg
