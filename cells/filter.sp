@@ -77,15 +77,17 @@ xcm4  x4p x4n vcm cmo4 vbp VDD VSS cmfb
 * ---- node capacitors, anti-parallel MIM halves -----------------------------------------------
 * C1 = C4 = 15.5 pF and C2 = C3 = 37.5 pF, each as two halves with the bottom plate on opposite
 * nodes so that both sides see the same parasitic. Each node's grounded CM capacitance counts
-* as half its value across the node, so the floating parts are 13.0, 37.25, 37.25 and 15.0 pF.
-xc1a  x1p x1n cap_cmim w=65.8u  l=65.8u
-xc1b  x1n x1p cap_cmim w=65.8u  l=65.8u
-xc2a  x2p x2n cap_cmim w=111.4u l=111.4u
-xc2b  x2n x2p cap_cmim w=111.4u l=111.4u
-xc3a  x3p x3n cap_cmim w=111.4u l=111.4u
-xc3b  x3n x3p cap_cmim w=111.4u l=111.4u
-xc4a  x4p x4n cap_cmim w=70.7u  l=70.7u
-xc4b  x4n x4p cap_cmim w=70.7u  l=70.7u
+* as half its value across the node, so the floating parts are 13.0, 37.25, 37.25 and 15.0 pF,
+* all scaled by 0.965. That centres the cutoff between ff with wcs passives (185 Hz unscaled, the
+* crossings run) and ss with bcs passives (293 Hz).
+xc1a  x1p x1n cap_cmim w=64.6u  l=64.6u
+xc1b  x1n x1p cap_cmim w=64.6u  l=64.6u
+xc2a  x2p x2n cap_cmim w=109.4u l=109.4u
+xc2b  x2n x2p cap_cmim w=109.4u l=109.4u
+xc3a  x3p x3n cap_cmim w=109.4u l=109.4u
+xc3b  x3n x3p cap_cmim w=109.4u l=109.4u
+xc4a  x4p x4n cap_cmim w=69.5u  l=69.5u
+xc4b  x4n x4p cap_cmim w=69.5u  l=69.5u
 
 * ---- CM capacitance ---------------------------------------------------------------------------
 * The node is the CM loop's dominant pole, and each unit's steering diode is its second. X1

@@ -126,3 +126,84 @@ Icarus 13 does not support unpacked array parameters, so the testbench's expecte
 function. ngspice does not expand $ROOT inside d_cosim's sim_args when run by hand and only warns
 when the compiled module is missing, leaving every ctl line low. The hand deck writes the path in
 before it runs and checks the normal word, so a missing module fails it.
+
+15. Common-mode reference that followed the NMOS threshold
+----------------------------------------------------------
+
+The NMOS-diode vcm moved from about 0.37 V at slow to 0.22 V at fast, where the 1.5u/300u loads
+lost their Early voltage, and the ac bench read -9.2 dB at 10 Hz at fast. The loads' knee (where
+the Early voltage comes within 10% of its saturated value) is 0.20 V at 0 C and 0.27 V at 70 C
+(vcm bench), so it follows temperature and hardly process. vcm_ref stacks four weak-inversion
+self-cascode cells of one 0.5u/8u unit and gives 0.354 V (slow), 0.385 V (tt) and 0.433 V (fast),
+at least 63 mV above knee plus swing at every corner and crossing (vcm bench, schematic). A first
+version with single long lower devices spread by 24 mV over process, because the threshold moves
+with length. Series units removed that spread.
+
+16. Starved enable in the steering leg
+--------------------------------------
+
+With the units' CM steering moved to PMOS sources biased from a diode of each unit's own, the
+whole filter's operating point failed at every corner, and the transient fallback ended with the
+bias lines still charging. The 0.5u/2u PMOS enable sat between the diode and the NMOS mirror, so
+its source was one diode drop below VDD and only 0.43 V above its gate at the slow corner. The
+enable is now 2u/0.5u and the operating point converges by gmin stepping at tt, slow and fast.
+
+17. Mirror ratios by width and length
+-------------------------------------
+
+Load legs at half a tail (a 0.75u device, then a 1.5u/160u one) and a fold replica at 0.47u copied
+10% to 20% off, and by different amounts at each corner, because the kit's narrow and very long
+devices do not scale with W/L. That exceeded the 2 nA that cmfb can steer, and at slow every node
+ran to 0.12 V with the filter 17 dB low. Each leg is now made of devices equal to the ones it
+feeds: one tail device into one load device, and one tail into one of the two fold sink devices.
+
+18. Gate leakage on the fold sinks' gate
+----------------------------------------
+
+At ff 70 C the fold sinks carried 15% less than four times their replica, with equal V_GS and a
+larger V_DS. The replica leg's current did not all reach its diode: about 2.4 nA leaked through
+the 4050 um^2 of NMOS gate on fg, about 0.6 pA/um^2 (unit bench, hand probe of the device currents).
+The sinks are now two devices a side with a full-tail replica, so the ratio is 2 and the deficit
+is 2.7 nA at ff 70 C, and the level-shift sinks on vls and vlsi are 0.3u/60u instead of 1.5u/300u
+(their noise and mismatch are common to both sub-pairs).
+
+19. Cascode current and the fold's balance against THD
+------------------------------------------------------
+
+With 5 nA in the cascodes the input unit's HD3 at 150 mV peak was -30 dB, because the pair's
+current swings by about 10 nA a side and the cascode on the low side nearly cut off. At about one
+tail (31 nA) it is -53.5 dB (unit bench). The thd bench then turned out steep in the output
+sources' ratio: 0.9 of a tail gave -33.3 dB, 0.95 -44.7 dB and a whole tail -47.5 dB at tt. A
+static CM error at X1 turns the curvature of the weak-inversion sensing pairs into ripple at twice
+the signal frequency (compare failure 5). A whole tail, in turn, left X1 0.12 V above vcm at the
+fast corner with its steering cut off. The sources are 0.95 of a tail, which puts cmfb1 near its
+balance at tt (thd bench -47.1 dB, ac at fast -0.2 dB).
+
+20. CM loop margin with steering diodes of each unit's own
+----------------------------------------------------------
+
+Each unit's PMOS steering diode adds a pole near 30 kHz to 40 kHz to the CM loop. With 2 pF a side
+on X1 alone, X1's loop had 34.7 degrees and X4's 45.8 degrees at fast in normal mode (cmfb_loop
+bench). X1 now carries 5 pF a side, X4 1 pF and X2 and X3 0.5 pF, with the floating capacitors
+trimmed by half the grounded value, which gives 52.8 degrees at tt, 58.2 degrees at slow and 60.6
+degrees at fast over normal mode and every test state (cmfb_loop bench, extracted core).
+
+21. Operating points of the test states
+---------------------------------------
+
+In the states U1a to U9 the cmfb_loop bench's operating point failed at tt and slow and its
+transient fallback stopped with "timestep too small" at a control line. Two causes were found. The
+state index was a voltage source feeding B-sources, and the fallback ramps every source, so the
+control lines stepped through every state on the way. The index is now a parameter set with
+alterparam and reset. Second, a disabled unit leaves its legs' diodes at zero current, whose nodes
+then have almost no conductance at tt and slow. The sign-off options now put 10 pS from every node
+to ground (rshunt), 1% of a unit's output conductance, with which every state converges by gmin
+stepping. 1 pS was not enough.
+
+22. Level-shift currents copied from the tails
+----------------------------------------------
+
+Deriving vls and vlsi from the tails through series devices held the input units' V_SB within
+5 mV over the corners, but the ac bench then read -2.0 dB and later -3.2 dB at fast, against
+-0.8 dB with the plain copies from IBIAS, whose higher level-shift current at ff 70 C gives the
+input units more G there and makes up the fold's loss. The plain copies were kept.
