@@ -9,11 +9,18 @@ PYTHON  ?= python3
 
 # ---- build ---------------------------------------------------------------------------------------
 
-all: build/seq.vvp benches/testmode.sp
+all: build/seq.so benches/testmode.sp
 
-build/seq.vvp: rtl/seq.sv
+# vlnggen takes the library's name from a file ending in .v and writes it in the working folder.
+# It can quit without an error status, so the library is checked afterwards.
+build/seq.v: rtl/seq.sv
 	mkdir -p build
-	iverilog -g2012 -o $@ $<
+	cp $< $@
+
+build/seq.so: build/seq.v
+	rm -rf build/seq.so build/seq_obj_dir
+	cd build && ngspice -- vlnggen -sv seq.v > seq_vlnggen.log 2>&1 || { cat seq_vlnggen.log; exit 1; }
+	test -f $@ || { cat build/seq_vlnggen.log; exit 1; }
 
 benches/testmode.sp: benches/make_testmode.py
 	$(PYTHON) benches/make_testmode.py

@@ -1,13 +1,15 @@
 * ==================================================================================================
-* seq_cosim.sp   Sequencer view for ngspice, d_cosim with Icarus
+* seq_cosim.sp   Sequencer view for ngspice, d_cosim with Verilator
 * ==================================================================================================
 
-* build/seq.vvp must be compiled from rtl/seq.sv (iverilog -g2012) before a deck that includes this
-* file is run. Icarus maps each vector with its most significant bit first, so the d_cosim instance
-* lists pins and ctl from the top bit down.
+* build/seq.so must be built from rtl/seq.sv (make build/seq.so) before a deck that includes this
+* file is run. The shim maps each vector with its most significant bit first, so the d_cosim
+* instance lists pins and ctl from the top bit down.
 
-* A missing or unreadable build/seq.vvp only draws a warning from ngspice, and every ctl line then
-* stays low. A bench should check that ctl17 (insw) is high in normal operation to catch this.
+* Verilator evaluates only when an input changes, so ctl stays low until the first input event.
+* A deck must therefore give the bridges an edge before the filter needs the normal word, and
+* should check that ctl17 (insw) is high in normal operation, which also catches a library that
+* failed to load.
 
 .subckt seq_cosim tck trst_n ten
 + ctl0 ctl1 ctl2 ctl3 ctl4 ctl5 ctl6 ctl7 ctl8 ctl9 ctl10 ctl11 ctl12 ctl13
@@ -15,7 +17,7 @@
 + params: vdd=1.0
 
 * ---- Models --------------------------------------------------------------------------------------
-.model seq_logic d_cosim    simulation="ivlng" sim_args=["$ROOT/build/seq.vvp"]
+.model seq_logic d_cosim    simulation="$ROOT/build/seq.so"
 .model seq_in    adc_bridge in_low={vdd/2} in_high={vdd/2}
 .model seq_out   dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10n t_fall=10n
 

@@ -3,8 +3,9 @@ Sequencer in d_cosim, clocked through a walk and back to normal
 * test_seq_cosim.sp   Hand check of the sequencer in d_cosim
 * ==================================================================================================
 
-* The deck is run by hand with the typical models. ngspice does not expand $ROOT inside sim_args,
-* so the deck and the include are first copied with $ROOT replaced by the project path.
+* The deck is run by hand with the typical models, after make build/seq.so. ngspice does not expand
+* $ROOT inside the d_cosim model's path, so the deck and the include are first copied with $ROOT
+* replaced by the project path.
 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 
