@@ -1,16 +1,20 @@
 * chain.sp   Whole IP from power-up: 10 Hz gain on the ADC samples, and settling
 * --------------------------------------------------------------------------------------------------
 * VDD ramps from 0 V in 100 us with every node at 0 V, TEN held low and TRST_N following VDD, and
-* TCK never toggles. The sequencer must hand the filter the normal vector by itself. A 100 mV
-* peak differential tone at 10 Hz runs until 150 ms, a zero crossing, and the input then rests at
-* its common mode. ADC A samples both outputs at 1 kS/s; ADC B tracks OUTP for 2 ms and ends its
-* track together with A's sample at 160 ms, which gives the settling figure.
+* TCK never toggles. The sequencer must hand the filter the normal word by itself. A 100 mV peak
+* differential tone at 10 Hz rises with the supply and stops at a zero crossing at 120 ms, after
+* which the input rests at its common mode. The gain is fitted to the samples of the one whole
+* period from 20 ms to 120 ms.
+*
+* ADC A samples both outputs at 1 kS/s until 120 ms, pauses, and takes one more sample at 131 ms.
+* ADC B tracks OUTP alone from 123 ms and opens 0.25 ms before that sample's reset, so the two
+* capacitors never share the output. The settling figure compares A's 250 us track with B's value.
 .include $ROOT/benches/lib/cells.sp
 .include $ROOT/cells/seq_cosim.sp
 .include $ROOT/cells/leawell.sp
 .include $ROOT/benches/lib/adc.sp
 
-* ---- supply, reference and pins ------------------------------------------------------------------
+* ---- Supply, reference and pins ------------------------------------------------------------------
 vdd   VDD  0 pwl(0 0 100u {vdd})
 vadc  VDDA 0 {vdd}
 bib   IBIAS 0 i=10n*(temper+273.15)/300.15*(v(VDD)>0.5*{vdd} ? 1 : v(VDD)/(0.5*{vdd}))
@@ -18,8 +22,10 @@ vten  TEN  0 0
 btrs  TRST_N 0 v=v(VDD)
 vtck  TCK  0 0
 
-* ---- input through 10 kOhm a side -----------------------------------------------------------------
-bd    d    0 v=time < 0.15 ? 0.1*sin(2*pi*10*time) : 0
+* ---- Input through 10 kOhm a side ----------------------------------------------------------------
+* The tone's phase puts a zero crossing at 120 ms. It is scaled by the supply ramp, so the pins
+* stay at 0 V while VDD does.
+bd    d    0 v=time < 0.12 ? 0.1*sin(2*pi*10*(time-0.12))*min(1, v(VDD)/{vdd}) : 0
 bsp   sp   0 v=0.5*v(VDD)+v(d)/2
 bsn   sn   0 v=0.5*v(VDD)-v(d)/2
 rsp   sp   INP 10k
@@ -27,22 +33,27 @@ rsn   sn   INN 10k
 
 xdut  VDD 0 INP INN OUTP OUTN IBIAS TCK TRST_N TEN leawell vdd={vdd}
 
-* ---- ADC A, 1 kS/s: reset 5 us, track 250 us, hold ----------------------------------------------
+* ---- ADC A, 1 kS/s: reset 5 us, track 250 us, hold -----------------------------------------------
+* The track pulses are gated off from 120.6 ms to 130.9 ms, while the clock is low, so that B has
+* the output to itself.
 vrst  rst  0 pulse({vdd} 0 5u 10n 10n 994.98u 1m)
-vclk  clk  0 pulse(0 {vdd} 5.1u 10n 10n 250u 1m)
+vclkp clkp 0 pulse(0 {vdd} 5.1u 10n 10n 250u 1m)
+bclk  clk  0 v=(time < 0.1206 || time > 0.1309) ? v(clkp) : 0
 xadp  OUTP smpp clk rst VDDA 0 adc_model
 xadn  OUTN smpn clk rst VDDA 0 adc_model
 
-* ---- ADC B on OUTP: reset, then a 2 ms track ending with A's track at 160.2551 ms ---------------
-vrsb  rstb 0 pwl(0 {vdd} 158.25m {vdd} 158.25001m 0)
-vclb  clkb 0 pwl(0 0 158.2551m 0 158.25511m {vdd} 160.2551m {vdd} 160.25511m 0)
+* ---- ADC B on OUTP: reset, then a track from 123 ms to 130.75 ms ---------------------------------
+vrsb  rstb 0 pwl(0 {vdd} 123m {vdd} 123.00001m 0)
+vclb  clkb 0 pwl(0 0 123.0051m 0 123.00511m {vdd} 130.75m {vdd} 130.75001m 0)
 xadb  OUTP smpb clkb rstb VDDA 0 adc_model
 
+.save v(d) v(smpp) v(smpn) v(smpb) v(clk) v(clkb) v(rst) v(xdut.ctl17)
+
 .control
-tran 5u 160.4m 0 20u
+tran 5u 131.3m 0 20u
 let smpd = v(smpp)-v(smpn)
 let vdiff = v(d)
-wrdata chain.txt vdiff smpd v(clk)
-wrdata settle.txt v(smpp) v(smpb)
+wrdata chain.txt vdiff smpd v(clk) v(xdut.ctl17)
+wrdata settle.txt v(smpp) v(smpb) v(clk) v(clkb) v(rst)
 .endc
 .end

@@ -172,6 +172,48 @@ def settle_error_pct(short_track, long_track):
     return 100 * abs(short_track - long_track) / long_track
 
 
+def settle_samples(time, short_sample, long_sample, clock, long_clock, reset, delay=20e-6):
+    """The short-track sample that follows the end of the long track, and the long track's value.
+
+    The long track must end before the compared sample's reset begins, and no short track may
+    overlap it, so that the two capacitors never share the output.
+    """
+    if long_clock[0] > 0.5 * (long_clock.max() + long_clock.min()):
+        raise MeasureError("the long track is closed from the start")
+    long_starts, long_ends = rising_edges(time, long_clock), falling_edges(time, long_clock)
+    if len(long_starts) != 1 or len(long_ends) != 1:
+        raise MeasureError(f"{len(long_ends)} ends of the long track, one expected")
+    long_start, long_end = long_starts[0], long_ends[0]
+    short_ends = falling_edges(time, clock)
+    later = short_ends[short_ends > long_end]
+    if len(later) == 0 or later[0] + delay > time[-1]:
+        raise MeasureError("no complete short-track sample after the long track")
+    short_end = later[0]
+    short_starts = rising_edges(time, clock)
+    resets = rising_edges(time, reset)
+    short_start = short_starts[short_starts < short_end]
+    reset_start = resets[resets < short_end]
+    if len(short_start) == 0 or len(reset_start) == 0:
+        raise MeasureError("the compared short track has no reset before it")
+    if reset_start[-1] <= long_end or short_start[-1] <= long_end:
+        raise MeasureError(f"the long track ends at {1e3 * long_end:.4f} ms, after the compared sample's "
+                           f"reset at {1e3 * reset_start[-1]:.4f} ms")
+    closed = clock > 0.5 * (clock.max() + clock.min())
+    if closed[(time >= long_start) & (time <= long_end)].any():
+        raise MeasureError("a short track overlaps the long one, so the capacitors share the output")
+    return np.interp(short_end + delay, time, short_sample), np.interp(long_end + delay, time, long_sample)
+
+
+def normal_control(time, line, vdd, start, stop):
+    """Checks that a control line is high over a window of normal operation."""
+    window = (time >= start) & (time <= stop)
+    if not window.any():
+        raise MeasureError(f"no record of the control line in {start}..{stop} s")
+    if np.min(line[window]) < 0.9 * vdd:
+        raise MeasureError(f"insw control is low in normal operation ({np.min(line[window]):.3f} V), "
+                           "so the sequencer view did not load or drive")
+
+
 # ---- input common-mode range ---------------------------------------------------------------------
 
 def icmr_figures(common_mode, gain, bulk, vsb, vdd, low=0.25, gain_limit=1.0, bulk_limit=2e-9):
@@ -236,6 +278,70 @@ def double_injection(voltage_ratio, injected_current_ratio):
 
 STATES = ["Z", "U1a", "U1b", "U2", "U3", "U4", "U5", "U6", "U7", "U8", "U9"]
 
+# A true G anywhere within 20% of the typed one moves ires/G by at most a quarter of itself.
+G_SPREAD = 0.2
+
+
+def read_listing(path):
+    """Devices of an expanded ngspice listing: {name: (drain, source, polarity)}.
+
+    Polarity is 1 for NMOS, -1 for PMOS and 0 for any other device.
+    """
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    devices = {}
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if len(fields) < 4 or fields[1] != ":" or fields[2][:1].lower() not in "nmrcdq":
+                continue
+            name, nodes = fields[2].lower(), [field.lower() for field in fields[3:]]
+            model = next((field for field in nodes[4:5] if ":" in field or "mos" in field), "")
+            polarity = -1 if "pmos" in model else 1 if "nmos" in model else 0
+            if polarity and not name.startswith("n."):
+                raise MeasureError(f"{path}: {name} is a MOS device without ids, which is not read")
+            devices[name] = (nodes[0], nodes[2] if polarity else nodes[1], polarity)
+    if not any(polarity for _, _, polarity in devices.values()):
+        raise MeasureError(f"{path}: no MOS device in the listing")
+    return devices
+
+
+def net_current(devices, prefix, net):
+    """Terms of the channel current that the MOS devices under prefix drive into net.
+
+    A device's ids is its type times the current from drain to source, so it leaves the drain
+    into the net with the sign -polarity and the source with +polarity. Capacitors and other
+    passive devices on the net are loads of the node, not part of the unit's output, and are left out.
+    """
+    prefix, net = prefix.lower().rstrip(".") + ".", net.lower()
+    terms = []
+    for name, (drain, source, polarity) in sorted(devices.items()):
+        if polarity and name.split(".", 1)[-1].startswith(prefix) and net in (drain, source):
+            sign = (-polarity if drain == net else 0) + (polarity if source == net else 0)
+            if sign:
+                terms.append((sign, f"@{name}[ids]"))
+    if not terms:
+        raise MeasureError(f"no device under {prefix} drives {net}")
+    return terms
+
+
+def probe_scripts(devices, units):
+    """ngspice scripts that list the channel currents in $probes and define ires_<unit> for each unit.
+
+    A deck runs each script by its name. A save inside a script, or in a file read with source,
+    does not reach the deck's own save list, so the deck saves $probes itself.
+    """
+    saves, lets = [], []
+    for unit, prefix, positive, negative in units:
+        sides = []
+        for net in (positive, negative):
+            terms = net_current(devices, prefix, net)
+            saves += [vector for _, vector in terms]
+            sides.append("0" + "".join(f"{'+' if sign > 0 else '-'}{vector}" for sign, vector in terms))
+        lets.append(f"let ires_{unit.lower()} = (({sides[0]})-({sides[1]}))/2")
+    saves = list(dict.fromkeys(saves))
+    return f"*ng_script\nset probes = ( {' '.join(saves)} )\n", "\n".join(["*ng_script"] + lets) + "\n"
+
 
 def state_ends(time, clock, guard=50e-6):
     """End times of the states that follow each TCK rising edge."""
@@ -247,17 +353,27 @@ def state_ends(time, clock, guard=50e-6):
 
 
 def testmode_errors(time, clock, output, unit_inputs, unit_currents, conductance):
-    """Readout of each unit's offset against its direct offset, in mV."""
+    """Readout of each unit's offset against its direct offset, and how far a G off by 20% moves it, in mV."""
     ends = state_ends(time, clock)
     zero = np.interp(ends["Z"], time, output)
-    errors = {}
+    errors, bounds = {}, {}
     for unit in STATES[1:]:
         end = ends[unit]
         readout = -(np.interp(end, time, output) - zero)
-        direct = np.interp(end, time, unit_inputs[unit]) \
-            - np.interp(end, time, unit_currents[unit]) / conductance[unit]
+        correction = np.interp(end, time, unit_currents[unit]) / conductance[unit]
+        direct = np.interp(end, time, unit_inputs[unit]) - correction
         errors[unit] = 1e3 * abs(readout - direct)
-    return errors
+        bounds[unit] = 1e3 * abs(correction) * (1 / (1 - G_SPREAD) - 1)
+    return errors, bounds
+
+
+def control_states(time, clock, line, vdd):
+    """insw is closed in normal operation before the first TCK edge and open in state U1a."""
+    ends = state_ends(time, clock)
+    first = rising_edges(time, clock)[0]
+    normal_control(time, line, vdd, 0.5 * first, 0.9 * first)
+    if np.interp(ends["U1a"], time, line) > 0.1 * vdd:
+        raise MeasureError("insw control is high in state U1a, so the sequencer did not step")
 
 
 # ---- commands ------------------------------------------------------------------------------------
@@ -281,13 +397,14 @@ def command_thd(arguments):
 
 
 def command_chain(arguments):
-    data = read_table(arguments.file, 3)
-    time, stimulus, sample, clock = (data[:, i] for i in range(4))
+    data = read_table(arguments.file, 4)
+    time, stimulus, sample, clock, control = (data[:, i] for i in range(5))
+    normal_control(time, control, arguments.vdd, arguments.start, time[-1])
     gain = chain_gain(time, stimulus, sample, clock, arguments.frequency, arguments.start, arguments.stop)
-    settle = read_table(arguments.settle, 2)
-    error = settle_error_pct(settle[-1, 1], settle[-1, 2])
+    settle = read_table(arguments.settle, 5)
+    short, long = settle_samples(*(settle[:, i] for i in range(6)))
     print(f"gain_db = {gain:.4f}")
-    print(f"settle_err_pct = {error:.5f}")
+    print(f"settle_err_pct = {settle_error_pct(short, long):.5f}")
 
 
 def command_icmr(arguments):
@@ -318,17 +435,28 @@ def command_loop(arguments):
     print(f"pm_deg = {min(margins.values()):.3f}")
 
 
+def command_probes(arguments):
+    devices = read_listing(arguments.listing)
+    probes, residuals = probe_scripts(devices, arguments.unit)
+    with open(arguments.probes, "w") as handle:
+        handle.write(probes)
+    with open(arguments.residuals, "w") as handle:
+        handle.write(residuals)
+
+
 def command_testmode(arguments):
     units = STATES[1:]
-    data = read_table(arguments.file, 2 + 2 * len(units))
-    time, clock, output = data[:, 0], data[:, 1], data[:, 2]
-    inputs = {unit: data[:, 3 + 2 * i] for i, unit in enumerate(units)}
-    currents = {unit: data[:, 4 + 2 * i] for i, unit in enumerate(units)}
+    data = read_table(arguments.file, 3 + 2 * len(units))
+    time, clock, output, control = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+    control_states(time, clock, control, arguments.vdd)
+    inputs = {unit: data[:, 4 + 2 * i] for i, unit in enumerate(units)}
+    currents = {unit: data[:, 5 + 2 * i] for i, unit in enumerate(units)}
     conductance = {unit: (arguments.g_input if unit.startswith("U1") else arguments.g_unit) for unit in units}
-    errors = testmode_errors(time, clock, output, inputs, currents, conductance)
-    for unit, value in errors.items():
-        print(f"# {unit}: {value:.4f} mV")
+    errors, bounds = testmode_errors(time, clock, output, inputs, currents, conductance)
+    for unit in units:
+        print(f"# {unit}: {errors[unit]:.4f} mV, {bounds[unit]:.4f} mV for a G 20% off")
     print(f"err_mv = {max(errors.values()):.5f}")
+    print(f"g_bound_mv = {max(bounds.values()):.5f}")
 
 
 def main(argv=None):
@@ -353,6 +481,7 @@ def main(argv=None):
     chain = commands.add_parser("chain")
     chain.add_argument("file")
     chain.add_argument("settle")
+    chain.add_argument("--vdd", type=float, required=True)
     chain.add_argument("--frequency", type=float, default=10.0)
     chain.add_argument("--start", type=float, required=True)
     chain.add_argument("--stop", type=float, required=True)
@@ -370,8 +499,17 @@ def main(argv=None):
     loop.add_argument("--count", type=int, required=True)
     loop.set_defaults(run=command_loop)
 
+    probes = commands.add_parser("probes")
+    probes.add_argument("listing")
+    probes.add_argument("probes")
+    probes.add_argument("residuals")
+    probes.add_argument("--unit", nargs=4, action="append", required=True,
+                        metavar=("NAME", "INSTANCE", "OUTP", "OUTN"))
+    probes.set_defaults(run=command_probes)
+
     testmode = commands.add_parser("testmode")
     testmode.add_argument("file")
+    testmode.add_argument("--vdd", type=float, required=True)
     testmode.add_argument("--g-unit", type=float, required=True)
     testmode.add_argument("--g-input", type=float, required=True)
     testmode.set_defaults(run=command_testmode)

@@ -20,6 +20,10 @@ def test_testmode_deck_is_current():
 
 def test_testmode_deck_probes_every_unit():
     deck = make_testmode.deck()
-    for unit in make_testmode.UNITS:
+    for unit, (instance, *_) in make_testmode.UNITS.items():
         assert f"ires_{unit.lower()}" in deck
-    assert deck.count("[ids]") >= 10 * 8
+        assert f"--unit {unit.lower()} xdut.xcore.xfilt.{instance} " in deck
+    assert deck.count("--unit ") == 10
+    # the probe scripts must be in place before the transient, and the residuals defined after it
+    order = [deck.index(line) for line in ("testmode_probes\nsave $probes", "tran ", "testmode_residuals\n")]
+    assert order == sorted(order)

@@ -141,6 +141,79 @@ def test_settle_error():
     raises(measure.settle_error_pct, 0.1, 0.0)
 
 
+def settle_record(long_start=3.0e-3, long_end=5.75e-3, gap=(1.5e-3, 5.9e-3), settled=0.35, short=0.3493):
+    """ADC A tracks 5 us to 255 us of each ms outside the gap, B tracks once and holds."""
+    time = np.arange(0, 6.3e-3, 1e-6)
+    phase = np.mod(time, 1e-3)
+    reset = np.where(phase < 5e-6, 1.0, 0.0)
+    clock = np.where((phase > 5.1e-6) & (phase < 255.1e-6) & ((time < gap[0]) | (time > gap[1])), 1.0, 0.0)
+    long_clock = np.where((time > long_start) & (time < long_end), 1.0, 0.0)
+    short_sample = np.where(clock > 0, short, 0.0)
+    for i in range(1, len(time)):
+        if clock[i] == 0 and reset[i] == 0:
+            short_sample[i] = short_sample[i - 1]
+    long_sample = np.where(time > long_start, settled, 0.0)
+    return time, short_sample, long_sample, clock, long_clock, reset
+
+
+def test_settle_samples_known_answer():
+    short, long = measure.settle_samples(*settle_record())
+    close(short, 0.3493, 1e-9)
+    close(long, 0.35, 1e-9)
+    close(measure.settle_error_pct(short, long), 0.2, 1e-6)
+    # a sample that has settled further gives the smaller figure
+    short, long = measure.settle_samples(*settle_record(short=0.3499))
+    close(measure.settle_error_pct(short, long), 1 / 35, 1e-6)
+
+
+def test_settle_samples_shared_output():
+    # the long track ends after the compared sample's reset
+    raises(measure.settle_samples, *settle_record(long_end=6.02e-3, gap=(1.5e-3, 6.5e-3)))
+    # a short track falls inside the long one
+    raises(measure.settle_samples, *settle_record(gap=(1.5e-3, 4.5e-3)))
+    # no long track at all, or one closed from the start
+    time, short_sample, long_sample, clock, long_clock, reset = settle_record()
+    raises(measure.settle_samples, time, short_sample, long_sample, clock, np.zeros_like(time), reset)
+    raises(measure.settle_samples, time, short_sample, long_sample, clock, 1 - long_clock, reset)
+    # the record stops before the compared sample is held
+    keep = time < 6.1e-3
+    raises(measure.settle_samples, *(column[keep] for column in settle_record()))
+
+
+def test_normal_control():
+    time = np.linspace(0, 1e-3, 101)
+    measure.normal_control(time, np.full_like(time, 1.0), 1.0, 0.2e-3, 0.8e-3)
+    line = np.full_like(time, 1.0)
+    line[50] = 0.5
+    raises(measure.normal_control, time, line, 1.0, 0.2e-3, 0.8e-3)
+    raises(measure.normal_control, time, np.zeros_like(time), 1.0, 0.2e-3, 0.8e-3)
+    raises(measure.normal_control, time, line, 1.0, 2e-3, 3e-3)
+
+
+def test_chain_command():
+    folder = tempfile.mkdtemp()
+    try:
+        time, stimulus, sample, clock = adc_record(0.5)
+        control = np.ones_like(time)
+        chain = write(folder, "chain.txt", zip(time, stimulus, time, sample, time, clock, time, control))
+        settle = settle_record()
+        columns = [value for pair in zip([settle[0]] * 5, settle[1:]) for value in pair]
+        settle_path = write(folder, "settle.txt", zip(*columns))
+        printed = io.StringIO()
+        with contextlib.redirect_stdout(printed):
+            assert measure.main(["chain", chain, settle_path, "--vdd", "1.0", "--start", "0.05", "--stop", "0.15"]) == 0
+        figures = dict(line.split(" = ") for line in printed.getvalue().splitlines())
+        close(float(figures["gain_db"]), -6.02, 0.02)
+        close(float(figures["settle_err_pct"]), 0.2, 1e-4)
+        # a sequencer view that never drove insw fails the bench
+        dead = write(folder, "dead.txt", zip(time, stimulus, time, sample, time, clock, time, 0 * control))
+        assert measure.main(["chain", dead, settle_path, "--vdd", "1.0", "--start", "0.05", "--stop", "0.15"]) == 1
+        assert measure.main(["chain", chain, os.path.join(folder, "absent.txt"), "--vdd", "1.0",
+                             "--start", "0.05", "--stop", "0.15"]) == 1
+    finally:
+        shutil.rmtree(folder)
+
+
 # ---- input common-mode range ---------------------------------------------------------------------
 
 def test_icmr_known_answer():
@@ -287,34 +360,45 @@ def test_loop_picks_worst_in_both_orders():
 
 # ---- test mode -----------------------------------------------------------------------------------
 
-def test_testmode_known_answer():
-    step = 1e-3
+def testmode_record(step=1e-3):
+    """Eleven states after one TCK edge each, with a known offset, input and residual per unit."""
     time = np.arange(0, 11.4 * step, 1e-5)
     clock = np.where(np.mod(time, step) < 0.5 * step, 0.0, 1.0)
-    edges = measure.rising_edges(time, clock)
-    assert len(edges) == 11
-    index = np.searchsorted(edges, time, side="right") - 1
+    index = np.searchsorted(measure.rising_edges(time, clock), time, side="right") - 1
     units = measure.STATES[1:]
     offsets = {unit: 1e-3 * (k + 1) * (-1) ** k for k, unit in enumerate(units)}
     output = np.full_like(time, 0.002)  # the buffers' own offset, seen in state Z
     inputs, currents = {}, {}
     for k, unit in enumerate(units):
-        active = index == k + 1
-        output[active] = 0.002 - offsets[unit]
+        output[index == k + 1] = 0.002 - offsets[unit]
         inputs[unit] = np.full_like(time, offsets[unit] + 0.25e-3)
         currents[unit] = np.full_like(time, 0.25e-3 * 40e-9)
-    conductance = {unit: 40e-9 for unit in units}
-    errors = measure.testmode_errors(time, clock, output, inputs, currents, conductance)
-    for value in errors.values():
-        close(value, 0.0, 1e-6)
+    control = np.where((index == 1) | (index == 2), 0.0, 1.0)
+    return time, clock, output, control, inputs, currents, index
+
+
+def test_testmode_known_answer():
+    time, clock, output, _, inputs, currents, index = testmode_record()
+    assert len(measure.rising_edges(time, clock)) == 11
+    conductance = {unit: 40e-9 for unit in measure.STATES[1:]}
+    errors, bounds = measure.testmode_errors(time, clock, output, inputs, currents, conductance)
+    for unit in measure.STATES[1:]:
+        close(errors[unit], 0.0, 1e-6)
+        # 0.25 mV of correction, and a G 20% low would make it 0.3125 mV
+        close(bounds[unit], 0.0625, 1e-6)
 
     # a readout off by 0.3 mV on one unit only, and a current of the wrong sign on another
     output[index == 5] += 0.3e-3
     currents["U7"] = -currents["U7"]
-    errors = measure.testmode_errors(time, clock, output, inputs, currents, conductance)
+    errors, _ = measure.testmode_errors(time, clock, output, inputs, currents, conductance)
     close(errors["U4"], 0.3, 1e-6)
     close(errors["U7"], 0.5, 1e-6)
     close(max(errors.values()), 0.5, 1e-6)
+    # half the G doubles the correction term
+    conductance["U2"] = 20e-9
+    errors, bounds = measure.testmode_errors(time, clock, output, inputs, currents, conductance)
+    close(errors["U2"], 0.25, 1e-6)
+    close(bounds["U2"], 0.125, 1e-6)
 
 
 def test_testmode_missing_edges():
@@ -323,6 +407,90 @@ def test_testmode_missing_edges():
     empty = {unit: np.zeros_like(time) for unit in measure.STATES[1:]}
     raises(measure.testmode_errors, time, clock, np.zeros_like(time), empty, empty,
            {unit: 40e-9 for unit in measure.STATES[1:]})
+
+
+def test_testmode_control_line():
+    time, clock, _, control, _, _, _ = testmode_record()
+    measure.control_states(time, clock, control, 1.0)
+    raises(measure.control_states, time, clock, np.zeros_like(time), 1.0)
+    raises(measure.control_states, time, clock, np.ones_like(time), 1.0)
+
+
+def test_testmode_command_worst_in_both_orders():
+    folder = tempfile.mkdtemp()
+    try:
+        for first, second in (("U2", "U9"), ("U9", "U2")):
+            time, clock, output, control, inputs, currents, index = testmode_record()
+            output[index == measure.STATES.index(first)] += 0.2e-3
+            output[index == measure.STATES.index(second)] += 0.4e-3
+            columns = [clock, output, control]
+            for unit in measure.STATES[1:]:
+                columns += [inputs[unit], currents[unit]]
+            path = write(folder, "testmode.txt", zip(*[value for column in columns for value in (time, column)]))
+            printed = io.StringIO()
+            with contextlib.redirect_stdout(printed):
+                assert measure.main(["testmode", path, "--vdd", "1.0", "--g-unit", "40e-9", "--g-input", "40e-9"]) == 0
+            figures = dict(line.split(" = ") for line in printed.getvalue().splitlines() if " = " in line)
+            close(float(figures["err_mv"]), 0.4, 1e-5)
+            close(float(figures["g_bound_mv"]), 0.0625, 1e-5)
+        short = write(folder, "short.txt", [(0, 1)] * 5)
+        assert measure.main(["testmode", short, "--vdd", "1.0", "--g-unit", "40e-9", "--g-input", "40e-9"]) == 1
+    finally:
+        shutil.rmtree(folder)
+
+
+LISTING = """\
+     1 : listing
+   411 : n.xdut.xf.xu2.xcore.xa1.nsg13_lv_pmos xdut.x1n xdut.xf.xu2.g xdut.xf.xu2.s1 xdut.x1n xdut.xf.xu2.xcore.xa1:sg13g2_lv_pmos_psp w=2.5e-05
+   411 : n.xdut.xf.xu2.xcore.x7.nsg13_lv_pmos xdut.xf.xu2.s2 xdut.xf.xu2.g xdut.x1p xdut.x1p xdut.xf.xu2.xcore.x7:sg13g2_lv_pmos_psp w=5e-06
+   284 : n.xdut.xf.xu2.xlp.nsg13_lv_nmos xdut.x1p xdut.xf.xu2.lg 0 0 xdut.xf.xu2.xlp:sg13g2_lv_nmos_psp w=1.5e-06
+   284 : n.xdut.xf.xu2.xln.nsg13_lv_nmos xdut.x1n xdut.xf.xu2.lg 0 0 xdut.xf.xu2.xln:sg13g2_lv_nmos_psp w=1.5e-06
+   284 : n.xdut.xf.xu20.xlp.nsg13_lv_nmos xdut.x1p xdut.xf.xu20.lg 0 0 xdut.xf.xu20.xlp:sg13g2_lv_nmos_psp w=1.5e-06
+   284 : n.xdut.xf.xu3.xlp.nsg13_lv_nmos xdut.x1p xdut.xf.xu3.lg 0 0 xdut.xf.xu3.xlp:sg13g2_lv_nmos_psp w=1.5e-06
+    57 : r.xdut.xf.xu2.xcore.xcwn.r1 xdut.x1p xdut.xf.xu2.xcore.xcwn.1 55m
+   900 : n.xdut.xbp.xrz.nr1 xdut.xbp.n1 xdut.xbp.nz 0 xdut.xbp.xrz:rmod_rhigh w=5e-07
+"""
+
+
+def test_unit_probes_known_answer():
+    folder = tempfile.mkdtemp()
+    try:
+        path = os.path.join(folder, "listing.txt")
+        with open(path, "w") as handle:
+            handle.write(LISTING)
+        devices = measure.read_listing(path)
+        # a PMOS drain sources +ids into its net, a PMOS source on the net takes -ids, an NMOS drain -ids
+        assert measure.net_current(devices, "xdut.xf.xu2", "xdut.x1p") == [
+            (-1, "@n.xdut.xf.xu2.xcore.x7.nsg13_lv_pmos[ids]"), (-1, "@n.xdut.xf.xu2.xlp.nsg13_lv_nmos[ids]")]
+        assert measure.net_current(devices, "xdut.xf.xu2", "xdut.x1n") == [
+            (1, "@n.xdut.xf.xu2.xcore.xa1.nsg13_lv_pmos[ids]"), (-1, "@n.xdut.xf.xu2.xln.nsg13_lv_nmos[ids]")]
+        saves, lets = measure.probe_scripts(devices, [("U2", "xdut.xf.xu2", "xdut.x1p", "xdut.x1n")])
+        assert saves.startswith("*ng_script\nset probes = ( @n.") and saves.count("[ids]") == 4
+        assert lets == ("*ng_script\nlet ires_u2 = ((0-@n.xdut.xf.xu2.xcore.x7.nsg13_lv_pmos[ids]"
+                        "-@n.xdut.xf.xu2.xlp.nsg13_lv_nmos[ids])-(0+@n.xdut.xf.xu2.xcore.xa1.nsg13_lv_pmos[ids]"
+                        "-@n.xdut.xf.xu2.xln.nsg13_lv_nmos[ids]))/2\n")
+        # a unit that drives neither net fails
+        raises(measure.net_current, devices, "xdut.xf.xu9", "xdut.x1p")
+        save, lets = os.path.join(folder, "save.ctl"), os.path.join(folder, "lets.ctl")
+        assert measure.main(["probes", path, save, lets, "--unit", "u2", "xdut.xf.xu2", "xdut.x1p", "xdut.x1n"]) == 0
+        assert measure.main(["probes", path, save, lets, "--unit", "u9", "xdut.xf.xu9", "xdut.x4p", "xdut.x4n"]) == 1
+    finally:
+        shutil.rmtree(folder)
+
+
+def test_unit_probes_bad_listing():
+    folder = tempfile.mkdtemp()
+    try:
+        raises(measure.read_listing, os.path.join(folder, "absent.txt"))
+        path = os.path.join(folder, "listing.txt")
+        with open(path, "w") as handle:
+            handle.write("     1 : listing\n    57 : r.xdut.r1 a b 1k\ngarbage line\n")
+        raises(measure.read_listing, path)
+        with open(path, "w") as handle:
+            handle.write("    12 : m.xdut.m1 d g s b nmos_model w=1e-06\n")
+        raises(measure.read_listing, path)
+    finally:
+        shutil.rmtree(folder)
 
 
 # ---- files ---------------------------------------------------------------------------------------
