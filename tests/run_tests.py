@@ -24,7 +24,7 @@ def main():
             test()
             print(f"passed  {name}.{test.__name__}")
             count += 1
-    print(f"{count} tests passed")
+    print(f"{count} passed, 0 failed")
     return 0
 
 
