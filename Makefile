@@ -5,7 +5,20 @@
 SIGNOFF ?= signoff
 PYTHON  ?= python3
 
-.PHONY: all test signoff unit crossings tables budget clean
+.PHONY: setup all test signoff unit crossings tables budget clean
+
+# ---- setup ---------------------------------------------------------------------------------------
+# signoff, ngspice with the IHP kit, Icarus Verilog, Verilator and KLayout come with the machine.
+# The rest is installed here, for a fresh machine and an empty HOME.
+
+setup:
+	if command -v apt-get > /dev/null && [ "$$(id -u)" = 0 ]; then \
+	    DEBIAN_FRONTEND=noninteractive apt-get install -y --no-install-recommends make rsync g++ > /dev/null; \
+	fi
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check "numpy>=1.24" "gdstk>=0.9"
+	for tool in $(SIGNOFF) ngspice iverilog vvp verilator g++ klayout $(PYTHON); do \
+	    command -v $$tool > /dev/null || { echo "setup: $$tool not found" >&2; exit 1; }; \
+	done
 
 # ---- build ---------------------------------------------------------------------------------------
 

@@ -48,6 +48,8 @@ vclb  clkb 0 pwl(0 0 123.0051m 0 123.00511m {vdd} 130.75m {vdd} 130.75001m 0)
 xadb  OUTP smpb clkb rstb VDDA 0 adc_model
 
 .save v(d) v(smpp) v(smpn) v(smpb) v(clk) v(clkb) v(rst) v(xdut.ctl17)
+.save v(xdut.xcore.x1p) v(xdut.xcore.x1n) v(xdut.xcore.x2p) v(xdut.xcore.x2n)
+.save v(xdut.xcore.x3p) v(xdut.xcore.x3n) v(xdut.xcore.x4p) v(xdut.xcore.x4n)
 
 .control
 tran 5u 131.3m 0 20u
@@ -55,5 +57,15 @@ let smpd = v(smpp)-v(smpn)
 let vdiff = v(d)
 wrdata chain.txt vdiff smpd v(clk) v(xdut.ctl17)
 wrdata settle.txt v(smpp) v(smpb) v(clk) v(clkb) v(rst)
+
+* ---- lowest node voltage under the tone, the V_DS left to the NMOS loads --------------------------
+let lowa = (v(xdut.xcore.x1p)+v(xdut.xcore.x1n)-abs(v(xdut.xcore.x1p)-v(xdut.xcore.x1n)))/2
+let lowb = (v(xdut.xcore.x2p)+v(xdut.xcore.x2n)-abs(v(xdut.xcore.x2p)-v(xdut.xcore.x2n)))/2
+let lowc = (v(xdut.xcore.x3p)+v(xdut.xcore.x3n)-abs(v(xdut.xcore.x3p)-v(xdut.xcore.x3n)))/2
+let lowd = (v(xdut.xcore.x4p)+v(xdut.xcore.x4n)-abs(v(xdut.xcore.x4p)-v(xdut.xcore.x4n)))/2
+let lowab = (lowa+lowb-abs(lowa-lowb))/2
+let lowcd = (lowc+lowd-abs(lowc-lowd))/2
+let lowest = (lowab+lowcd-abs(lowab-lowcd))/2
+meas tran load_vds_min_v min lowest from=20m to=120m
 .endc
 .end

@@ -8,6 +8,12 @@
 .include $ROOT/benches/lib/ctl_state.sp
 .include $ROOT/benches/lib/stimulus.sp
 
+* A disabled unit leaves its legs' diodes at zero current, whose nodes then have almost no
+* conductance at tt and slow, and the test states' operating points did not converge. This deck
+* alone therefore shunts every node with 10 pS, 1% of a unit's output conductance. The power-up
+* transients stop with "timestep too small" near 148 us with that shunt, so it is not global.
+.option rshunt=1e11
+
 xdut  VDD 0 INP INN OUTP OUTN IBIAS
 + ctl0 ctl1 ctl2 ctl3 ctl4 ctl5 ctl6 ctl7 ctl8 ctl9 ctl10 ctl11 ctl12 ctl13 ctl14 ctl15 ctl16
 + ctl17 ctl18 ctl19 ctl20 ctl21 ctl22 ctl23 ctl24 ctl25 ctl26 ctl27

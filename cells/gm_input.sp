@@ -71,7 +71,7 @@ xone  outn en_b on VDD sg13_lv_pmos w=0.5u l=2u ng=1
 
 * ---- cascode gate leg ----------------------------------------------------------------------
 xkt   kt vbt VDD VDD sg13_lv_pmos w=1.5u l=240u ng=1    ; a third of a tail
-xkte  vk en_b kt VDD sg13_lv_pmos w=0.5u l=2u ng=1
+xkte  vk en_b kt VDD sg13_lv_pmos w=1u l=1u ng=1
 xkd   vk vk VSS VSS sg13_lv_nmos w=0.5u l=300u ng=1
 
 * ---- fold sink leg -------------------------------------------------------------------------
@@ -79,7 +79,7 @@ xkd   vk vk VSS VSS sg13_lv_nmos w=0.5u l=300u ng=1
 * moves the copy by 1% to 2% only. A replica with its own cascode on vk copied exactly, but left
 * fg floating in a disabled unit, and the test states' operating points then failed.
 xft   ft vbt VDD VDD sg13_lv_pmos w=1.5u l=80u ng=1     ; one tail
-xfte  fg en_b ft VDD sg13_lv_pmos w=0.5u l=2u ng=1
+xfte  fg en_b ft VDD sg13_lv_pmos w=1u l=1u ng=1
 xfr   fg fg VSS VSS sg13_lv_nmos w=1.5u l=300u ng=1
 
 * ---- CM steering ---------------------------------------------------------------------------

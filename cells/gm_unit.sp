@@ -59,7 +59,7 @@ xln   outn lg VSS VSS sg13_lv_nmos w=1.5u l=300u ng=1
 * between corners, which is more than cmfb can steer. The leg's noise and mismatch reach both
 * loads alike, so they only move the node CM.
 xlt   lt vbt VDD VDD sg13_lv_pmos w=1.5u l=80u ng=1     ; one tail
-xlte  lg en_b lt VDD sg13_lv_pmos w=0.5u l=2u ng=1
+xlte  lg en_b lt VDD sg13_lv_pmos w=1u l=1u ng=1
 xld   lg lg VSS VSS sg13_lv_nmos w=1.5u l=300u ng=1     ; one load
 
 * ---- CM steering ---------------------------------------------------------------------------

@@ -137,10 +137,132 @@ shows it.
        currents out of it, read from the schematic devices.
      - testmode row (testmode bench)
 
-3. Changes since the review
----------------------------
+3. Findings on the first circuit
+--------------------------------
 
-The circuit departs from the reviewed plan in six ways, none of which has had an independent
-review yet: the doublet core, separate tail, load and level-shift biases for the input units, the
-node CM reference taken from an NMOS diode, the control word widened to 28 bits to park idle
-nodes, insw kept closed in the states U2 to U9, and unit loads disabled at their gates.
+A review of the first circuit raised four findings, DR-14 to DR-17. Each was fixed as the table
+states and is covered by the run named. Figures are from ``signoff sim`` runs of one bench with
+gm_core extracted, unless a row says schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 9 32 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-14
+     - An input unit with direct drains needs about 0.22 V in the sum of its pair's V_SD at an
+       input of 0.25 V and its tail's at VDD - 0.25 V, which is only 0.5 V - VCM.
+     - blocker
+     - U1a and U1b are gm_input cells: NMOS fold sinks (two 1.5u/300u a side at two tails),
+       cascodes on a long-diode gate, PMOS output sources of 0.95 tail, and a V_SB of about 0.1 V.
+     - unit bench at slow, input CM 0.25 V to 0.65 V: pair_vsd_min_v 0.235 V, tail_vsd_min_v
+       0.145 V. icmr rows at tt, slow and fast (icmr_low 0.20 V, icmr_high 0.20 V, icmr_gain
+       0.62 dB worst)
+   * - DR-15
+     - The NMOS-diode VCM follows the loads' threshold and fell to 0.22 V at fast, where the loads
+       lost their Early voltage.
+     - blocker
+     - vcm_ref, four stacked weak-inversion self-cascode cells fed from IBIAS, a PTAT voltage that
+       follows the loads' knee (0.20 V at 0 C, 0.27 V at 70 C).
+     - unit bench: vcm_v 0.354 / 0.385 / 0.437 V and termination G/g_out 36.0 / 36.8 / 35.6 (slow,
+       tt, fast); vcm bench and crossings run. chain bench load_vds_min_v (lowest node under the
+       tone)
+   * - DR-16
+     - Off lv NMOS gate switches with a bias across them drained vbl and the cmc lines at ff 70 C,
+       so the test states' CM loops had no gain.
+     - blocker
+     - Each unit biases its loads from a tail-into-load leg and its CM steering from a PMOS diode
+       of its own fed by a mirror of cmc, every leg cut by a PMOS enable. Steering is by PMOS
+       sources, and no NMOS switch touches a shared line.
+     - cmfb_loop at tt, slow and fast in normal mode and every test state: 52.8 / 58.2 / 60.6
+       degrees
+   * - DR-17
+     - The settling bench's long track shared the output with the short one, so a slow buffer
+       still passed.
+     - major
+     - ADC B tracks alone and opens before the compared sample's reset, and the post refuses an
+       overlapping record. The planted fault draws the buffer's second-stage source as one unit.
+     - settling row; fault settling_slow_buffer (1.31% at tt against 0.014% clean, schematic,
+       first circuit)
+
+4. Review of the revised cells
+------------------------------
+
+The revised unit, input unit, bias cell, cmfb and vcm_ref were read against the specification and
+the plan by a reviewer with no part in them, on the cells as they stood before the CM capacitors,
+the fold's final ratios and the test-state fixes went in. Its runs were schematic. The table
+gives each finding and what the current cells do about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 9 32 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DR-18
+     - At slow the gain fell by 4 dB at the top of the input range, because the fold sinks were a
+       fixed copy while the tail lost current, and cmfb1 ran out of steering.
+     - blocker
+     - Fixed. The sinks copy one tail into one sink device, the sources are 0.95 of a tail and the
+       input units steer twice the others' current, which centres cmfb1 at tt and keeps it in range
+       at slow and fast. The icmr deck clamps an inverted point to -180 dB instead of stopping.
+     - icmr at tt, slow and fast (0.62 / 0.53 / 0.42 dB). ss 0.9 V 70 C still misses (2.3 dB), in
+       signoff/pending
+   * - DR-19
+     - The CM loops had 36 degrees at X1 and 37 to 39 degrees at X4 in normal mode, with the
+       steering diodes' poles near 10 kHz to 20 kHz.
+     - blocker
+     - Fixed. X1 carries 5 pF a side to VSS, X4 1 pF and X2 and X3 0.5 pF, with the floating
+       capacitors trimmed by half the grounded value.
+     - cmfb_loop: 52.8 / 58.2 / 60.6 degrees (tt, slow, fast); crossings: 49.8 degrees worst at
+       ff 0.9 V 0 C
+   * - DR-20
+     - In a disabled unit the level-shift diodes' drain junctions pull the floating common sources
+       to about VDD - 0.35 V, which forward-biases the input devices into the nodes' wells. At ff
+       70 C each well pin pushes out 0.8 nA (15 pA at tt), and the test-state CM loops keep a loop
+       gain of only 1.4 to 6.2.
+     - major
+     - Not fixed. Two variants (PMOS switches from g to the sources, and wells on VDD) broke
+       normal operation or leaked more. At tt, where the test-mode row is judged, the current is
+       15 pA a pin and common to both sides of a node.
+     - testmode row at tt; cmfb_loop in the test states at fast (95 to 133 degrees at low loop
+       gain)
+   * - DR-21
+     - Gate tunnelling of the lv PMOS tails loads vbt and vbti, 20% and 27% of their feed at ff in
+       normal mode and more in the test states, where a unit under test runs about 17% below its
+       normal current.
+     - major
+     - Partly covered. Every bench includes it, so the passband gain at fast (-0.2 dB) is measured
+       with it, and the test-mode post prints the most that a G 20% off can move err_mv
+       (g_bound_mv). Legs of each unit's own for the tails are not built.
+     - ac at fast; testmode post (g_bound_mv). The NMOS version of the same effect on the fold
+       sinks' gate is failure 18
+   * - DR-22
+     - cmfb_loop could not find the operating points of the test states at tt and slow.
+     - major
+     - Fixed. The state index is a parameter, and that deck shunts every node with 10 pS.
+     - cmfb_loop at tt and slow (failure 21)
+
+The reviewer found sound, on the schematic: the supply (1.15 uA before the fold's final ratios),
+noise, offset, bulk current at both temperatures, the cutoff at the three corners and two
+crossings, unit G/g_out of 27 or more at five corners, and the control decoding of every state.
+It did not check anything extracted, THD, the test mode, the chain or settling, the buffer, the
+bus, the vcm bench, three of the crossings or the supply in test states.
+
+5. Changes since the plan's review
+----------------------------------
+
+The first circuit departed from the reviewed plan in six ways, none of which had an independent
+review: the doublet core, separate tail, load and level-shift biases for the input units, the node
+CM reference taken from an NMOS diode, the control word widened to 28 bits to park idle nodes,
+insw kept closed in the states U2 to U9, and unit loads disabled at their gates. The separate load
+biases and the disabling at the gates went with DR-16, and the NMOS-diode reference with DR-15. The revised unit, input unit,
+bias cell, cmfb and vcm_ref had the review of section 4. The doublet core, the 28-bit word and the
+parking have still had none.

@@ -147,6 +147,10 @@ whole filter's operating point failed at every corner, and the transient fallbac
 bias lines still charging. The 0.5u/2u PMOS enable sat between the diode and the NMOS mirror, so
 its source was one diode drop below VDD and only 0.43 V above its gate at the slow corner. The
 enable is now 2u/0.5u and the operating point converges by gmin stepping at tt, slow and fast.
+The enables of the load, cascode-gate and fold-sink legs feed diodes near 0.25 V to 0.35 V in the
+same way. As 0.5u/2u devices they let the power-up transients of the chain and testmode benches
+stop with "timestep too small" 35 us to 48 us after the supply ramp, when the cascode-gate leg's
+enable switched on abruptly (its source node rose at 3e5 V/s). They are now 1u/1u.
 
 17. Mirror ratios by width and length
 -------------------------------------
@@ -196,9 +200,11 @@ transient fallback stopped with "timestep too small" at a control line. Two caus
 state index was a voltage source feeding B-sources, and the fallback ramps every source, so the
 control lines stepped through every state on the way. The index is now a parameter set with
 alterparam and reset. Second, a disabled unit leaves its legs' diodes at zero current, whose nodes
-then have almost no conductance at tt and slow. The sign-off options now put 10 pS from every node
+then have almost no conductance at tt and slow. The cmfb_loop deck now puts 10 pS from every node
 to ground (rshunt), 1% of a unit's output conductance, with which every state converges by gmin
-stepping. 1 pS was not enough.
+stepping. 1 pS, which the sign-off options keep for every bench, was not enough there. 10 pS in
+every bench stopped the power-up transients of the chain and testmode benches near 148 us with
+"timestep too small" at the IBIAS node, so the larger shunt stays in that one deck.
 
 22. Level-shift currents copied from the tails
 ----------------------------------------------
