@@ -51,7 +51,9 @@ test: all
 
 signoff: all
 	$(SIGNOFF) lock
-	$(SIGNOFF) run signoff/leawell.toml
+	status=0; for config in signoff/leawell.toml signoff/gm_core.toml; do \
+	    $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
 
 # ---- longer runs, outside CI ---------------------------------------------------------------------
 

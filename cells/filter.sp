@@ -77,7 +77,7 @@ xcm4  x4p x4n vcm cmo4 vbp VDD VSS cmfb
 * ---- node capacitors, anti-parallel MIM halves -----------------------------------------------
 * C1 = C4 = 15.5 pF and C2 = C3 = 37.5 pF, each as two halves with the bottom plate on opposite
 * nodes so that both sides see the same parasitic. Each node's grounded CM capacitance counts
-* as half its value across the node, so the floating parts are 13.0, 37.25, 37.25 and 15.0 pF,
+* as half its value across the node, so the floating parts are 13.0, 37.25, 37.25 and 14.0 pF,
 * all scaled by 0.965. That centres the cutoff between ff with wcs passives (185 Hz unscaled, the
 * crossings run) and ss with bcs passives (293 Hz).
 xc1a  x1p x1n cap_cmim w=64.6u  l=64.6u
@@ -86,21 +86,23 @@ xc2a  x2p x2n cap_cmim w=109.4u l=109.4u
 xc2b  x2n x2p cap_cmim w=109.4u l=109.4u
 xc3a  x3p x3n cap_cmim w=109.4u l=109.4u
 xc3b  x3n x3p cap_cmim w=109.4u l=109.4u
-xc4a  x4p x4n cap_cmim w=69.5u  l=69.5u
-xc4b  x4n x4p cap_cmim w=69.5u  l=69.5u
+xc4a  x4p x4n cap_cmim w=67.1u  l=67.1u
+xc4b  x4n x4p cap_cmim w=67.1u  l=67.1u
 
 * ---- CM capacitance ---------------------------------------------------------------------------
 * The node is the CM loop's dominant pole, and each unit's steering diode is its second. X1
-* carries four units' steering, so it gets 5 pF a side, X4 1 pF and X2 and X3 0.5 pF, which puts
-* every loop's unity-gain frequency well below the steering diodes' poles.
+* carries four units' steering, so it gets 5 pF a side, X4 3 pF and X2 and X3 0.5 pF, which puts
+* every loop's unity-gain frequency well below the steering diodes' poles. X4 also takes the kick
+* of the ADC's reset capacitors through the buffers' input pairs. With 1 pF a side that kick held
+* OUTP 0.2% off at 250 us at the fast corner.
 xg1p  x1p VSS cap_cmim w=57.7u l=57.7u
 xg1n  x1n VSS cap_cmim w=57.7u l=57.7u
 xg2p  x2p VSS cap_cmim w=18.3u l=18.3u
 xg2n  x2n VSS cap_cmim w=18.3u l=18.3u
 xg3p  x3p VSS cap_cmim w=18.3u l=18.3u
 xg3n  x3n VSS cap_cmim w=18.3u l=18.3u
-xg4p  x4p VSS cap_cmim w=25.8u l=25.8u
-xg4n  x4n VSS cap_cmim w=25.8u l=25.8u
+xg4p  x4p VSS cap_cmim w=44.7u l=44.7u
+xg4n  x4n VSS cap_cmim w=44.7u l=44.7u
 
 * ---- bottom plate and wiring, estimated ------------------------------------------------------
 * Bottom plate about 1% of each half, plus 50 fF of wiring a side. The kit's cap_cmim has no
