@@ -213,3 +213,60 @@ Deriving vls and vlsi from the tails through series devices held the input units
 5 mV over the corners, but the ac bench then read -2.0 dB and later -3.2 dB at fast, against
 -0.8 dB with the plain copies from IBIAS, whose higher level-shift current at ff 70 C gives the
 input units more G there and makes up the fold's loss. The plain copies were kept.
+
+23. Icarus shim and rejected time steps
+---------------------------------------
+
+Two of ten testmode samples stopped with "time reversal in Icarus Shim VPI", because d_cosim keeps
+no Verilog state across a rejected time step. The sequencer's d_cosim view now runs through a
+Verilator library built by ngspice's vlnggen from the same RTL, and Icarus stays for seq_tb and
+its reset test. Before its first input event the Verilator view holds every control line low, so
+the test-mode deck now starts from a supply ramp with every node at 0 V, as the chain bench does,
+instead of relying on an operating point in which every unit was off.
+
+24. Settling figure blind to the buffer
+---------------------------------------
+
+ADC B's long track ended together with ADC A's sample, so both capacitors shared the output and
+settle_err_pct stayed near zero whatever the buffer did. B now tracks alone and opens before the
+compared sample's reset. The Miller capacitor turned out not to govern this settling (four times
+larger read 0.007% against 0.014%, first circuit, schematic). The second stage's pull-up does, and
+the planted fault draws it as one unit instead of five.
+
+25. ADC kick into X4 at the fast corner
+---------------------------------------
+
+With the mended settling bench the fast corner read 0.22%. Connecting the reset sampling
+capacitors kicks X4's common mode down through the buffers' input pairs, and with 1 pF a side
+cmfb4 had not recovered it at 250 us. X4 now carries 3 pF a side, which reads 0.041% at fast
+(chain bench, extracted core) and keeps the CM margin at 66 degrees there.
+
+26. Power-up time steps
+-----------------------
+
+The chain and testmode benches stopped with "timestep too small" at the IBIAS node 35 us to 50 us
+after the supply ramp with the 20 us and 50 us step limits they run at. The leg enables were
+widened (failure 16), and each deck carries a bench-only source with corners every 2 us through
+the first millisecond, which keeps the step small while the bias lines and legs come up.
+
+27. Test-mode error of the internal units
+-----------------------------------------
+
+With the revised cells the testmode bench reads 1.91 mV and 0.86 mV worst in two samples, against
+0.5 mV, while the folded input units read 0.02 mV to 0.06 mV (extracted core, tt). Each unit's
+output channels still carry 10 pA to 77 pA of differential current at the end of its 15 ms state,
+settled, so a current that the channel probes do not count flows into the merged node. The disabled
+cores' gates were moved from VDD to vbt as a trial, because the level-shift diodes' drain
+junctions lift the floating common sources into forward bias on the wells, but the error stayed at
+1.92 mV, and the longer level-shift enable that the trial needed cost the input range at two
+crossings (icmr_gain 3.5 dB at ff with wcs passives). The trial was dropped. The cause is not found
+yet and the row stands in signoff/pending.
+
+28. Ladder loss at ss 0.9 V 70 C
+--------------------------------
+
+The crossings run reads -1.47 dB at 10 Hz and 2.3 dB of gain deviation over the input range at ss
+0.9 V 70 C. The internal units' V_SB is PTAT and reaches 0.27 V there, and their wells' forward
+junctions load X2 and X3 (the ladder loses 1.3 dB between X1 and X3). A level-shift current raised
+from 3.6 nA to 4.6 nA gave -0.50 dB there, but lowered V_SB at tt as well, and the thd bench fell
+from -47.3 dB to -31.8 dB. The crossing stands in signoff/pending.

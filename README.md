@@ -11,9 +11,9 @@ production tester can read its offset.
 ## 1. Block diagram
 
 ```
- IBIAS --> bias --> vbt vbti vbl vbli vls vlsi vcm (gate biases and CM reference)
+ IBIAS --> bias --> vbt vbti vls vlsi (gate biases), vcm_ref --> vcm (PTAT CM reference)
 
- INP/INN --> insw --> U1a,U1b --> X1 <-- U2 (source termination)
+ INP/INN --> insw --> U1a,U1b (folded) --> X1 <-- U2 (source termination)
                                   X1 --> U4 --> X2 --> U6 --> X3 --> U8 --> X4 <-- U9 (load termination)
                                   X1 <-- U3 --- X2 <-- U5 --- X3 <-- U7 --- X4
                                   cmfb1         cmfb2         cmfb3         cmfb4
@@ -23,9 +23,10 @@ production tester can read its offset.
  TCK, TRST_N, TEN --> seq --> ctl[27:0] --> enables, feedback, insw, bus, parking, mux
 ```
 
-The cells are hand-written SPICE subcircuits in cells/, one block a file: gm_core (the doublet),
-gm_unit, cmfb, bias, buffer, tgate, testbus, filter, leawell_core (the analog top) and leawell
-(the IP, with the sequencer's d_cosim view in seq_cosim). The sequencer is rtl/seq.sv.
+The cells are hand-written SPICE subcircuits in cells/, one block a file: gm_core (the doublet,
+also drawn by layout/gm_core.py), gm_unit (internal unit), gm_input (folded input unit), cmfb,
+bias, vcm_ref, buffer, tgate, testbus, filter, leawell_core (the analog top) and leawell (the IP,
+with the sequencer's d_cosim view in seq_cosim, built from rtl/seq.sv through Verilator).
 
 ## 2. Results
 
