@@ -7,8 +7,9 @@ Crossings
 The crossings are the pairings of process, supply, temperature and passives that the
 specification's ranges allow beyond the three sign-off corners. They are defined in
 flow/crossings.toml, outside signoff/, and ``make crossings`` runs each block's shortest bench at
-all six. The figures below come from one such run on the circuit signed off with this record
-(gm_core extracted, the other blocks schematic). The table lists the six crossings.
+all six. The figures below come from the run of ``make crossings`` on commit 27cc5bf, whose circuit
+is the one signed off here, with gm_core extracted and the other blocks schematic. The table lists
+the six crossings.
 
 .. list-table::
    :header-rows: 1

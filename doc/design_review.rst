@@ -169,8 +169,9 @@ gm_core extracted, unless a row says schematic.
      - vcm_ref, four stacked weak-inversion self-cascode cells fed from IBIAS, a PTAT voltage that
        follows the loads' knee (0.20 V at 0 C, 0.27 V at 70 C).
      - unit bench: vcm_v 0.354 / 0.385 / 0.437 V and termination G/g_out 36.0 / 36.8 / 35.6 (slow,
-       tt, fast); vcm bench and crossings run. chain bench load_vds_min_v (lowest node under the
-       tone)
+       tt, fast); vcm bench and crossings run. The chain bench's lowest node under its tone
+       (load_vds_min_v) is 0.310 V at tt, 0.419 V at fast and 0.279 V at slow, 1 mV short of the
+       0.28 V the plan asks for there
    * - DR-16
      - Off lv NMOS gate switches with a bias across them drained vbl and the cmc lines at ff 70 C,
        so the test states' CM loops had no gain.

@@ -252,7 +252,7 @@ the first millisecond, which keeps the step small while the bias lines and legs 
 27. Test-mode error of the internal units
 -----------------------------------------
 
-With the revised cells the testmode bench reads 1.91 mV and 0.86 mV worst in two samples, against
+With the revised cells the testmode bench reads 0.86 mV to 2.28 mV over its ten samples, against
 0.5 mV, while the folded input units read 0.02 mV to 0.06 mV (extracted core, tt). Each unit's
 output channels still carry 10 pA to 77 pA of differential current at the end of its 15 ms state,
 settled, so a current that the channel probes do not count flows into the merged node. The disabled

@@ -30,48 +30,47 @@ with the sequencer's d_cosim view in seq_cosim, built from rtl/seq.sv through Ve
 
 ## 2. Results
 
-The table below lists every row of the specification as locked, with the worst figure of the
-run and where it occurred. All transistor figures are schematic-level. No layout is extracted yet
-and the Python model does not exist yet.
+The table lists every row of the specification as locked, with the worst figure and where it
+occurred. Figures are from benches with gm_core extracted and the other blocks schematic, and each
+names its run. "CI" is the `signoff run` of .ci/run on a clean clone of commit bd0f6e8. The Python
+model does not exist yet.
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| cutoff | 187.5 Hz to 312.5 Hz | 194.75 Hz (249.87 Hz at tt) | fast | met |
-| icmr_low | at most 0.25 V | 1.1 V (0.225 V at tt) | fast | missed, pending |
-| icmr_high | at most 0.25 V | 1.1 V (0.25 V at tt) | fast | missed, pending |
-| icmr_gain | at most 1 dB | 11.45 dB (0.96 dB at tt) | fast | missed, pending |
-| icmr_bulk | at most 2 nA | 0.372 nA | slow, 70 C | met |
-| offset | sigma at most 5 mV | 2.71 mV | tt, 30 samples | met |
-| testmode | at most 0.5 mV | 0.123 mV in 8 of 10 samples, 2 stopped in d_cosim | tt | not measured, pending |
-| noise | at most 80 uVrms | 64.2 uVrms | tt | met |
-| thd | at most -40 dB | -45.1 dB | tt | met |
-| thd_stretch | at most -50 dB | -45.1 dB | tt | missed (stretch) |
-| supply | at most 1.5 uA | 0.822 uA | tt | met |
-| function_tt | -1 dB to 1 dB | -0.24 dB | tt | met |
-| function | -1 dB to 1 dB | -6.40 dB (-0.07 dB at slow) | fast | missed, pending |
-| settling | at most 0.1 % | 0.030 % | tt | met |
-| cmfb_pm | at least 45 deg | 51.5 deg at tt, 81.4 deg at slow, not measured at fast | fast | pending |
-| buffer_pm | at least 60 deg | 64.9 deg | fast | met |
-| bus_ron | at most 1000 kOhm | 300 kOhm | slow | met |
-| model_cutoff | at most 5 % | no model yet | | pending |
-| seq_bench | 0 failures | 0 | Icarus | met |
-| seq_route, seq_setup, seq_hold | 0, at least 0 ns | no flow yet | | pending |
+| Row | Limit | Worst figure | Where | Run | Status |
+|---|---|---|---|---|---|
+| cutoff | 187.5 Hz to 312.5 Hz | 225.9 Hz (tt 249.3 Hz, slow 249.2 Hz) | fast | ac, CI | met |
+| icmr_low | at most 0.25 V | 0.175 V | tt and fast | icmr, CI | met |
+| icmr_high | at most 0.25 V | 0.20 V | slow | icmr, CI | met |
+| icmr_gain | at most 1 dB | 0.65 dB | tt | icmr, CI | met |
+| icmr_bulk | at most 2 nA | 0.33 nA | slow, 70 C | icmr, CI | met |
+| offset | sigma at most 5 mV | 2.61 mV | tt, 30 samples | offset, CI | met |
+| testmode | at most 0.5 mV | 2.28 mV (0.86 mV to 2.28 mV over 10 samples) | tt, sample 4 | testmode, CI | missed, pending |
+| noise | at most 80 uVrms | 68.3 uVrms | tt | noise, CI | met |
+| thd | at most -40 dB | -47.4 dB | tt | thd, CI | met |
+| thd_stretch | at most -50 dB | -47.4 dB | tt | thd, CI | missed (stretch) |
+| supply | at most 1.5 uA | 1.24 uA | tt | supply, CI | met |
+| function_tt | -1 dB to 1 dB | 0.43 dB | tt | chain, CI | met |
+| function | -1 dB to 1 dB | -0.63 dB (slow 0.26 dB) | fast | chain, CI | met |
+| settling | at most 0.1 % | 0.041 % | fast | chain, CI | met |
+| cmfb_pm | at least 45 deg | 52.9 deg (slow 58.3, fast 60.5) | tt | cmfb_loop, CI | met |
+| buffer_pm | at least 60 deg | 64.9 deg | fast | buffer_loop, CI | met |
+| bus_ron | at most 1000 kOhm | 300 kOhm | slow | bus, CI | met |
+| model_cutoff | at most 5 % | no model yet | | | pending |
+| seq_bench | 0 failures | 0 | | seq_tb (Icarus), CI | met |
+| seq_route, seq_setup, seq_hold | 0, at least 0 ns | no flow yet | | | pending |
+| gm_core cutoff (signoff/gm_core.toml) | 187.5 Hz to 312.5 Hz | met at tt, slow and fast, with DRC, LVS and PEX passing | | CI | SIGNOFF PASS |
 
-The figures come from the `signoff run` of .ci/run on a clean clone of commit 4b925eb. The two
-cmfb_pm margins are the per-corner figures of that run's cmfb_loop bench, since the row as a whole
-was not measured. The unit bench (`make unit`, not run by sign-off because no row reads it) gives a
-unit G of 39.8 nS and HD3 of -66.4 dB at 150 mV peak as a termination, and 41.9 nS and -56.1 dB
-as an input unit, at tt.
+The unit bench (`make unit`, no row reads it) prints vcm_v and each unit kind's G, g_out, G/g_out
+and HD3, and the input unit's V_SD margins. The crossings of the specification's ranges are
+recorded in doc/crossings.rst, where ss at 0.9 V and 70 C misses the input-range rows.
 
 The limits are the specification's. What is open, and why, is in signoff/pending.
 
 ## 3. Run time
 
-The two long benches were timed in CPU seconds per simulated millisecond on this machine, one
-thread each. The chain bench took 3.45 CPU s per simulated ms alone at tt (`signoff sim`, 553 s
-for 160.4 ms) and 4.2 s of wall time per ms in the CI run. A testmode sample took about 7 s of
-wall time per simulated ms in the CI run, with ten samples and the other benches sharing eight
-cores. The whole `signoff run` took 31 minutes in that CI run.
+The long benches were timed on this machine, one thread each. The chain bench (131.3 ms) took
+about 3.3 s of wall time per simulated ms at tt, and a testmode sample (167 ms) 1.6 s to 5.8 s per
+ms depending on the load. The whole .ci/run, both configurations with their faults, is recorded
+below from the CI run named above.
 
 ## 4. Use
 
@@ -79,14 +78,15 @@ The project needs the sign-off command `signoff`, which judges every bench again
 limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in signoff/pending, which .ci/run prints.
 
-Build and run the main job (the whole sign-off):
+Set up the machine, build, and run the main job (the whole sign-off of both configurations):
 
-    make all && make signoff
+    make setup && make signoff
 
 Run the project's own tests (this is what .ci/run calls, before it runs the sign-off):
 
     make test
 
+`make crossings` runs each block's shortest bench at the crossings (outside CI, about 8 minutes).
 `make tables` regenerates the device tables in tables/ and `make budget` prints the budget
 recheck of doc/device_budget.rst from them.
 
@@ -95,3 +95,4 @@ recheck of doc/device_budget.rst from them.
 - doc/device_budget.rst: device tables and the budget recheck.
 - doc/design_review.rst: findings on the plan, and the tests that cover them.
 - doc/failures.rst: design failures met so far, with cause and fix.
+- doc/crossings.rst: the crossings run and its figures.
