@@ -10,7 +10,7 @@
 
 * A disabled unit leaves its legs' diodes at zero current, whose nodes then have almost no
 * conductance at tt and slow, and the test states' operating points did not converge. This deck
-* alone therefore shunts every node with 10 pS, 1% of a unit's output conductance. The power-up
+* therefore shunts every node with 10 pS, 1% of a unit's output conductance. The power-up
 * transients stop with "timestep too small" near 148 us with that shunt, so it is not global.
 .option rshunt=1e11
 

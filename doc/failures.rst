@@ -204,7 +204,9 @@ then have almost no conductance at tt and slow. The cmfb_loop deck now puts 10 p
 to ground (rshunt), 1% of a unit's output conductance, with which every state converges by gmin
 stepping. 1 pS, which the sign-off options keep for every bench, was not enough there. 10 pS in
 every bench stopped the power-up transients of the chain and testmode benches near 148 us with
-"timestep too small" at the IBIAS node, so the larger shunt stays in that one deck.
+"timestep too small" at the IBIAS node, so the larger shunt stays in the DC and ac decks. The ac
+deck took it after the planted cmfb polarity fault stopped that deck's operating point at slow in
+the CI run, which signoff counts as a crash rather than a catch.
 
 22. Level-shift currents copied from the tails
 ----------------------------------------------

@@ -37,7 +37,7 @@ model does not exist yet.
 
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|
-| cutoff | 187.5 Hz to 312.5 Hz | 225.9 Hz (tt 249.3 Hz, slow 249.2 Hz) | fast | ac, CI | met |
+| cutoff | 187.5 Hz to 312.5 Hz | 230.0 Hz (tt 252.9 Hz, slow 251.8 Hz); 225.9 Hz in CI before the ac deck took its 10 pS shunt | fast | ac, signoff sim on c54ab50 with the shunt | met |
 | icmr_low | at most 0.25 V | 0.175 V | tt and fast | icmr, CI | met |
 | icmr_high | at most 0.25 V | 0.20 V | slow | icmr, CI | met |
 | icmr_gain | at most 1 dB | 0.65 dB | tt | icmr, CI | met |
@@ -69,8 +69,13 @@ The limits are the specification's. What is open, and why, is in signoff/pending
 
 The long benches were timed on this machine, one thread each. The chain bench (131.3 ms) took
 about 3.3 s of wall time per simulated ms at tt, and a testmode sample (167 ms) 1.6 s to 5.8 s per
-ms depending on the load. The whole .ci/run, both configurations with their faults, is recorded
-below from the CI run named above.
+ms depending on the load. The whole .ci/run, both configurations with their faults, took 63 minutes
+of wall time (315 CPU minutes) in the CI run named above, against an aim of 30 minutes. The ten
+testmode samples and the settling fault's three chain runs take most of it. That run failed one
+item, the cmfb_polarity fault, whose faulty filter stopped at its operating point at slow instead
+of missing the cutoff (a crash is no catch). The ac deck now shunts every node with 10 pS, with
+which the fault reads 16.7 Hz at slow and 135 Hz at fast (signoff sim on a patched copy); the
+whole CI has not been run again since.
 
 ## 4. Use
 
