@@ -62,8 +62,8 @@ xkn   outn vk fn VSS sg13_lv_nmos w=6u l=4u ng=1
 * sinks' gate leakage (2.7 nA at ff 70 C), which puts cmfb1 at its balance at the typical corner.
 * The thd bench is steep in this ratio: 0.9 of a tail read -33 dB and a whole tail -47.5 dB,
 * because a static CM error at X1 turns the sensing pairs' curvature into ripple at twice the
-* signal frequency. A whole tail left X1 0.12 V above vcm at the fast corner. The cascodes need that much because the pair's current
-* swings by about 10 nA a side at the 150 mV peaks: at 13 nA the thd bench read -37.8 dB.
+* signal frequency. A whole tail left X1 0.12 V above vcm at the fast corner. The cascodes need
+* their current because the pair's current swings by about 10 nA a side at the 150 mV peaks.
 xop   ot vbt VDD VDD sg13_lv_pmos w=1.5u l=84u ng=1     ; 0.95 of a tail
 xon   on vbt VDD VDD sg13_lv_pmos w=1.5u l=84u ng=1
 xope  outp en_b ot VDD sg13_lv_pmos w=0.5u l=2u ng=1

@@ -168,8 +168,9 @@ At ff 70 C the fold sinks carried 15% less than four times their replica, with e
 larger V_DS. The replica leg's current did not all reach its diode: about 2.4 nA leaked through
 the 4050 um^2 of NMOS gate on fg, about 0.6 pA/um^2 (unit bench, hand probe of the device currents).
 The sinks are now two devices a side with a full-tail replica, so the ratio is 2 and the deficit
-is 2.7 nA at ff 70 C, and the level-shift sinks on vls and vlsi are 0.3u/60u instead of 1.5u/300u
-(their noise and mismatch are common to both sub-pairs).
+is 2.7 nA at ff 70 C. Level-shift sinks of 0.3u/60u on vls and vlsi were tried against the same
+leakage, but the thd bench read 1.5 dB worse with them (-33.3 dB against -34.9 dB in a trial
+whose fold was not yet balanced), so the signed-off cells keep 1.5u/300u there.
 
 19. Cascode current and the fold's balance against THD
 ------------------------------------------------------

@@ -37,7 +37,7 @@ model does not exist yet.
 
 | Row | Limit | Worst figure | Where | Run | Status |
 |---|---|---|---|---|---|
-| cutoff | 187.5 Hz to 312.5 Hz | 230.0 Hz (tt 252.9 Hz, slow 251.8 Hz); 225.9 Hz in CI before the ac deck took its 10 pS shunt | fast | ac, signoff sim on c54ab50 with the shunt | met |
+| cutoff | 187.5 Hz to 312.5 Hz | 230.0 Hz (tt 252.9 Hz, slow 251.8 Hz); 225.9 Hz in CI before the ac deck took its 10 pS shunt | fast | ac, signoff sim on 5df0db1 | met |
 | icmr_low | at most 0.25 V | 0.175 V | tt and fast | icmr, CI | met |
 | icmr_high | at most 0.25 V | 0.20 V | slow | icmr, CI | met |
 | icmr_gain | at most 1 dB | 0.65 dB | tt | icmr, CI | met |
