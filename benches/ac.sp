@@ -6,10 +6,7 @@
 .include $ROOT/benches/lib/stimulus.sp
 .include $ROOT/benches/lib/dut_track.sp
 
-* 10 pS from every node to ground, 1% of a unit's output conductance, as in the cmfb_loop deck. A
-* filter whose CM loops have gone wrong otherwise stops at its operating point instead of
-* reading a cutoff that misses.
-.option rshunt=1e11
+.include $ROOT/benches/lib/shunt.sp
 
 .control
 op

@@ -13,16 +13,12 @@
 .include $ROOT/cells/seq_cosim.sp
 .include $ROOT/cells/leawell.sp
 .include $ROOT/benches/lib/adc.sp
+.include $ROOT/benches/lib/powerup.sp
 
 * ---- Supply, reference and pins ------------------------------------------------------------------
 vdd   VDD  0 pwl(0 0 100u {vdd})
 vadc  VDDA 0 {vdd}
 bib   IBIAS 0 i=10n*(temper+273.15)/300.15*(v(VDD)>0.5*{vdd} ? 1 : v(VDD)/(0.5*{vdd}))
-* A bench-only source whose corners every 2 us through the first millisecond keep the time step
-* small during power-up. With 20 us steps the transient stopped with "timestep too small" 35 us
-* to 50 us after the ramp, when the legs' enables switch on.
-vstep step 0 pulse(0 1 0 1u 1u 1u 4u 250)
-rstep step 0 1meg
 vten  TEN  0 0
 btrs  TRST_N 0 v=v(VDD)
 vtck  TCK  0 0

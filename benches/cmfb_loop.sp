@@ -8,11 +8,7 @@
 .include $ROOT/benches/lib/ctl_state.sp
 .include $ROOT/benches/lib/stimulus.sp
 
-* A disabled unit leaves its legs' diodes at zero current, whose nodes then have almost no
-* conductance at tt and slow, and the test states' operating points did not converge. This deck
-* therefore shunts every node with 10 pS, 1% of a unit's output conductance. The power-up
-* transients stop with "timestep too small" near 148 us with that shunt, so it is not global.
-.option rshunt=1e11
+.include $ROOT/benches/lib/shunt.sp
 
 xdut  VDD 0 INP INN OUTP OUTN IBIAS
 + ctl0 ctl1 ctl2 ctl3 ctl4 ctl5 ctl6 ctl7 ctl8 ctl9 ctl10 ctl11 ctl12 ctl13 ctl14 ctl15 ctl16
