@@ -35,8 +35,9 @@ HEADER = """* testmode.sp   Test-mode readout of every unit against its own offs
 * The direct offset of a unit is its input voltage less its residual output current over G. The
 * residual is the channel current that the unit's own devices drive into each output net. The deck
 * finds those devices in ngspice's expanded listing by the nets on their drains and sources, so the
-* count holds for the schematic and for an extracted gm_core, whose devices are renumbered but whose
-* drains still land on the labelled dp and dn. Outside the core these are the loads and steering
+* count holds for the schematic and for an extracted gm_core, whose devices are renumbered and often
+* list the common source as their drain. PSP's ids is taken in its own frame, so each term is
+* ids*sdint, which follows the listed terminals. Outside the core these are the loads and steering
 * (and, in a folded unit, its cascodes). Well, gate and capacitor currents are left out, so leakage
 * into the node and a short wait show up in err_mv instead of cancelling.
 .include $ROOT/benches/lib/cells.sp

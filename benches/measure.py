@@ -317,11 +317,14 @@ def read_listing(path):
 
 
 def net_current(devices, prefix, net):
-    """Terms of the channel current that the MOS devices under prefix drive into net.
+    """Signs and names of the MOS devices under prefix whose channels drive into net.
 
-    A device's ids is its type times the current from drain to source, so it leaves the drain
-    into the net with the sign -polarity and the source with +polarity. Capacitors and other
-    passive devices on the net are loads of the node, not part of the unit's output, and are left out.
+    PSP reports ids in its own frame, whose drain is the terminal with the larger type times
+    voltage, and sdint is -1 where that frame has swapped the listed drain and source. The product
+    ids*sdint is therefore the type times the current from listed drain to source, which leaves
+    the drain into the net with the sign -polarity and the source with +polarity. Extracted
+    devices often list the common source as their drain. Capacitors and other passive devices on
+    the net are loads of the node, not part of the unit's output, and are left out.
     """
     prefix, net = prefix.lower().rstrip(".") + ".", net.lower()
     terms = []
@@ -329,7 +332,7 @@ def net_current(devices, prefix, net):
         if polarity and name.split(".", 1)[-1].startswith(prefix) and net in (drain, source):
             sign = (-polarity if drain == net else 0) + (polarity if source == net else 0)
             if sign:
-                terms.append((sign, f"@{name}[ids]"))
+                terms.append((sign, name))
     if not terms:
         raise MeasureError(f"no device under {prefix} drives {net}")
     return terms
@@ -346,8 +349,9 @@ def probe_scripts(devices, units):
         sides = []
         for net in (positive, negative):
             terms = net_current(devices, prefix, net)
-            saves += [vector for _, vector in terms]
-            sides.append("0" + "".join(f"{'+' if sign > 0 else '-'}{vector}" for sign, vector in terms))
+            saves += [f"@{name}[{quantity}]" for _, name in terms for quantity in ("ids", "sdint")]
+            sides.append("0" + "".join(f"{'+' if sign > 0 else '-'}@{name}[ids]*@{name}[sdint]"
+                                       for sign, name in terms))
         lets.append(f"let ires_{unit.lower()} = (({sides[0]})-({sides[1]}))/2")
     saves = list(dict.fromkeys(saves))
     return f"*ng_script\nset probes = ( {' '.join(saves)} )\n", "\n".join(["*ng_script"] + lets) + "\n"

@@ -255,15 +255,21 @@ the first millisecond, which keeps the step small while the bias lines and legs 
 27. Test-mode error of the internal units
 -----------------------------------------
 
-With the revised cells the testmode bench reads 0.86 mV to 2.28 mV over its ten samples, against
-0.5 mV, while the folded input units read 0.02 mV to 0.06 mV (extracted core, tt). Each unit's
-output channels still carry 10 pA to 77 pA of differential current at the end of its 15 ms state,
-settled, so a current that the channel probes do not count flows into the merged node. The disabled
-cores' gates were moved from VDD to vbt as a trial, because the level-shift diodes' drain
-junctions lift the floating common sources into forward bias on the wells, but the error stayed at
-1.92 mV, and the longer level-shift enable that the trial needed cost the input range at two
-crossings (icmr_gain 3.5 dB at ff with wcs passives). The trial was dropped. The cause is not found
-yet and the row stands in signoff/pending.
+With the revised cells the testmode bench read 0.86 mV to 2.28 mV over its ten samples, against
+0.5 mV, while the folded input units read 0.02 mV to 0.06 mV (extracted core, tt, CI run of
+bd0f6e8). The internal units' channel probes showed 10 pA to 77 pA of settled differential current
+at the end of each state. A trial that moved the disabled cores' gates from VDD to vbt left the
+error at 1.92 mV and cost the input range at two crossings (icmr_gain 3.5 dB at ff with wcs
+passives), and was dropped.
+
+The circuit was not at fault. An operating point of state U8 with the schematic core read 0.35 pA
+of residual, and the same deck with the extracted core 77.5 pA. Magic lists the common source as
+the drain of half the extracted fingers, and PSP reports ids in its own frame, in which those
+devices are swapped (sdint = -1), so their 3 nA each entered the sum with the wrong sign, and the
+mismatch between the two outputs' swapped fingers remained. Each probe term is now ids*sdint,
+with which the same operating point reads 1.47 pA, and the measurement's test has a swapped device
+with a known answer. The testmode bench then reads 0.038 mV to 0.069 mV over its ten samples
+(signoff sim at tt with the corrected probes, extracted core).
 
 28. Ladder loss at ss 0.9 V 70 C
 --------------------------------

@@ -523,16 +523,27 @@ def test_unit_probes_known_answer():
         with open(path, "w") as handle:
             handle.write(LISTING)
         devices = measure.read_listing(path)
-        # a PMOS drain sources +ids into its net, a PMOS source on the net takes -ids, an NMOS drain -ids
+        # a PMOS listed drain sources +ids*sdint into its net, a PMOS listed source -ids*sdint, an NMOS drain -ids*sdint
         assert measure.net_current(devices, "xdut.xf.xu2", "xdut.x1p") == [
-            (-1, "@n.xdut.xf.xu2.xcore.x7.nsg13_lv_pmos[ids]"), (-1, "@n.xdut.xf.xu2.xlp.nsg13_lv_nmos[ids]")]
+            (-1, "n.xdut.xf.xu2.xcore.x7.nsg13_lv_pmos"), (-1, "n.xdut.xf.xu2.xlp.nsg13_lv_nmos")]
         assert measure.net_current(devices, "xdut.xf.xu2", "xdut.x1n") == [
-            (1, "@n.xdut.xf.xu2.xcore.xa1.nsg13_lv_pmos[ids]"), (-1, "@n.xdut.xf.xu2.xln.nsg13_lv_nmos[ids]")]
+            (1, "n.xdut.xf.xu2.xcore.xa1.nsg13_lv_pmos"), (-1, "n.xdut.xf.xu2.xln.nsg13_lv_nmos")]
         saves, lets = measure.probe_scripts(devices, [("U2", "xdut.xf.xu2", "xdut.x1p", "xdut.x1n")])
-        assert saves.startswith("*ng_script\nset probes = ( @n.") and saves.count("[ids]") == 4
-        assert lets == ("*ng_script\nlet ires_u2 = ((0-@n.xdut.xf.xu2.xcore.x7.nsg13_lv_pmos[ids]"
-                        "-@n.xdut.xf.xu2.xlp.nsg13_lv_nmos[ids])-(0+@n.xdut.xf.xu2.xcore.xa1.nsg13_lv_pmos[ids]"
-                        "-@n.xdut.xf.xu2.xln.nsg13_lv_nmos[ids]))/2\n")
+        assert saves.startswith("*ng_script\nset probes = ( @n.")
+        assert saves.count("[ids]") == 4 and saves.count("[sdint]") == 4
+
+        # x7 lists s2 as its drain, so PSP swaps it (sdint -1) and reports ids > 0. Its 3 nA into
+        # x1p less the 1 nA load gives +2 nA there, and x1n gets 1 nA less 3 nA, so the residual is
+        # +2 nA. ids without sdint would read -1 nA.
+        values = {"xcore.x7.nsg13_lv_pmos": (3e-9, -1), "xlp.nsg13_lv_nmos": (1e-9, 1),
+                  "xcore.xa1.nsg13_lv_pmos": (1e-9, 1), "xln.nsg13_lv_nmos": (3e-9, 1)}
+        expression = lets.splitlines()[1].split(" = ", 1)[1]
+        for device, (ids, sdint) in values.items():
+            expression = expression.replace(f"@n.xdut.xf.xu2.{device}[ids]", repr(ids))
+            expression = expression.replace(f"@n.xdut.xf.xu2.{device}[sdint]", repr(sdint))
+        assert "@" not in expression
+        close(eval(expression), 2e-9, 1e-13)
+
         # a unit that drives neither net fails
         raises(measure.net_current, devices, "xdut.xf.xu9", "xdut.x1p")
         save, lets = os.path.join(folder, "save.ctl"), os.path.join(folder, "lets.ctl")

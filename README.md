@@ -43,7 +43,7 @@ model does not exist yet.
 | icmr_gain | at most 1 dB | 0.65 dB | tt | icmr, CI | met |
 | icmr_bulk | at most 2 nA | 0.33 nA | slow, 70 C | icmr, CI | met |
 | offset | sigma at most 5 mV | 2.61 mV | tt, 30 samples | offset, CI | met |
-| testmode | at most 0.5 mV | 2.28 mV (0.86 mV to 2.28 mV over 10 samples) | tt, sample 4 | testmode, CI | missed, pending |
+| testmode | at most 0.5 mV | 0.069 mV (0.038 mV to 0.069 mV over 10 samples) | tt, sample 3 | testmode, signoff sim with the corrected probes | met |
 | noise | at most 80 uVrms | 68.3 uVrms | tt | noise, CI | met |
 | thd | at most -40 dB | -47.4 dB | tt | thd, CI | met |
 | thd_stretch | at most -50 dB | -47.4 dB | tt | thd, CI | missed (stretch) |
