@@ -274,8 +274,65 @@ with a known answer. The testmode bench then reads 0.038 mV to 0.069 mV over its
 28. Ladder loss at ss 0.9 V 70 C
 --------------------------------
 
-The crossings run reads -1.47 dB at 10 Hz and 2.3 dB of gain deviation over the input range at ss
-0.9 V 70 C. The internal units' V_SB is PTAT and reaches 0.27 V there, and their wells' forward
-junctions load X2 and X3 (the ladder loses 1.3 dB between X1 and X3). A level-shift current raised
-from 3.6 nA to 4.6 nA gave -0.50 dB there, but lowered V_SB at tt as well, and the thd bench fell
-from -47.3 dB to -31.8 dB. The crossing stands in signoff/pending.
+The crossings run read -1.47 dB at 10 Hz and 2.3 dB of gain deviation over the input range at ss
+0.9 V 70 C. The internal units' forward V_SB was 0.27 V there, and each of their input nets
+carried 0.33 nA of well current, about 6 nS against a unit G near 40 nS on X2 and X3.
+
+Operating points of one internal unit showed the level-shift sinks and their enables saturated at
+every corner and the tails only slightly below their knee (ss at 1.0 V read 0.28 V as well), so
+headroom was not the cause. The 0.15 um shift copy gave 0.152 of a tail at tt, 0.125 at ss 70 C
+and 0.207 at ff 70 C, while V_SB at a fixed ratio rose only 0.01 V to 0.02 V over temperature.
+The copy's narrow-width process spread set V_SB.
+
+Three attempts were made.
+
+1. vls raised to 4.6 nA gave -0.50 dB there but cost the thd bench 15 dB at tt (-31.8 dB). The
+   same current with 13 um diodes read -45.8 dB, so thd follows V_SB at tt and not the current.
+2. Short sinks (1u/4u, a 0.5u/2u diode and a 0.75u/225u copy) met every row at ss 0.9 V 70 C
+   (0.20 dB, 0.70 dB of deviation), but the cutoff fell to 222.3 Hz at fast and 184.9 Hz at ff
+   1.1 V 70 C with wcs passives (failure 29).
+3. The shift copy is now as wide as the tail mirror (0.75u/185u), its diode 0.5u/4u, the units'
+   sinks 1u/8u and the level-shift diodes 11u/40u. At ss 0.9 V 70 C the ac bench reads 0.16 dB
+   and 253.8 Hz, and the icmr bench 0.72 dB of deviation, 0 V and 0.25 V of range and 0.092 nA.
+   The thd bench reads -45.3 dB at tt, 2.1 dB less than before, and the slow corner's icmr_gain
+   rose from 0.55 dB to 0.90 dB (signoff sim at tt, slow, fast and the crossings, extracted core).
+
+29. Short level-shift sinks at the fast crossing
+------------------------------------------------
+
+At ff 70 C the CM loops sit near saturation, with the nodes 50 mV to 90 mV above vcm. A short
+sink's current follows the raised gate, V_SB in the filter fell to 0.15 V and G with it. The next
+table gives the sweep of sink length that traded this cutoff against the slow corner's input
+range (ac and icmr benches, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sink / diode
+     - Cutoff at ff 1.1 V 70 C wcs
+     - icmr_gain at slow
+   * - 1u/4u / 0.5u/4u
+     - 182.3 Hz
+     - 0.82 dB
+   * - 1u/6u / 0.5u/6u
+     - 186.6 Hz
+     - 0.83 dB
+   * - 1u/8u / 0.5u/4u
+     - 190.8 Hz
+     - 0.885 dB
+   * - 1u/16u / 0.5u/8u
+     - 193.2 Hz
+     - 0.88 dB (fast g10 -0.57 dB)
+
+The 1u/8u sink was kept.
+
+30. Settling at the fast corner and the nodes' CM
+-------------------------------------------------
+
+With the 1u/8u sinks and 10 um diodes the chain bench read 0.081% of settling at fast, against
+0.041% before, and the 1u/16u sinks read 0.36%. The figure follows how far the nearly saturated CM
+loops let the nodes float above vcm at ff 70 C, where the lowest node voltage under the tone was
+0.419 V, 0.422 V and 0.445 V for the three cases. A shift current a tenth higher, with 11 um
+diodes to hold V_SB at tt, brings the nodes down and reads 0.040% and -0.64 dB at fast and
+-45.3 dB in the thd bench at tt. A 0.75u/170u copy with 12 um diodes read 0.006% but put the slow
+corner's icmr_low at 0.25 V.

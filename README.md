@@ -61,7 +61,7 @@ model does not exist yet.
 
 The unit bench (`make unit`, no row reads it) prints vcm_v and each unit kind's G, g_out, G/g_out
 and HD3, and the input unit's V_SD margins. The crossings of the specification's ranges are
-recorded in doc/crossings.rst, where ss at 0.9 V and 70 C misses the input-range rows.
+recorded in the crossings document (doc/crossings.rst).
 
 The limits are the specification's. What is open, and why, is in signoff/pending.
 
