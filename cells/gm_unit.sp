@@ -32,19 +32,19 @@ xte1  s1 en_b t1 VDD sg13_lv_pmos w=0.5u l=2u ng=1     ; enable, 3 mV at 25 nA
 xte2  s2 en_b t2 VDD sg13_lv_pmos w=0.5u l=2u ng=1
 
 * ---- gate level shift ----------------------------------------------------------------------
-* 11u/40u at 1.9 nA against 5u/40u fingers at 3.9 nA: the diodes run at a quarter of the fingers'
+* 10u/40u at 1.8 nA against 5u/40u fingers at 3.9 nA: the diodes run at a quarter of the fingers'
 * density, so the fingers need about 0.23 V of forward V_SB to carry their share at the same V_SG.
 * That V_SB also keeps 0.15 V of V_SD on the fingers at the +-80 mV peaks of the nodes, where the
 * unit-level sweep found HD3 falling fast below 0.2 V. Each diode lives in a well tied to its own
 * source.
-xls1  g g s1 s1 sg13_lv_pmos w=11u l=40u ng=1
-xls2  g g s2 s2 sg13_lv_pmos w=11u l=40u ng=1
+xls1  g g s1 s1 sg13_lv_pmos w=10u l=40u ng=1
+xls2  g g s2 s2 sg13_lv_pmos w=10u l=40u ng=1
 * Short, so that its current rises with its V_DS, the gate voltage, which follows vcm up with
 * temperature. The shift current then grows faster than the tails and holds V_SB at 0.20 V to
 * 0.23 V at 70 C. The lower output resistance lets V_SB move with the gate, which costs the thd
 * bench about 2 dB at tt against a 1.5u/300u sink. Its noise and mismatch reach both sub-pairs
 * alike.
-xlk   lk vls VSS VSS sg13_lv_nmos w=1u l=8u ng=1        ; 3.7 nA at tt, 5.8 nA at ss 70 C
+xlk   lk vls VSS VSS sg13_lv_nmos w=1u l=8u ng=1        ; 3.4 nA at tt, 5.4 nA at ss 70 C
 xlke  g en lk VSS sg13_lv_nmos w=0.3u l=4u ng=1
 xgoff g en VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1         ; gate to VDD when disabled
 
