@@ -29,14 +29,8 @@ xti   vbti vbti VDD VDD sg13_lv_pmos w=1.5u l=80u ng=1       ; tail-sized diode,
 * Copies of the tails through series devices were tried here and held V_SB better, but the fold's
 * loss at ff 70 C then left the filter 2 dB low there. These plain copies from IBIAS give the
 * input units more V_SB at the fast corner, which makes up that loss.
-*
-* xm3 is as wide as xm1, so vls follows the tails over process. A 0.15 um copy read 23% weak
-* at ss and 38% strong at ff against the tails, which put the internal units' V_SB at 0.27 V at
-* ss 70 C, where their wells' forward current loaded X2 and X3. The diode is half as wide and
-* half as long as the units' 1u/8u sinks, which copy 1.6 times its current at tt and 2.1 times
-* at ss (narrow-width shift and the sinks' larger V_DS). At ff 70 C vls is only about 35 mV.
-xm3   vls ibias VDD VDD sg13_lv_pmos w=0.75u l=200u ng=1     ; 2.1 nA
-xsr   vls vls VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1
+xm3   vls ibias VDD VDD sg13_lv_pmos w=0.15u l=28u ng=1      ; 3.6 nA
+xsr   vls vls VSS VSS sg13_lv_nmos w=1.5u l=300u ng=1
 xm4   vlsi ibias VDD VDD sg13_lv_pmos w=0.27u l=20u ng=1     ; 9 nA
 xsi   vlsi vlsi VSS VSS sg13_lv_nmos w=1.5u l=300u ng=1
 

@@ -39,12 +39,10 @@ xte2  s2 en_b t2 VDD sg13_lv_pmos w=0.5u l=2u ng=1
 * source.
 xls1  g g s1 s1 sg13_lv_pmos w=10u l=40u ng=1
 xls2  g g s2 s2 sg13_lv_pmos w=10u l=40u ng=1
-* Short, so that its current rises with its V_DS, the gate voltage, which follows vcm up with
-* temperature. The shift current then grows faster than the tails and holds V_SB at 0.20 V to
-* 0.23 V at 70 C. The lower output resistance lets V_SB move with the gate, which costs the thd
-* bench about 2 dB at tt against a 1.5u/300u sink. Its noise and mismatch reach both sub-pairs
-* alike.
-xlk   lk vls VSS VSS sg13_lv_nmos w=1u l=8u ng=1        ; 3.4 nA at tt, 5.4 nA at ss 70 C
+* Long, because its output resistance holds the shift current, and V_SB with it, as the gate moves
+* with the signal (thd bench 1.5 dB better than with 0.3u/60u sinks). Its noise and mismatch
+* reach both sub-pairs alike. The eight gates on vls leak part of its 3.6 nA at ff 70 C.
+xlk   lk vls VSS VSS sg13_lv_nmos w=1.5u l=300u ng=1    ; 3.6 nA
 xlke  g en lk VSS sg13_lv_nmos w=0.3u l=4u ng=1
 xgoff g en VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1         ; gate to VDD when disabled
 
