@@ -291,11 +291,15 @@ Three attempts were made.
 2. Short sinks (1u/4u, a 0.5u/2u diode and a 0.75u/225u copy) met every row at ss 0.9 V 70 C
    (0.20 dB, 0.70 dB of deviation), but the cutoff fell to 222.3 Hz at fast and 184.9 Hz at ff
    1.1 V 70 C with wcs passives (failure 29).
-3. The shift copy is now as wide as the tail mirror (0.75u/185u), its diode 0.5u/4u, the units'
-   sinks 1u/8u and the level-shift diodes 11u/40u. At ss 0.9 V 70 C the ac bench reads 0.16 dB
-   and 253.8 Hz, and the icmr bench 0.72 dB of deviation, 0 V and 0.25 V of range and 0.092 nA.
-   The thd bench reads -45.3 dB at tt, 2.1 dB less than before, and the slow corner's icmr_gain
-   rose from 0.55 dB to 0.90 dB (signoff sim at tt, slow, fast and the crossings, extracted core).
+3. A shift copy as wide as the tail mirror (0.75u/185u), its diode 0.5u/4u, the units' sinks
+   1u/8u and the level-shift diodes 11u/40u met every row at every crossing (make crossings on
+   b0a5839, extracted core): 0.16 dB, 253.8 Hz, 0.72 dB of deviation and 0.092 nA at ss 0.9 V
+   70 C. It cost 2.1 dB of thd at tt (-45.3 dB), and the slow corner's icmr_gain rose from
+   0.55 dB to 0.90 dB. In the CI run of b0a5839, however, two of the ten testmode samples had
+   not finished after the bench's 60 minutes (sample 7 had reached 137 ms of 167 ms), against 12
+   to 38 minutes for the other eight, which read 0.042 mV to 0.074 mV. Why those two samples
+   slowed down was not found in the time left, so the change was reverted, and the crossing
+   stays open in signoff/pending with these figures.
 
 29. Short level-shift sinks at the fast crossing
 ------------------------------------------------

@@ -61,21 +61,27 @@ model does not exist yet.
 
 The unit bench (`make unit`, no row reads it) prints vcm_v and each unit kind's G, g_out, G/g_out
 and HD3, and the input unit's V_SD margins. The crossings of the specification's ranges are
-recorded in the crossings document (doc/crossings.rst).
+recorded in the crossings document (doc/crossings.rst), where ss at 0.9 V and 70 C misses the
+input-range rows.
 
 The limits are the specification's. What is open, and why, is in signoff/pending.
 
 ## 3. Run time
 
 The long benches were timed on this machine, one thread each. The chain bench (131.3 ms) took
-about 3.3 s of wall time per simulated ms at tt, and a testmode sample (167 ms) 1.6 s to 5.8 s per
-ms depending on the load. The whole .ci/run, both configurations with their faults, took 63 minutes
+about 3.3 s of wall time per simulated ms at tt, and a testmode sample (167 ms) 13 to 38 minutes
+under a full machine. The whole .ci/run, both configurations with their faults, took 63 minutes
 of wall time (315 CPU minutes) in the CI run named above, against an aim of 30 minutes. The ten
 testmode samples and the settling fault's three chain runs take most of it. That run failed one
 item, the cmfb_polarity fault, whose faulty filter stopped at its operating point at slow instead
 of missing the cutoff (a crash is no catch). The ac deck now shunts every node with 10 pS, with
-which the fault reads 16.7 Hz at slow and 135 Hz at fast (signoff sim on a patched copy); the
-whole CI has not been run again since.
+which the fault reads 16.7 Hz at slow and 135 Hz at fast (signoff sim on a patched copy).
+
+A second whole run, on commit b0a5839, carried a level-shift change that has since been reverted.
+Its gm_core configuration passed, and its leawell configuration failed only the testmode row,
+because two of ten samples had not finished within the bench's 60 minutes. The circuit as it
+stands has therefore not had a whole CI run of its own. Its testmode figure comes from
+`signoff sim` of all ten samples with the corrected probes.
 
 ## 4. Use
 
