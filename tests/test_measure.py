@@ -531,6 +531,11 @@ def test_unit_probes_known_answer():
         saves, lets = measure.probe_scripts(devices, [("U2", "xdut.xf.xu2", "xdut.x1p", "xdut.x1n")])
         assert saves.startswith("*ng_script\nset probes = ( @n.")
         assert saves.count("[ids]") == 4 and saves.count("[sdint]") == 4
+        assert lets == ("*ng_script\nlet ires_u2 = ((0"
+                        "-@n.xdut.xf.xu2.xcore.x7.nsg13_lv_pmos[ids]*@n.xdut.xf.xu2.xcore.x7.nsg13_lv_pmos[sdint]"
+                        "-@n.xdut.xf.xu2.xlp.nsg13_lv_nmos[ids]*@n.xdut.xf.xu2.xlp.nsg13_lv_nmos[sdint])-(0"
+                        "+@n.xdut.xf.xu2.xcore.xa1.nsg13_lv_pmos[ids]*@n.xdut.xf.xu2.xcore.xa1.nsg13_lv_pmos[sdint]"
+                        "-@n.xdut.xf.xu2.xln.nsg13_lv_nmos[ids]*@n.xdut.xf.xu2.xln.nsg13_lv_nmos[sdint]))/2\n")
 
         # x7 lists s2 as its drain, so PSP swaps it (sdint -1) and reports ids > 0. Its 3 nA into
         # x1p less the 1 nA load gives +2 nA there, and x1n gets 1 nA less 3 nA, so the residual is
