@@ -121,8 +121,9 @@ own at the crossings and is given for reference.
 The bulk column is the worst of the 0 C and 70 C runs that icmr_bulk asks for (0.39 nA at slow_high
 and 70 C). At slow_hot the internal units' forward V_SB reaches 0.27 V, and their wells' junction
 conductance loads X2 and X3, so the passband sits 1.5 dB low and no input common mode holds the
-1 dB band. This stays open in signoff/pending, with the three attempts that were made (failure 28 in
-the design failures). The cutoff at fast_wcs was 185.4 Hz before the node capacitors were scaled by 0.965.
+1 dB band. This stays open in signoff/pending, with the three attempts that were made (failure
+28 in the design failures). The cutoff at fast_wcs was 185.4 Hz before the node capacitors were
+scaled by 0.965.
 
 3. Stability, bus and units
 ---------------------------

@@ -80,9 +80,9 @@ which the fault reads 16.7 Hz at slow and 135 Hz at fast (signoff sim on a patch
 A second whole run, on commit b0a5839, carried a level-shift change that has since been reverted.
 It took 86 minutes. Its gm_core configuration passed, its four leawell faults were caught, and its
 leawell configuration failed only the testmode row, because two of ten samples had not finished
-within the bench's 60 minutes. The circuit as it
-stands has therefore not had a whole CI run of its own. Its testmode figure comes from
-`signoff sim` of all ten samples with the corrected probes.
+within the bench's 60 minutes. The circuit as it stands has therefore not had a whole CI run of
+its own. Its testmode figure comes from `signoff sim` of all ten samples with the corrected
+probes.
 
 ## 4. Use
 
