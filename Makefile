@@ -5,7 +5,7 @@
 SIGNOFF ?= signoff
 PYTHON  ?= python3
 
-.PHONY: setup all test signoff unit crossings tables budget clean
+.PHONY: setup all test signoff unit crossings tables budget figures clean
 
 # ---- setup ---------------------------------------------------------------------------------------
 # signoff, ngspice with the IHP kit, Icarus Verilog, Verilator and KLayout come with the machine.
@@ -15,7 +15,7 @@ setup:
 	if command -v apt-get > /dev/null && [ "$$(id -u)" = 0 ]; then \
 	    DEBIAN_FRONTEND=noninteractive apt-get install -y --no-install-recommends make rsync g++ > /dev/null; \
 	fi
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check "numpy>=1.24" "gdstk>=0.9"
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check "numpy>=1.24" "gdstk>=0.9" "matplotlib>=3.7"
 	for tool in $(SIGNOFF) ngspice iverilog vvp verilator g++ klayout $(PYTHON); do \
 	    command -v $$tool > /dev/null || { echo "setup: $$tool not found" >&2; exit 1; }; \
 	done
@@ -77,6 +77,12 @@ tables:
 
 budget:
 	$(MAKE) -C tables budget
+
+# The datasheet's table and curves, from the last whole sign-off (make signoff) and the model's
+# records. FIGURE_RUN names that run in the captions.
+FIGURE_RUN ?= the last make signoff run
+figures:
+	$(PYTHON) doc/make_figures.py --name "$(FIGURE_RUN)"
 
 doc/plots/gm_core.png: layout/plot_gm_core.py build/gds/gm_core.gds
 	klayout -zz -r layout/plot_gm_core.py -rd gds=build/gds/gm_core.gds -rd png=$@

@@ -12,6 +12,7 @@
 op
 ac dec 40 1 10k
 let gain = db(v(smpp)-v(smpn))
+wrdata ac.txt gain
 meas ac g10 find gain at=10
 let target = g10-3
 meas ac f3db_hz when gain=target fall=1

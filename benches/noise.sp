@@ -10,6 +10,8 @@
 .control
 op
 noise v(smpp,smpn) vd dec 20 1 250
+setplot noise1
+wrdata noise.txt inoise_spectrum
 setplot noise2
 let vn_uvrms = 1e6*inoise_total
 echo "vn_uvrms = $&vn_uvrms"

@@ -1,0 +1,114 @@
+#!/usr/bin/env python3
+# ==================================================================================================
+# test_figures.py   Known-answer tests of the datasheet's figure script
+# ==================================================================================================
+
+import os
+import sys
+import tempfile
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "doc"))
+
+import make_figures  # noqa: E402
+
+HEADER = "row,where,value,unit,netlist\n"
+ROW = {"name": "cutoff", "figure": "ac.f3db_hz", "min": 187.5, "max": 312.5, "unit": "Hz", "about": "Cutoff"}
+
+
+def raises(function, *arguments):
+    try:
+        function(*arguments)
+    except make_figures.FigureError:
+        return
+    raise AssertionError(f"{function.__name__} accepted a bad input")
+
+
+def written(text, name="values.csv"):
+    folder = tempfile.mkdtemp()
+    path = os.path.join(folder, name)
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
+
+
+# ---- values table --------------------------------------------------------------------------------
+
+def test_values_known_answer():
+    values = make_figures.read_values(written(HEADER + "cutoff,tt,252.9,Hz,configured\n"))
+    assert values == [("cutoff", "tt", 252.9, "Hz", "configured")]
+
+
+def test_values_missing_or_garbled():
+    raises(make_figures.read_values, os.path.join(tempfile.mkdtemp(), "values.csv"))
+    raises(make_figures.read_values, written(""))
+    raises(make_figures.read_values, written(HEADER))
+    raises(make_figures.read_values, written("row,value\ncutoff,252.9\n"))
+    raises(make_figures.read_values, written(HEADER + "cutoff,tt,fast,Hz,configured\n"))
+    raises(make_figures.read_values, written(HEADER + "cutoff,tt,nan,Hz,configured\n"))
+    raises(make_figures.read_values, written(HEADER + "cutoff,tt,252.9,Hz\n"))
+
+
+# ---- summary over corners ------------------------------------------------------------------------
+
+def test_summary_both_orders():
+    rows = [("cutoff", "tt", 250.0, "Hz", "configured"), ("cutoff", "slow", 200.0, "Hz", "configured"),
+            ("cutoff", "fast", 300.0, "Hz", "configured")]
+    for order in (rows, rows[::-1]):
+        entry = make_figures.summarise(order)["cutoff"]
+        assert (entry["min"], entry["typ"], entry["max"]) == (200.0, 250.0, 300.0), entry
+
+
+def test_summary_typical_of_samples():
+    rows = [("testmode", f"tt sample {n}", value, "mV", "configured") for n, value in enumerate([0.05, 0.02, 0.07], 1)]
+    entry = make_figures.summarise(rows)["testmode"]
+    assert (entry["min"], entry["typ"], entry["max"]) == (0.02, 0.05, 0.07), entry
+
+
+def test_summary_unit_clash():
+    raises(make_figures.summarise, [("cutoff", "tt", 250.0, "Hz", "configured"), ("cutoff", "slow", 0.2, "kHz", "configured")])
+
+
+def test_met_and_missed():
+    low = make_figures.summarise([("cutoff", "tt", 250.0, "Hz", "configured"), ("cutoff", "fast", 180.0, "Hz", "configured")])
+    high = make_figures.summarise([("cutoff", "tt", 250.0, "Hz", "configured"), ("cutoff", "slow", 320.0, "Hz", "configured")])
+    good = make_figures.summarise([("cutoff", "tt", 250.0, "Hz", "configured")])
+    assert not make_figures.met(ROW, low["cutoff"])
+    assert not make_figures.met(ROW, high["cutoff"])
+    assert make_figures.met(ROW, good["cutoff"])
+
+
+def test_characteristics_lines():
+    values = [("cutoff", "tt", 252.9, "Hz", "configured"), ("cutoff", "fast", 180.0, "Hz", "configured")]
+    text = make_figures.characteristics([(values, {"cutoff": ROW}, "gm_core extracted")], "the test run")
+    assert "the test run" in text
+    assert "     - 180\n     - 252.9\n     - 252.9\n     - Hz\n     - gm_core extracted\n     - missed\n" in text, text
+    absent = make_figures.characteristics([(values, {"noise": dict(ROW, name="noise")}, "x")], "run")
+    assert "not in the run" in absent
+
+
+def test_source_by_bench():
+    assert make_figures.source_text(dict(ROW, figure="model.cutoff_err_pct"), {"configured"}, "extracted") == "model against extracted"
+    assert make_figures.source_text(dict(ROW, figure="seq_flow.violations"), {"configured"}, "x") == "stock OpenROAD flow"
+    raises(make_figures.source_text, ROW, {"guessed"}, "x")
+
+
+# ---- bench tables and records --------------------------------------------------------------------
+
+def test_table_known_and_bad():
+    table = make_figures.read_table(written(" 1.0 0.5\n 2.0 0.25\n", "ac.txt"), 2)
+    assert table.shape == (2, 2) and table[1, 1] == 0.25
+    raises(make_figures.read_table, os.path.join(tempfile.mkdtemp(), "ac.txt"), 2)
+    raises(make_figures.read_table, written(" 1.0 0.5\n", "ac.txt"), 2)
+    raises(make_figures.read_table, written(" 1.0\n 2.0\n", "ac.txt"), 2)
+    raises(make_figures.read_table, written(" 1.0 nan\n 2.0 0.1\n", "ac.txt"), 2)
+    raises(make_figures.read_table, written(" 1.0 x\n 2.0 0.1\n", "ac.txt"), 2)
+
+
+def test_record_known_and_bad():
+    path = written("# from the model\namplitude_mvpp,thd_db\n50,-70\n300,-48\n", "thd.csv")
+    data = make_figures.read_record(path, ["amplitude_mvpp", "thd_db"])
+    assert data.tolist() == [[50.0, -70.0], [300.0, -48.0]]
+    raises(make_figures.read_record, path, ["frequency_hz"])
+    raises(make_figures.read_record, written("amplitude_mvpp,thd_db\n50,x\n300,-48\n", "thd.csv"), ["thd_db"])
+    raises(make_figures.read_record, written("amplitude_mvpp,thd_db\n50,-70\n", "thd.csv"), ["thd_db"])
