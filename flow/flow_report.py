@@ -9,8 +9,8 @@ import re
 import sys
 import xml.etree.ElementTree as ElementTree
 
-# The kit's global and 800 um window density rules. They are met by the fill of the assembled
-# chip and cannot be met by a 120 um block alone, so they are counted apart.
+# The kit's global and 800 um window density rules. They apply to the assembled chip after its
+# fill, not to a 120 um block, so their markers are counted apart.
 DENSITY_RULES = {
     "AFil.g/g1", "AFil.g2/g3", "GFil.g",
     "M1.j/k", "M2.j/k", "M3.j/k", "M4.j/k", "M5.j/k",

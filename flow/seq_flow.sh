@@ -14,6 +14,12 @@ for tool in make yosys openroad klayout python3; do
     fi
 done
 
+# The flow reads its defaults with PyYAML, in PYTHON_EXE or else the system's python3.
+if ! "${PYTHON_EXE:-/usr/bin/python3}" -c "import yaml" 2> /dev/null; then
+    echo "seq_flow: ${PYTHON_EXE:-/usr/bin/python3} has no yaml module, which the flow needs" >&2
+    exit 1
+fi
+
 if [ -z "${FLOW_HOME:-}" ] || [ ! -f "$FLOW_HOME/Makefile" ]; then
     echo "seq_flow: FLOW_HOME does not hold OpenROAD-flow-scripts" >&2
     exit 1
