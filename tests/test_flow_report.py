@@ -86,7 +86,7 @@ def corner_report(folder, slacks, order):
 
 def test_known_reports():
     result = flow_report.figures(CASE, CORNERS)
-    # 2 routing, 3 antenna pins, 1 slew and 4 capacitance, 1 + 2 DRC markers; density apart
+    # 2 routing, 3 antenna pins, 1 slew, 4 capacitance and 3 DRC markers, without the density ones
     assert result["route_violations"] == 2
     assert result["antenna_violations"] == 3
     assert result["max_slew_violation_count"] == 1
