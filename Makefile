@@ -16,7 +16,7 @@ setup:
 	    DEBIAN_FRONTEND=noninteractive apt-get install -y --no-install-recommends make rsync g++ > /dev/null; \
 	fi
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check "numpy>=1.24" "gdstk>=0.9" "matplotlib>=3.7"
-	for tool in $(SIGNOFF) ngspice iverilog vvp verilator g++ klayout $(PYTHON); do \
+	for tool in $(SIGNOFF) ngspice iverilog vvp verilator g++ klayout yosys openroad $(PYTHON); do \
 	    command -v $$tool > /dev/null || { echo "setup: $$tool not found" >&2; exit 1; }; \
 	done
 
