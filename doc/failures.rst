@@ -340,3 +340,16 @@ loops let the nodes float above vcm at ff 70 C, where the lowest node voltage un
 diodes to hold V_SB at tt, brings the nodes down and reads 0.040% and -0.64 dB at fast and
 -45.3 dB in the thd bench at tt. A 0.75u/170u copy with 12 um diodes read 0.006% but put the slow
 corner's icmr_low at 0.25 V.
+
+31. Clock tree without parasitics in the sequencer's final timing
+------------------------------------------------------------------
+
+The first routed run of the sequencer's flow warned in its final step that the pins of the clock
+buffers clkbuf_0_pins[0], clkbuf_1_0__f_pins[0] and clkbuf_1_1__f_pins[0] were not found, and an
+annotation check found two partially unannotated drivers, so the clock nets were timed without
+their wires. The clock tree builder names its buffers and nets after the clock net pins[0], and
+the final parasitics file writes those names with escaped brackets that OpenSTA does not match
+back to the instances. A step after clock tree synthesis (flow/clock_names.tcl) now renames every
+instance and net that carries pins[0] to carry tck, except the port's own net. The corner report
+begins with the annotation check, and its parser fails on any unannotated driver (seq_flow bench,
+signoff sim at tt).
