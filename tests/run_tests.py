@@ -8,7 +8,7 @@ import os
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-MODULES = ["test_measure", "test_tables", "test_generated", "test_layout"]
+MODULES = ["test_measure", "test_model", "test_tables", "test_generated", "test_layout"]
 
 
 def main():

@@ -1,0 +1,205 @@
+#!/usr/bin/env python3
+# ==================================================================================================
+# model.py   Model bench: block runs, fitted model, transistor cutoff
+# ==================================================================================================
+"""Runs the block decks at the corner that signoff gives, builds the filter model from their results
+and compares its cutoff with the whole filter's ac run at the same corner.
+
+Any ngspice error, non-zero status, missing or short output file or non-finite value stops the bench
+with a non-zero status.
+"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+import leawell  # noqa: E402
+from leawell import ModelError  # noqa: E402
+
+DECKS = os.path.join(ROOT, "benches", "model")
+FILTER = os.path.join(ROOT, "cells", "filter.sp")
+
+# ngspice reports most failures in the log and still exits with 0
+FAILURE = re.compile(r"error|fatal|timestep too small|aborted|interrupted|no such vector|"
+                     r"not available or has zero length|singular matrix|no simulations run",
+                     re.IGNORECASE)
+
+
+# ==================================================================================================
+# Decks
+# ==================================================================================================
+
+class Session:
+    """One corner's run folder, with signoff's header and extracted netlist."""
+
+    def __init__(self, folder=None, header=None, netlist=None):
+        self.folder = folder or os.environ.get("SIGNOFF_DIR")
+        self.header = header or os.environ.get("SIGNOFF_HEADER")
+        self.netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
+        for name, value in (("SIGNOFF_DIR", self.folder), ("SIGNOFF_HEADER", self.header),
+                            ("SIGNOFF_NETLIST", self.netlist)):
+            if not value:
+                raise ModelError(f"{name} is not set, so the bench has no corner to run")
+        for path in (self.header, self.netlist):
+            if not os.path.isfile(path):
+                raise ModelError(f"{path}: no such file")
+        os.makedirs(self.folder, exist_ok=True)
+
+    def path(self, name):
+        return os.path.join(self.folder, name)
+
+    def write(self, template, extra=None):
+        """The deck from benches/model with its header, netlist and root filled in."""
+        with open(os.path.join(DECKS, template)) as handle:
+            text = handle.read()
+        values = {"SIGNOFF_HEADER": self.header, "SIGNOFF_NETLIST": self.netlist, "ROOT": ROOT}
+        values.update(extra or {})
+        for key in sorted(values, key=len, reverse=True):
+            text = text.replace("$" + key, values[key])
+        if "$" in text.replace("$&", ""):
+            raise ModelError(f"{template}: a placeholder is left in the deck")
+        deck = self.path(template)
+        with open(deck, "w") as handle:
+            handle.write(text)
+        return deck
+
+    def run(self, template, outputs, extra=None):
+        """Runs one deck and checks its status, its log and that every output file was written."""
+        deck = self.write(template, extra)
+        for name in outputs:
+            if os.path.exists(self.path(name)):
+                os.remove(self.path(name))
+        log = self.path(template[:-3] + ".log")
+        with open(log, "w") as handle:
+            status = subprocess.run(["ngspice", "-b", deck], cwd=self.folder, stdout=handle,
+                                    stderr=subprocess.STDOUT).returncode
+        with open(log) as handle:
+            failures = [line.strip() for line in handle if FAILURE.search(line)]
+        if status != 0:
+            raise ModelError(f"{template}: ngspice exited with status {status}, see {log}")
+        if failures:
+            raise ModelError(f"{template}: {failures[0]!r} in {log}")
+        for name in outputs:
+            if not os.path.isfile(self.path(name)):
+                raise ModelError(f"{template}: wrote no {name}")
+
+
+def capacitor_deck(capacitors):
+    """Lines and current vectors of the capacitor deck, one instance for each distinct size."""
+    sizes = list(dict.fromkeys((w, l) for _, _, _, w, l in capacitors))
+    lines, currents = [], []
+    for i, (w, l) in enumerate(sizes, 1):
+        lines.append(f"vcap{i} cap{i} 0 dc 0 ac 1")
+        lines.append(f"xcap{i} cap{i} 0 cap_cmim w={w} l={l}")
+        currents.append(f"real(i(vcap{i})) imag(i(vcap{i}))")
+    return sizes, {"CAPACITORS": "\n".join(lines), "CURRENTS": " ".join(currents)}
+
+
+# ==================================================================================================
+# Model from the block runs
+# ==================================================================================================
+
+def build_model(session):
+    """Filter model with every parameter taken from this corner's block runs."""
+    session.run("unit_dc.sp", ["transfer.txt", "output.txt"])
+    unit, input_unit = leawell.units_from_sweeps(session.path("transfer.txt"), session.path("output.txt"))
+
+    session.run("unit_ac.sp", ["admittance.txt", "buffer.txt"])
+    cmfb_capacitance, buffer_capacitance = leawell.apply_admittances(unit, input_unit,
+                                                                    session.path("admittance.txt"))
+    buffer = leawell.buffer_from_sweep(session.path("buffer.txt"))
+    buffer.input_capacitance = buffer_capacitance
+
+    session.run("unit_noise.sp", ["noise_unit.txt", "noise_input.txt", "noise_buffer.txt"])
+    unit.noise_frequency, unit.noise_density = leawell.read_noise(session.path("noise_unit.txt"))
+    input_unit.noise_frequency, input_unit.noise_density = leawell.read_noise(session.path("noise_input.txt"))
+    buffer.noise_frequency, buffer.noise_density = leawell.read_noise(session.path("noise_buffer.txt"))
+
+    capacitors = leawell.filter_capacitors(FILTER)
+    sizes, extra = capacitor_deck(capacitors)
+    session.run("capacitors.sp", ["capacitors.txt"], extra)
+    values = leawell.read_capacitances(session.path("capacitors.txt"), sizes)
+    nodes = leawell.nodes_from_capacitors(capacitors, values)
+
+    return leawell.Filter(unit=unit, input_unit=input_unit, nodes=nodes,
+                          cmfb_capacitance=cmfb_capacitance, buffer=buffer)
+
+
+def transistor_response(session):
+    """Frequency and gain in dB of the whole filter's ac run."""
+    session.run("filter_ac.sp", ["filter.txt"])
+    table = leawell.read_table(session.path("filter.txt"), 2, rows=40)
+    magnitude = abs(table[:, 1] + 1j * table[:, 2])
+    if not magnitude.min() > 0:
+        raise ModelError("the filter's response reaches zero")
+    return table[:, 0], 20 * leawell.np.log10(magnitude)
+
+
+def describe(model):
+    """Comment lines with the fitted parameters, for the bench's log."""
+    unit, input_unit, buffer = model.unit, model.input_unit, model.buffer
+    lines = [
+        f"unit        G {unit.conductance * 1e9:8.3f} nS   g_out {unit.output_conductance * 1e9:7.4f} nS   "
+        f"C_ii {unit.input_capacitance * 1e15:7.1f} fF   C_oo {unit.output_capacitance * 1e15:6.1f} fF   "
+        f"C_io {unit.reverse_capacitance * 1e15:6.1f} fF   C_oi {unit.forward_capacitance * 1e15:6.1f} fF",
+        f"input unit  G {input_unit.conductance * 1e9:8.3f} nS   g_out {input_unit.output_conductance * 1e9:7.4f} nS   "
+        f"C_oo {input_unit.output_capacitance * 1e15:6.1f} fF   C_oi {input_unit.forward_capacitance * 1e15:6.1f} fF",
+        f"cmfb        C_in {model.cmfb_capacitance * 1e15:7.1f} fF across each node",
+        f"buffer      gain {buffer.gain:.5f}   pole {buffer.pole_hz:9.1f} Hz   "
+        f"C_in {buffer.input_capacitance * 1e15:6.1f} fF a side",
+    ]
+    for name, node in zip(leawell.NODES, model.nodes):
+        lines.append(f"{name}          floating {node.floating * 1e12:7.3f} pF   grounded {node.grounded * 1e12:6.3f} pF   "
+                     f"differential {node.differential * 1e12:7.3f} pF")
+    return ["# " + line for line in lines]
+
+
+# ==================================================================================================
+# Commands
+# ==================================================================================================
+
+def command_bench(arguments):
+    session = Session()
+    model = build_model(session)
+    frequency, level = transistor_response(session)
+    transistor_cutoff, transistor_gain = leawell.measured_cutoff(frequency, level)
+
+    cutoff = leawell.cutoff_hz(model)
+    gain = leawell.gain_db(model)
+    noise = leawell.noise_uvrms(model)
+    for value, name in ((cutoff, "cutoff"), (gain, "gain"), (noise, "noise")):
+        if not math.isfinite(value):
+            raise ModelError(f"the model's {name} is not finite")
+
+    for line in describe(model):
+        print(line)
+    print(f"# transistors: cutoff {transistor_cutoff:.3f} Hz, gain at 10 Hz {transistor_gain:.4f} dB")
+    print(f"cutoff_err_pct = {100 * abs(cutoff - transistor_cutoff) / transistor_cutoff:.4f}")
+    print(f"cutoff_hz = {cutoff:.3f}")
+    print(f"gain_db = {gain:.4f}")
+    print(f"vn_uvrms = {noise:.3f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+    bench = commands.add_parser("bench")
+    bench.set_defaults(run=command_bench)
+
+    arguments = parser.parse_args(argv)
+    try:
+        arguments.run(arguments)
+    except ModelError as error:
+        print(f"model.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
