@@ -119,7 +119,9 @@ def build_model(session):
     session.run("unit_noise.sp", ["noise_unit.txt", "noise_input.txt", "noise_buffer.txt"])
     unit.noise_frequency, unit.noise_density = leawell.read_noise(session.path("noise_unit.txt"))
     input_unit.noise_frequency, input_unit.noise_density = leawell.read_noise(session.path("noise_input.txt"))
-    buffer.noise_frequency, buffer.noise_density = leawell.read_noise(session.path("noise_buffer.txt"))
+    # the differential input noise of two buffers, so one buffer has half its power
+    buffer.noise_frequency, both = leawell.read_noise(session.path("noise_buffer.txt"))
+    buffer.noise_density = both / 2
 
     capacitors = leawell.filter_capacitors(FILTER)
     sizes, extra = capacitor_deck(capacitors)

@@ -2,7 +2,8 @@
 * --------------------------------------------------------------------------------------------------
 * Each unit has its inputs and outputs held at their common modes, and the output currents are read
 * as voltages by noiseless current-controlled sources, so .noise gives the unit's Norton noise
-* current (I_p - I_n)/2 in A/rtHz. The buffer path is that of the admittance deck.
+* current (I_p - I_n)/2 in A/rtHz. The buffer path of the admittance deck is placed on both sides
+* and read differentially.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/cells/gm_unit.sp
@@ -42,13 +43,19 @@ xia   cp cn cq cr cmc VDD 0 vbti vlsi VDD 0 gm_input
 hcq   niq 0 vcq 0.5
 hcr   nir 0 vcr 0.5
 
-* ---- buffer path into the ADC ------------------------------------------------------------------
-bfx   fx 0 v=v(vcm)+v(b)
+* ---- buffer paths into the ADC ----------------------------------------------------------------
+* Both sides of the output, so that the noise of vcm, which reaches both alike, drops out.
+bfxp  fxp 0 v=v(vcm)+v(b)/2
+bfxn  fxn 0 v=v(vcm)-v(b)/2
 bfz   fz 0 v=v(vcm)
-xfm   fx fi VDD VDD 0 tgate
-xfb   fz fi 0 VDD 0 tgate
-xbuf  fi fo IBIAS VDD 0 buffer
-xadc  fo fs VDD 0 VDDA 0 adc_model
+xfmp  fxp fip VDD VDD 0 tgate
+xfmn  fxn fin VDD VDD 0 tgate
+xfbp  fz fip 0 VDD 0 tgate
+xfbn  fz fin 0 VDD 0 tgate
+xbufp fip fop IBIAS VDD 0 buffer
+xbufn fin fon IBIAS VDD 0 buffer
+xadcp fop fsp VDD 0 VDDA 0 adc_model
+xadcn fon fsn VDD 0 VDDA 0 adc_model
 
 * ---- bias fan-out of the filter ------------------------------------------------------------------
 bidle idle 0 v=v(vcm)
@@ -64,7 +71,6 @@ xic1  idle vcm IBIAS VDD 0 idle_cmfb
 xic2  idle vcm IBIAS VDD 0 idle_cmfb
 xic3  idle vcm IBIAS VDD 0 idle_cmfb
 xic4  idle vcm IBIAS VDD 0 idle_cmfb
-xib1  idle IBIAS VDD 0 idle_buffer
 
 .control
 op
@@ -77,7 +83,7 @@ noise v(niq,nir) vd dec 20 1 1k
 setplot previous
 wrdata noise_input.txt onoise_spectrum
 
-noise v(fs) vb dec 20 1 1k
+noise v(fsp,fsn) vb dec 20 1 1k
 setplot previous
 wrdata noise_buffer.txt inoise_spectrum
 .endc
