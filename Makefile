@@ -5,7 +5,7 @@
 SIGNOFF ?= signoff
 PYTHON  ?= python3
 
-.PHONY: setup all test signoff unit crossings tables budget clean
+.PHONY: setup all test signoff unit crossings tables budget model-thd model-noise model-offset clean
 
 # ---- setup ---------------------------------------------------------------------------------------
 # signoff, ngspice with the IHP kit, Icarus Verilog, Verilator and KLayout come with the machine.
@@ -71,6 +71,25 @@ crossings:
 	status=$$?; cat build/crossings/figures.txt; \
 	cp build/crossings/runs/spec/values.csv build/crossings/runs/spec/table.md build/crossings/; \
 	exit $$status
+
+# Records from the Python model at tt, written into build/model/ with the run that made them.
+model-thd:
+	mkdir -p build/model
+	$(SIGNOFF) sim flow/model.toml model_thd --corner tt --out build/model/runs
+	cat build/model/thd.csv
+
+model-noise:
+	mkdir -p build/model
+	$(SIGNOFF) sim flow/model.toml model_noise --corner tt --out build/model/runs
+	cat build/model/noise.csv
+
+MODEL_SAMPLES ?= 5
+
+model-offset:
+	mkdir -p build/model
+	rm -rf build/model/offset
+	$(SIGNOFF) sim flow/model.toml model_offset --corner tt --samples $(MODEL_SAMPLES) --out build/model/runs -j 2
+	$(PYTHON) benches/model.py offset-summary --out build/model --samples $(MODEL_SAMPLES)
 
 tables:
 	$(MAKE) -C tables tables

@@ -10,6 +10,7 @@ with a non-zero status.
 """
 
 import argparse
+import glob
 import math
 import os
 import re
@@ -188,11 +189,158 @@ def command_bench(arguments):
     print(f"vn_uvrms = {noise:.3f}")
 
 
+def record_header(handle, title):
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    handle.write(f"# {title}, from the model\n")
+    handle.write(f"# model bench at corner {corner}, block runs in {os.environ.get('SIGNOFF_DIR', '')}, "
+                 "extracted gm_core, schematic elsewhere\n")
+
+
+def command_thd(arguments):
+    session = Session()
+    model = build_model(session)
+    os.makedirs(arguments.out, exist_ok=True)
+    rows = []
+    for amplitude_mvpp in arguments.amplitudes:
+        rows.append(("amplitude", amplitude_mvpp, 50.0,
+                     leawell.thd_db(model, amplitude_mvpp / 2000, 50.0)))
+    for frequency in arguments.frequencies:
+        rows.append(("frequency", 300.0, frequency, leawell.thd_db(model, 0.15, frequency)))
+    path = os.path.join(arguments.out, "thd.csv")
+    with open(path, "w") as handle:
+        record_header(handle, "THD of the filter against amplitude and frequency")
+        handle.write(f"# unit transfer fitted to order 9, worst residual "
+                     f"{model.unit.transfer_residual * 1e12:.2f} pA (internal), "
+                     f"{model.input_unit.transfer_residual * 1e12:.2f} pA (input)\n")
+        handle.write("sweep,amplitude_mvpp,frequency_hz,thd_db\n")
+        for sweep, amplitude, frequency, thd in rows:
+            handle.write(f"{sweep},{amplitude:.1f},{frequency:.1f},{thd:.3f}\n")
+    for sweep, amplitude, frequency, thd in rows:
+        print(f"# {sweep}: {amplitude:.0f} mVpp at {frequency:.0f} Hz, THD {thd:.2f} dB")
+    print(f"thd_db = {[row[3] for row in rows if row[1] == 300.0 and row[2] == 50.0][0]:.3f}")
+
+
+def command_noise(arguments):
+    session = Session()
+    model = build_model(session)
+    os.makedirs(arguments.out, exist_ok=True)
+    parts = leawell.noise_contributions(model)
+    total = math.sqrt(sum(parts.values()))
+    path = os.path.join(arguments.out, "noise.csv")
+    with open(path, "w") as handle:
+        record_header(handle, "Input-referred noise from 1 Hz to 250 Hz by block")
+        handle.write("block,uvrms,share_pct\n")
+        for name, power in parts.items():
+            handle.write(f"{name},{1e6 * math.sqrt(power):.3f},{100 * power / total ** 2:.2f}\n")
+        handle.write(f"total,{1e6 * total:.3f},100.00\n")
+    for name, power in parts.items():
+        print(f"# {name}: {1e6 * math.sqrt(power):.2f} uVrms")
+    print(f"vn_uvrms = {1e6 * total:.3f}")
+
+
+def signed_weights(model):
+    """Input-referred weight of a unit's input offset at DC, with its sign."""
+    index = {name: i for i, name in enumerate(leawell.NODES[:len(model.nodes)])}
+    signal = leawell.node_response(model, 0.0)[-1, 0].real
+    injection = leawell.injection_response(model, 0.0)[:, 0].real
+    return {name: model.kind(kind).conductance * injection[index[target]] / signal
+            for name, _, _, target, kind in model.ladder}, 1 / signal
+
+
+def command_offset(arguments):
+    session = Session()
+    model = build_model(session)
+    session.run("unit_offset.sp", ["offsets.txt"])
+    table = leawell.read_table(session.path("offsets.txt"), 12, rows=1)[0, 1:]
+    internal = table[:8] / model.unit.conductance
+    folded = table[8:10] / model.input_unit.conductance
+    buffers = table[10:12]
+    weights, buffer_weight = signed_weights(model)
+    offsets = dict(zip(["U1a", "U1b"], folded))
+    offsets.update(zip(["U2", "U3", "U4", "U5", "U6", "U7", "U8", "U9"], internal))
+    filter_offset = sum(weights[name] * offsets[name] for name in offsets)
+    filter_offset += buffer_weight * (buffers[0] - buffers[1])
+
+    seed = os.environ.get("SIGNOFF_SEED") or "nominal"
+    folder = os.path.join(arguments.out, "offset")
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, f"seed_{seed}.txt"), "w") as handle:
+        record_header(handle, f"Unit, buffer and filter offsets of mismatch seed {seed}")
+        for name in offsets:
+            handle.write(f"{name} {1e3 * offsets[name]:.5f} {weights[name]:.5f}\n")
+        handle.write(f"bufferP {1e3 * buffers[0]:.5f} {buffer_weight:.5f}\n")
+        handle.write(f"bufferN {1e3 * buffers[1]:.5f} {-buffer_weight:.5f}\n")
+        handle.write(f"filter {1e3 * filter_offset:.5f} 1\n")
+    print(f"vos_mv = {1e3 * filter_offset:.5f}")
+
+
+def command_offset_summary(arguments):
+    folder = os.path.join(arguments.out, "offset")
+    paths = sorted(glob.glob(os.path.join(folder, "seed_[0-9]*.txt")))
+    if len(paths) < arguments.samples:
+        raise ModelError(f"{len(paths)} mismatch samples in {folder}, {arguments.samples} expected")
+    groups = {"internal unit": [], "input unit": [], "buffer": [], "filter": []}
+    weights = {}
+    for path in paths:
+        with open(path) as handle:
+            for line in handle:
+                if line.startswith("#"):
+                    continue
+                fields = line.split()
+                if len(fields) != 3:
+                    raise ModelError(f"{path}: garbled line {line.strip()!r}")
+                name, value, weight = fields[0], float(fields[1]), float(fields[2])
+                if not math.isfinite(value):
+                    raise ModelError(f"{path}: {name} is not finite")
+                group = ("filter" if name == "filter" else "buffer" if name.startswith("buffer")
+                         else "input unit" if name.startswith("U1") else "internal unit")
+                groups[group].append(value)
+                weights[name] = weight
+    sigma = {name: float(leawell.np.std(values, ddof=1)) for name, values in groups.items()}
+    model_sigma = math.sqrt(sum((weight * sigma["buffer" if name.startswith("buffer") else
+                                                 "input unit" if name.startswith("U1") else "internal unit"]) ** 2
+                                for name, weight in weights.items() if name != "filter"))
+    path = os.path.join(arguments.out, "offset.csv")
+    with open(path, "w") as handle:
+        handle.write(f"# Offset distribution from the model, {len(paths)} fixed-seed mismatch samples at tt\n")
+        handle.write("# unit and buffer offsets from the unit offset deck of each sample, extracted gm_core\n")
+        handle.write("group,samples,mean_mv,sigma_mv\n")
+        for name, values in groups.items():
+            handle.write(f"{name},{len(values)},{float(leawell.np.mean(values)):.4f},{sigma[name]:.4f}\n")
+        handle.write(f"filter from the unit sigmas and weights,,,{model_sigma:.4f}\n")
+        handle.write("# filter offset of each sample, mV\n")
+        for value in groups["filter"]:
+            handle.write(f"# {value:.4f}\n")
+    with open(path) as handle:
+        print(handle.read(), end="")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
     bench = commands.add_parser("bench")
     bench.set_defaults(run=command_bench)
+
+    thd = commands.add_parser("thd")
+    thd.add_argument("--out", required=True)
+    thd.add_argument("--amplitudes", type=float, nargs="+",
+                     default=[50, 100, 150, 200, 300, 400, 500, 600], help="mVpp, differential, at 50 Hz")
+    thd.add_argument("--frequencies", type=float, nargs="+",
+                     default=[10, 20, 50, 100, 150, 200], help="Hz, at 300 mVpp")
+    thd.set_defaults(run=command_thd)
+
+    noise = commands.add_parser("noise")
+    noise.add_argument("--out", required=True)
+    noise.set_defaults(run=command_noise)
+
+    offset = commands.add_parser("offset")
+    offset.add_argument("--out", required=True)
+    offset.set_defaults(run=command_offset)
+
+    summary = commands.add_parser("offset-summary")
+    summary.add_argument("--out", required=True)
+    summary.add_argument("--samples", type=int, required=True)
+    summary.set_defaults(run=command_offset_summary)
 
     arguments = parser.parse_args(argv)
     try:
