@@ -112,10 +112,11 @@ def build_model(session):
     unit, input_unit = leawell.units_from_sweeps(session.path("transfer.txt"), session.path("output.txt"))
 
     session.run("unit_ac.sp", ["admittance.txt", "buffer.txt"])
-    cmfb_capacitance, buffer_capacitance = leawell.apply_admittances(unit, input_unit,
-                                                                    session.path("admittance.txt"))
+    cmfb, buffer_path = leawell.apply_admittances(unit, input_unit, session.path("admittance.txt"))
+    frequency = leawell.read_admittances(session.path("admittance.txt"))[0]
     buffer = leawell.buffer_from_sweep(session.path("buffer.txt"))
-    buffer.input_capacitance = buffer_capacitance
+    buffer.input_conductance = buffer_path.real
+    buffer.input_capacitance = buffer_path.imag / (2 * math.pi * frequency)
 
     session.run("unit_noise.sp", ["noise_unit.txt", "noise_input.txt", "noise_buffer.txt"])
     unit.noise_frequency, unit.noise_density = leawell.read_noise(session.path("noise_unit.txt"))
@@ -130,8 +131,9 @@ def build_model(session):
     values = leawell.read_capacitances(session.path("capacitors.txt"), sizes)
     nodes = leawell.nodes_from_capacitors(capacitors, values)
 
-    return leawell.Filter(unit=unit, input_unit=input_unit, nodes=nodes,
-                          cmfb_capacitance=cmfb_capacitance, buffer=buffer)
+    return leawell.Filter(unit=unit, input_unit=input_unit, nodes=nodes, buffer=buffer,
+                          cmfb_capacitance=cmfb.imag / (2 * math.pi * frequency),
+                          cmfb_conductance=cmfb.real)
 
 
 def transistor_response(session):
@@ -149,13 +151,15 @@ def describe(model):
     unit, input_unit, buffer = model.unit, model.input_unit, model.buffer
     lines = [
         f"unit        G {unit.conductance * 1e9:8.3f} nS   g_out {unit.output_conductance * 1e9:7.4f} nS   "
+        f"g_ii {unit.input_conductance * 1e9:7.4f} nS   "
         f"C_ii {unit.input_capacitance * 1e15:7.1f} fF   C_oo {unit.output_capacitance * 1e15:6.1f} fF   "
         f"C_io {unit.reverse_capacitance * 1e15:6.1f} fF   C_oi {unit.forward_capacitance * 1e15:6.1f} fF",
         f"input unit  G {input_unit.conductance * 1e9:8.3f} nS   g_out {input_unit.output_conductance * 1e9:7.4f} nS   "
         f"C_oo {input_unit.output_capacitance * 1e15:6.1f} fF   C_oi {input_unit.forward_capacitance * 1e15:6.1f} fF",
-        f"cmfb        C_in {model.cmfb_capacitance * 1e15:7.1f} fF across each node",
+        f"cmfb        C_in {model.cmfb_capacitance * 1e15:7.1f} fF   g_in {model.cmfb_conductance * 1e9:7.4f} nS "
+        "across each node",
         f"buffer      gain {buffer.gain:.5f}   pole {buffer.pole_hz:9.1f} Hz   "
-        f"C_in {buffer.input_capacitance * 1e15:6.1f} fF a side",
+        f"C_in {buffer.input_capacitance * 1e15:6.1f} fF   g_in {buffer.input_conductance * 1e9:7.4f} nS a side",
     ]
     for name, node in zip(leawell.NODES, model.nodes):
         lines.append(f"{name}          floating {node.floating * 1e12:7.3f} pF   grounded {node.grounded * 1e12:6.3f} pF   "

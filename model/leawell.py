@@ -52,6 +52,8 @@ BOLTZMANN = 1.380649e-23
 class Unit:
     conductance: float                   # G, S
     output_conductance: float            # g_out, S
+    input_conductance: float = 0.0       # g_ii, S
+    reverse_conductance: float = 0.0     # g_io, S
     input_capacitance: float = 0.0       # C_ii, F
     output_capacitance: float = 0.0      # C_oo, F
     reverse_capacitance: float = 0.0     # C_io, F
@@ -83,6 +85,7 @@ class Node:
 class Buffer:
     gain: float = 1.0
     pole_hz: float = math.inf
+    input_conductance: float = 0.0       # S to VSS on each side
     input_capacitance: float = 0.0       # F to VSS on each side
     noise_frequency: np.ndarray = None   # Hz
     noise_density: np.ndarray = None     # V^2/Hz at one buffer's input
@@ -98,6 +101,7 @@ class Filter:
     input_unit: Unit
     nodes: list
     cmfb_capacitance: float = 0.0        # F across each node
+    cmfb_conductance: float = 0.0        # S across each node
     buffer: Buffer = field(default_factory=Buffer)
     ladder: list = field(default_factory=lambda: list(LADDER))
 
@@ -109,18 +113,20 @@ class Filter:
 # State equations
 # ==================================================================================================
 
-def state_matrices(model):
-    """C, Y and B of C dV/dt = -Y V + B Vin."""
+def state_matrices(model, transconductance=True):
+    """C, Y and B of C dV/dt = -Y V + B Vin, or without the units' G for the large-signal model."""
     count = len(model.nodes)
     index = {name: i for i, name in enumerate(NODES[:count])}
     capacitance = np.zeros((count, count))
     admittance = np.zeros((count, count))
     drive = np.zeros(count)
 
-    # node capacitors and the cmfb inputs
+    # node capacitors, the cmfb inputs and the buffers
     for i, node in enumerate(model.nodes):
         capacitance[i, i] += node.differential + model.cmfb_capacitance
+        admittance[i, i] += model.cmfb_conductance
     capacitance[count - 1, count - 1] += model.buffer.input_capacitance / 2
+    admittance[count - 1, count - 1] += model.buffer.input_conductance / 2
 
     # units
     for _, source, sign, target, kind in model.ladder:
@@ -129,12 +135,14 @@ def state_matrices(model):
         admittance[b, b] += unit.output_conductance
         capacitance[b, b] += unit.output_capacitance
         if source == "in":
-            drive[b] += sign * unit.conductance
+            drive[b] += sign * unit.conductance * transconductance
             continue
         a = index[source]
-        admittance[b, a] -= sign * unit.conductance
+        admittance[b, a] -= sign * unit.conductance * transconductance
         capacitance[b, a] += sign * unit.forward_capacitance
+        admittance[a, a] += unit.input_conductance
         capacitance[a, a] += unit.input_capacitance
+        admittance[a, b] += sign * unit.reverse_conductance
         capacitance[a, b] += sign * unit.reverse_capacitance
     return capacitance, admittance, drive
 
@@ -281,20 +289,20 @@ def offset_sigma(model):
 # Distortion
 # ==================================================================================================
 
-def node_currents(model, voltage, vin, coupling):
-    """Large-signal node currents for node voltages and an input voltage."""
-    current = np.zeros_like(voltage)
+def node_currents(model, voltage, vin, coupling, linear):
+    """Large-signal node currents: each unit's fitted transfer, and every linear conductance."""
+    current = -linear @ voltage
     for source, sign, target, kind in coupling:
-        unit = model.kind(kind)
         drive = vin if source is None else voltage[source]
-        current[target] += unit.current(sign * drive) - unit.output_conductance * voltage[target]
+        current[target] += model.kind(kind).current(sign * drive)
     return current
 
 
 def transient(model, amplitude, frequency, periods=6, steps=2000):
     """Last period of the output for a sine input, by fourth-order Runge-Kutta on the nonlinear
     state equations with the linear capacitance matrix."""
-    capacitance, _, _ = state_matrices(model)
+    capacitance, admittance, _ = state_matrices(model)
+    linear = state_matrices(model, transconductance=False)[1]
     inverse = np.linalg.inv(capacitance)
     index = {name: i for i, name in enumerate(NODES[:len(model.nodes)])}
     coupling = [(None if source == "in" else index[source], sign, index[target], kind)
@@ -302,10 +310,10 @@ def transient(model, amplitude, frequency, periods=6, steps=2000):
 
     def slope(time, voltage):
         vin = amplitude * math.sin(2 * math.pi * frequency * time)
-        return inverse @ node_currents(model, voltage, vin, coupling)
+        return inverse @ node_currents(model, voltage, vin, coupling, linear)
 
     # fourth-order Runge-Kutta is stable to about 2.8 time constants, so keep a step of a quarter
-    rate = np.max(np.abs(np.linalg.eigvals(inverse @ state_matrices(model)[1])))
+    rate = np.max(np.abs(np.linalg.eigvals(inverse @ admittance)))
     steps = max(steps, int(math.ceil(4 * rate / frequency)))
     step = 1 / (frequency * steps)
     voltage = np.zeros(len(model.nodes))
@@ -430,9 +438,16 @@ def read_admittances(path):
 
 
 def apply_admittances(unit, input_unit, path):
-    """Capacitances of both kinds, the cmfb's and the buffer path's, from the admittance run."""
+    """Capacitances of both kinds, the cmfb's and the buffer path's, from the admittance run.
+
+    The real parts at the inputs are flat from 1 Hz to 1 kHz and reach 0.67 nS a unit at the fast
+    corner, which costs the passband about 0.6 dB there, so they are kept as conductances.
+    Returns the cmfb's and the buffer path's admittances.
+    """
     frequency, y = read_admittances(path)
     omega = 2 * math.pi * frequency
+    unit.input_conductance = y["y11u"].real
+    unit.reverse_conductance = y["y12u"].real
     unit.input_capacitance = y["y11u"].imag / omega
     unit.forward_capacitance = y["y21u"].imag / omega
     unit.reverse_capacitance = y["y12u"].imag / omega
@@ -442,7 +457,7 @@ def apply_admittances(unit, input_unit, path):
     for name in ("y11u", "y22u", "y22i", "y11c", "y11b"):
         if not y[name].imag > 0:
             raise ModelError(f"{path}: {name} is not capacitive ({y[name]} S)")
-    return y["y11c"].imag / omega, y["y11b"].imag / omega
+    return y["y11c"], y["y11b"]
 
 
 def buffer_from_sweep(path):

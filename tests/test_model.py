@@ -95,6 +95,25 @@ def test_single_pole_matrices_and_sign():
     close(phase, -45.0, 1e-6)
 
 
+def test_input_conductance_loads_the_node():
+    # U2 takes its input from its own node, so its input conductance adds to the node's loss
+    model = single_pole()
+    model.unit.input_conductance = 10e-9
+    close(dc_gain(model).real, 40 / 50, 1e-9)
+    model.cmfb_conductance = 10e-9
+    close(dc_gain(model).real, 40 / 60, 1e-9)
+    # a buffer's conductance on each side counts half across the node
+    model.buffer.input_conductance = 20e-9
+    close(dc_gain(model).real, 40 / 70, 1e-9)
+    # the large-signal model keeps the same losses
+    close(harmonic_gain(model), 40 / 70, 1e-3)
+
+
+def harmonic_gain(model, amplitude=1e-3, frequency=1.0):
+    record = leawell.transient(model, amplitude, frequency, periods=3, steps=400)
+    return leawell.harmonics(record, 1)[0] / amplitude
+
+
 def test_grounded_capacitance_counts_half_a_side():
     node = leawell.Node(floating=10e-12, grounded=2 * 4e-12)
     close(node.differential, 12e-12, 1e-18)
@@ -261,7 +280,9 @@ def test_admittances_must_be_capacitive():
         unit, input_unit = leawell.Unit(38e-9, 1e-9), leawell.Unit(42e-9, 0.3e-9)
         cmfb, buffer = leawell.apply_admittances(unit, input_unit, good)
         close(unit.input_capacitance, 2.6e-9 / (2 * math.pi * 250), 1e-18)
-        close(cmfb, 9.8e-11 / (2 * math.pi * 250), 1e-18)
+        close(cmfb.imag / (2 * math.pi * 250), 9.8e-11 / (2 * math.pi * 250), 1e-18)
+        close(unit.input_conductance, 1e-11, 1e-15)
+        close(buffer.real, 5e-11, 1e-15)
         row[3] = -row[3]
         bad = write(folder, "bad.txt", [row])
         fails(leawell.apply_admittances, unit, input_unit, bad, says="not capacitive")
