@@ -81,7 +81,7 @@ model-thd:
 model-noise:
 	mkdir -p build/model
 	$(SIGNOFF) sim flow/model.toml model_noise --corner tt --out build/model/runs
-	cat build/model/noise.csv
+	cat build/model/noise.csv build/model/noise_classes.csv
 
 MODEL_SAMPLES ?= 5
 

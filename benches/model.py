@@ -70,9 +70,19 @@ class Session:
             handle.write(text)
         return deck
 
-    def run(self, template, outputs, extra=None):
-        """Runs one deck and checks its status, its log and that every output file was written."""
+    def run(self, template, outputs, extra=None, edits=()):
+        """Runs one deck and checks its status, its log and that every output file was written.
+        Each edit replaces one line of the deck that must be there."""
         deck = self.write(template, extra)
+        if edits:
+            with open(deck) as handle:
+                text = handle.read()
+            for old, new in edits:
+                if text.count(old + "\n") != 1:
+                    raise ModelError(f"{template}: no single line {old!r} to edit")
+                text = text.replace(old + "\n", new + "\n")
+            with open(deck, "w") as handle:
+                handle.write(text)
         for name in outputs:
             if os.path.exists(self.path(name)):
                 os.remove(self.path(name))
@@ -224,6 +234,65 @@ def command_thd(arguments):
     print(f"thd_db = {[row[3] for row in rows if row[1] == 300.0 and row[2] == 50.0][0]:.3f}")
 
 
+def read_raw(path):
+    """Vectors of an ASCII rawfile with one real plot, by name."""
+    if not os.path.isfile(path):
+        raise ModelError(f"{path}: no such file")
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + i].split("\t")[2] for i in range(count)]
+        values = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise ModelError(f"{path}: not an ASCII rawfile")
+    tokens = " ".join(lines[values:]).split()
+    if len(tokens) != points * (count + 1):
+        raise ModelError(f"{path}: {len(tokens)} values, {points * (count + 1)} expected")
+    try:
+        table = leawell.np.array([float(token) for token in tokens]).reshape(points, count + 1)[:, 1:]
+    except ValueError:
+        raise ModelError(f"{path}: not a number among the values")
+    if not leawell.np.all(leawell.np.isfinite(table)):
+        raise ModelError(f"{path}: non-finite values")
+    return dict(zip(names, table.T))
+
+
+# Device classes by instance name inside each block, as cells/ names them
+UNIT_CLASSES = [
+    ("input pair", r"xcore\."), ("tails", r"xte?[12]\."), ("level shift", r"x(ls[12]|lk|lke|goff)\."),
+    ("loads", r"xl[pn]\."), ("load leg", r"xl(t|te|d)\."), ("steering", r"x(sm|se|sd|cp|cn)\."),
+    ("fold sinks", r"xf[pn][12]\."), ("cascodes", r"xk[pn]\."), ("output sources", r"xo(p|n|pe|ne)\."),
+    ("cascode leg", r"xk(t|te|d)\."), ("fold leg", r"xf(t|te|r)\."),
+]
+BUFFER_CLASSES = [
+    ("input pair", r"xcore\.xm[12]\."), ("mirror", r"xcore\.xm[34]\."), ("tail", r"xcore\.xm5\."),
+    ("second stage", r"xcore\.xm[67]\."), ("nulling resistor", r"xcore\.xrz\."),
+]
+
+
+def device_classes(vectors, unit, classes):
+    """Power density of each device class of one instance, and of everything else in the deck."""
+    prefix = "onoise_n." + unit + "."
+    totals, shared = {}, 0.0
+    devices = [name for name in vectors if re.fullmatch(r"onoise_n\.\S+\.(nsg13_lv_[pn]mos|nr1)", name)]
+    if not devices:
+        raise ModelError(f"no device spectra under {unit}")
+    for name in devices:
+        power = vectors[name] ** 2
+        if not name.startswith(prefix):
+            shared = shared + power
+            continue
+        local = name[len(prefix):]
+        label = next((label for label, pattern in classes if re.match(pattern, local)), None)
+        if label is None:
+            raise ModelError(f"{name} belongs to no device class")
+        totals[label] = totals.get(label, 0.0) + power
+    return totals, shared
+
+
 def command_noise(arguments):
     session = Session()
     model = build_model(session)
@@ -239,6 +308,41 @@ def command_noise(arguments):
         handle.write(f"total,{1e6 * total:.3f},100.00\n")
     for name, power in parts.items():
         print(f"# {name}: {1e6 * math.sqrt(power):.2f} uVrms")
+
+    # device classes, from the per-device spectra of the same unit deck
+    session.run("unit_noise.sp", ["noise_unit.raw", "noise_input.raw", "noise_buffer.raw"], edits=[
+        ("noise v(nuq,nur) vd dec 20 1 1k", "noise v(nuq,nur) vd dec 20 1 1k 1"),
+        ("noise v(niq,nir) vd dec 20 1 1k", "noise v(niq,nir) vd dec 20 1 1k 1"),
+        ("noise v(fsp,fsn) vb dec 20 1 1k", "noise v(fsp,fsn) vb dec 20 1 1k 1"),
+        ("wrdata noise_unit.txt onoise_spectrum", "set filetype=ascii\nwrite noise_unit.raw"),
+        ("wrdata noise_input.txt onoise_spectrum", "write noise_input.raw"),
+        ("wrdata noise_buffer.txt inoise_spectrum", "write noise_buffer.raw")])
+    rows = []
+    for kind, raw, instance, classes in (("unit", "noise_unit.raw", "xua", UNIT_CLASSES),
+                                         ("input", "noise_input.raw", "xia", UNIT_CLASSES),
+                                         ("buffer", "noise_buffer.raw", "xbufp", BUFFER_CLASSES)):
+        vectors = read_raw(session.path(raw))
+        frequency = vectors["frequency"]
+        scale = 1.0
+        if kind == "buffer":
+            # per-device output densities referred to the differential input, then to one buffer
+            gain = vectors["onoise_spectrum"] / vectors["inoise_spectrum"]
+            scale = 1 / gain ** 2
+        classes_found, shared = device_classes(vectors, instance, classes)
+        label = {"unit": "internal units", "input": "input units", "buffer": "buffers"}[kind]
+        for name, density in classes_found.items():
+            rows.append((label, name, leawell.kind_noise(model, kind, frequency, density * scale)))
+        if kind != "buffer":
+            rest = leawell.kind_noise(model, kind, frequency, shared)
+            rows.append((label, "bias block and the rest of the deck", rest))
+    with open(os.path.join(arguments.out, "noise_classes.csv"), "w") as handle:
+        record_header(handle, "Input-referred noise from 1 Hz to 250 Hz by device class")
+        handle.write("# the bias block share reaches every unit of the filter alike, so it is an upper bound\n")
+        handle.write("blocks,device_class,uvrms,share_pct\n")
+        for blocks, name, power in rows:
+            handle.write(f"{blocks},{name},{1e6 * math.sqrt(power):.3f},{100 * power / total ** 2:.2f}\n")
+    for blocks, name, power in rows:
+        print(f"# {blocks}, {name}: {1e6 * math.sqrt(power):.2f} uVrms")
     print(f"vn_uvrms = {1e6 * total:.3f}")
 
 

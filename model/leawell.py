@@ -239,22 +239,42 @@ def integral(value, frequency):
     return float(np.sum(0.5 * (value[1:] + value[:-1]) * np.diff(frequency)))
 
 
-def noise_contributions(model, start_hz=1.0, stop_hz=250.0, points=600):
-    """Input-referred noise power of each unit and of the buffers, V^2 over the band."""
-    frequency = np.geomspace(start_hz, stop_hz, points)
+def noise_weights(model, frequency):
+    """Power transfer to the input from each unit's output current, and from one buffer's input."""
     index = {name: i for i, name in enumerate(NODES[:len(model.nodes)])}
     signal = np.abs(node_response(model, frequency)[-1]) ** 2
     injection = np.abs(injection_response(model, frequency)) ** 2
+    weights = {name: injection[index[target]] / signal for name, _, _, target, _ in model.ladder}
+    weights["buffer"] = 1 / signal
+    return weights
+
+
+def noise_contributions(model, start_hz=1.0, stop_hz=250.0, points=600):
+    """Input-referred noise power of each unit and of the buffers, V^2 over the band."""
+    frequency = np.geomspace(start_hz, stop_hz, points)
+    weights = noise_weights(model, frequency)
     contributions = {}
-    for name, _, _, target, kind in model.ladder:
+    for name, _, _, _, kind in model.ladder:
         unit = model.kind(kind)
         density = spectrum(unit.noise_frequency, unit.noise_density, frequency, name)
-        contributions[name] = integral(density * injection[index[target]] / signal, frequency)
+        contributions[name] = integral(density * weights[name], frequency)
     buffer = model.buffer
     if buffer.noise_density is not None:
         density = spectrum(buffer.noise_frequency, buffer.noise_density, frequency, "buffer")
-        contributions["buffers"] = integral(2 * density / signal, frequency)
+        contributions["buffers"] = integral(2 * density * weights["buffer"], frequency)
     return contributions
+
+
+def kind_noise(model, kind, frequency_table, density_table, start_hz=1.0, stop_hz=250.0, points=600):
+    """Input-referred power of one noise density that every unit of a kind, or each of the two
+    buffers (kind "buffer"), carries at its output or input."""
+    frequency = np.geomspace(start_hz, stop_hz, points)
+    weights = noise_weights(model, frequency)
+    density = spectrum(frequency_table, density_table, frequency, kind)
+    if kind == "buffer":
+        return integral(2 * density * weights["buffer"], frequency)
+    return sum(integral(density * weights[name], frequency)
+               for name, _, _, _, row_kind in model.ladder if row_kind == kind)
 
 
 def noise_uvrms(model, start_hz=1.0, stop_hz=250.0):
