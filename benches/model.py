@@ -397,13 +397,19 @@ def command_offset_summary(arguments):
                 fields = line.split()
                 if len(fields) != 3:
                     raise ModelError(f"{path}: garbled line {line.strip()!r}")
-                name, value, weight = fields[0], float(fields[1]), float(fields[2])
+                try:
+                    name, value, weight = fields[0], float(fields[1]), float(fields[2])
+                except ValueError:
+                    raise ModelError(f"{path}: not a number in {line.strip()!r}")
                 if not math.isfinite(value):
                     raise ModelError(f"{path}: {name} is not finite")
                 group = ("filter" if name == "filter" else "buffer" if name.startswith("buffer")
                          else "input unit" if name.startswith("U1") else "internal unit")
                 groups[group].append(value)
                 weights[name] = weight
+    for name, values in groups.items():
+        if len(values) < 2:
+            raise ModelError(f"{folder}: {len(values)} {name} offsets, too few for a sigma")
     sigma = {name: float(leawell.np.std(values, ddof=1)) for name, values in groups.items()}
     model_sigma = math.sqrt(sum((weight * sigma["buffer" if name.startswith("buffer") else
                                                  "input unit" if name.startswith("U1") else "internal unit"]) ** 2

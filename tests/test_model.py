@@ -3,6 +3,8 @@
 # test_model.py   Known-answer tests of the filter model and its readers
 # ==================================================================================================
 
+import contextlib
+import io
 import math
 import os
 import sys
@@ -326,3 +328,67 @@ def test_failed_simulation_stops_the_bench():
         finally:
             bench.DECKS = original
     fails(bench.Session, None, None, None, says="is not set")
+
+
+def test_kind_noise_known_answer():
+    model = single_pole()
+    frequency, density = white(4e-26)
+    # only U2 is of the internal kind, and its current reaches the input through 1/G_in
+    close(leawell.kind_noise(model, "unit", frequency, density), 4e-26 * 249 / (40e-9) ** 2, 1e-3 * 4e-26 * 249 / 1.6e-15)
+    close(leawell.kind_noise(model, "input", frequency, 2 * density), 2 * 4e-26 * 249 / 1.6e-15, 2e-3 * 4e-26 * 249 / 1.6e-15)
+
+
+# ---- records -------------------------------------------------------------------------------------
+
+def test_raw_file_and_device_classes():
+    vectors = bench.read_raw(os.path.join(CASES, "noise_devices.raw"))
+    close(vectors["frequency"][2], 100.0, 1e-9)
+    classes, shared = bench.device_classes(vectors, "xua", bench.UNIT_CLASSES)
+    close(classes["loads"][0], 9e-26, 1e-30)
+    close(classes["input pair"][1], 16e-26, 1e-30)
+    assert shared == 0.0
+    # a device outside the named instance is shared, and one of no class fails
+    classes, shared = bench.device_classes(vectors, "xub", bench.UNIT_CLASSES)
+    close(shared[0], 25e-26, 1e-30)
+    vectors["onoise_n.xua.xnew.nsg13_lv_nmos"] = vectors["frequency"] * 0
+    fails(bench.device_classes, vectors, "xua", bench.UNIT_CLASSES, says="no device class")
+    fails(bench.read_raw, os.path.join(CASES, "noise_devices_truncated.raw"), says="values")
+    fails(bench.read_raw, os.path.join(CASES, "noise_devices_garbled.raw"), says="not a number")
+    fails(bench.read_raw, os.path.join(CASES, "absent.raw"), says="no such file")
+
+
+def test_signed_weights_follow_the_ladder():
+    model = butterworth()
+    weights, buffer_weight = bench.signed_weights(model)
+    for name in ("U1", "U2", "U3", "U4"):
+        close(weights[name], 1.0, 1e-9)
+    close(buffer_weight, 1.0, 1e-9)
+
+
+def offset_record(folder, seed, values):
+    path = os.path.join(folder, "offset", f"seed_{seed}.txt")
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w") as handle:
+        handle.write("# a test record\n")
+        for name, value, weight in values:
+            handle.write(f"{name} {value} {weight}\n")
+
+
+def test_offset_summary():
+    with tempfile.TemporaryDirectory() as folder:
+        for seed, sign in ((1, 1), (2, -1), (3, 1), (4, -1)):
+            offset_record(folder, seed, [("U1a", 2 * sign, 0.5), ("U2", -sign, 0.4),
+                                         ("bufferP", 0.5 * sign, 1.0), ("filter", sign, 1)])
+        printed = io.StringIO()
+        with contextlib.redirect_stdout(printed):
+            assert bench.main(["offset-summary", "--out", folder, "--samples", "4"]) == 0
+        rows = {line.split(",")[0]: line.split(",") for line in printed.getvalue().splitlines()
+                if not line.startswith("#")}
+        # four samples of +-2 mV have a sample sigma of 2 / sqrt(3/4)
+        close(float(rows["input unit"][3]), 2 / math.sqrt(0.75), 1e-3)
+        close(float(rows["internal unit"][3]), 1 / math.sqrt(0.75), 1e-3)
+        expected = math.sqrt((0.5 * 2) ** 2 + (0.4 * 1) ** 2 + (1.0 * 0.5) ** 2) / math.sqrt(0.75)
+        close(float(rows["filter from the unit sigmas and weights"][3]), expected, 1e-3)
+        assert bench.main(["offset-summary", "--out", folder, "--samples", "5"]) == 1
+        offset_record(folder, 5, [("U1a", "x", 0.5)])
+        assert bench.main(["offset-summary", "--out", folder, "--samples", "5"]) == 1
