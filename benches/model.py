@@ -2,12 +2,7 @@
 # ==================================================================================================
 # model.py   Model bench: block runs, fitted model, transistor cutoff
 # ==================================================================================================
-"""Runs the block decks at the corner that signoff gives, builds the filter model from their results
-and compares its cutoff with the whole filter's ac run at the same corner.
-
-Any ngspice error, non-zero status, missing or short output file or non-finite value stops the bench
-with a non-zero status.
-"""
+"""Model bench and model records of the Leawell filter."""
 
 import argparse
 import glob
@@ -26,7 +21,7 @@ from leawell import ModelError  # noqa: E402
 DECKS = os.path.join(ROOT, "benches", "model")
 FILTER = os.path.join(ROOT, "cells", "filter.sp")
 
-# ngspice reports most failures in the log and still exits with 0
+# ngspice can report a failure in its log and still exit with 0
 FAILURE = re.compile(r"error|fatal|timestep too small|aborted|interrupted|no such vector|"
                      r"not available or has zero length|singular matrix|no simulations run",
                      re.IGNORECASE)

@@ -7,11 +7,12 @@ Every current is differential, (I_p - I_n) / 2, and every voltage is V_p - V_n. 
 f(s V_a) - g_out V_b into its output node b, where V_a is its input node and s = -1 where its
 inputs are crossed. Its small-signal two-port, with currents into its terminals, is
 
-    i_in  = jw C_ii v_in + jw C_io v_out
+    i_in  = (g_ii + jw C_ii) v_in + (g_io + jw C_io) v_out
     i_out = (-G + jw C_oi) v_in + (g_out + jw C_oo) v_out
 
-so a unit contributes -s G and s C_oi at (b, a), g_out and C_oo at (b, b), C_ii at (a, a) and
-s C_io at (a, b). A floating capacitor counts once and a grounded one half per side.
+so a unit contributes -s G and s C_oi at (b, a), g_out and C_oo at (b, b), g_ii and C_ii at
+(a, a) and s g_io and s C_io at (a, b). A floating capacitor counts once and a grounded one half
+per side.
 """
 
 import math
@@ -40,8 +41,6 @@ LADDER = [
     ("U8",  "X3", +1, "X4", "unit"),
     ("U9",  "X4", -1, "X4", "unit"),
 ]
-
-BOLTZMANN = 1.380649e-23
 
 
 # ==================================================================================================
@@ -295,12 +294,10 @@ def offset_weights(model):
 
 def offset_sigma(model):
     """Input-referred offset sigma from each unit's and buffer's own sigma, uncorrelated."""
+    kinds = {name: kind for name, _, _, _, kind in model.ladder}
     total = 0.0
     for name, weight in offset_weights(model).items():
-        if name.startswith("buffer"):
-            sigma = model.buffer.offset_sigma
-        else:
-            sigma = model.kind(dict((row[0], row[4]) for row in model.ladder)[name]).offset_sigma
+        sigma = model.buffer.offset_sigma if name in ("buffer P", "buffer N") else model.kind(kinds[name]).offset_sigma
         total += (weight * sigma) ** 2
     return math.sqrt(total)
 
@@ -500,7 +497,7 @@ def read_noise(path, vectors=1):
     return table[:, 0], table[:, 1] ** 2
 
 
-CAP_LINE = "cap_cmim"
+CAPACITOR_MODEL = "cap_cmim"
 
 
 def filter_capacitors(path):
@@ -511,7 +508,7 @@ def filter_capacitors(path):
     with open(path) as handle:
         for line in handle:
             fields = line.split(";")[0].split()
-            if len(fields) < 4 or fields[0].startswith("*") or fields[3] != CAP_LINE:
+            if len(fields) < 4 or fields[0].startswith("*") or fields[3] != CAPACITOR_MODEL:
                 continue
             sizes = dict(field.split("=", 1) for field in fields[4:] if "=" in field)
             if "w" not in sizes or "l" not in sizes:
