@@ -221,6 +221,7 @@ def command_thd(arguments):
         handle.write(f"# unit transfer fitted to order 9, worst residual "
                      f"{model.unit.transfer_residual * 1e12:.2f} pA (internal), "
                      f"{model.input_unit.transfer_residual * 1e12:.2f} pA (input)\n")
+        handle.write("# differential state equations only: linear capacitances and buffers, no common-mode loop\n")
         handle.write("sweep,amplitude_mvpp,frequency_hz,thd_db\n")
         for sweep, amplitude, frequency, thd in rows:
             handle.write(f"{sweep},{amplitude:.1f},{frequency:.1f},{thd:.3f}\n")
