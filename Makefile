@@ -75,20 +75,20 @@ crossings:
 # Records from the Python model at tt, written into build/model/ with the run that made them.
 model-thd:
 	mkdir -p build/model
-	$(SIGNOFF) sim flow/model.toml model_thd --corner tt --out build/model/runs
+	$(SIGNOFF) sim flow/model.toml model_thd --corner tt --out build/model/runs/thd
 	cat build/model/thd.csv
 
 model-noise:
 	mkdir -p build/model
-	$(SIGNOFF) sim flow/model.toml model_noise --corner tt --out build/model/runs
+	$(SIGNOFF) sim flow/model.toml model_noise --corner tt --out build/model/runs/noise
 	cat build/model/noise.csv build/model/noise_classes.csv
 
-MODEL_SAMPLES ?= 5
+MODEL_SAMPLES ?= 20
 
 model-offset:
 	mkdir -p build/model
 	rm -rf build/model/offset
-	$(SIGNOFF) sim flow/model.toml model_offset --corner tt --samples $(MODEL_SAMPLES) --out build/model/runs -j 2
+	$(SIGNOFF) sim flow/model.toml model_offset --corner tt --samples $(MODEL_SAMPLES) --out build/model/runs/offset -j 2
 	$(PYTHON) benches/model.py offset-summary --out build/model --samples $(MODEL_SAMPLES)
 
 tables:
