@@ -208,6 +208,8 @@ def record_header(handle, title):
 def command_thd(arguments):
     session = Session()
     model = build_model(session)
+    session.run("unit_grid.sp", ["grid.txt"])
+    leawell.transfers_from_grid(session.path("grid.txt"), model.unit, model.input_unit)
     os.makedirs(arguments.out, exist_ok=True)
     rows = []
     for amplitude_mvpp in arguments.amplitudes:
@@ -218,7 +220,7 @@ def command_thd(arguments):
     path = os.path.join(arguments.out, "thd.csv")
     with open(path, "w") as handle:
         record_header(handle, "THD of the filter against amplitude and frequency")
-        handle.write(f"# unit transfer fitted to order 9, worst residual "
+        handle.write(f"# f(v_in, v_out) of each unit fitted to degree 13 over +-0.4 V, worst residual "
                      f"{model.unit.transfer_residual * 1e12:.2f} pA (internal), "
                      f"{model.input_unit.transfer_residual * 1e12:.2f} pA (input)\n")
         handle.write("# differential state equations only: linear capacitances and buffers, no common-mode loop\n")

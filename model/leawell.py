@@ -4,8 +4,8 @@
 """The filter as C dV/dt = -Y V + B Vin over the differential node voltages X1 to X4.
 
 Every current is differential, (I_p - I_n) / 2, and every voltage is V_p - V_n. A unit pushes
-f(s V_a) - g_out V_b into its output node b, where V_a is its input node and s = -1 where its
-inputs are crossed. Its small-signal two-port, with currents into its terminals, is
+f(s V_a, V_b) into its output node b, where V_a is its input node and s = -1 where its inputs are
+crossed, and f(v, w) is G v - g_out w for small signals. Its small-signal two-port, with currents into its terminals, is
 
     i_in  = (g_ii + jw C_ii) v_in + (g_io + jw C_io) v_out
     i_out = (-G + jw C_oi) v_in + (g_out + jw C_oo) v_out
@@ -57,17 +57,23 @@ class Unit:
     output_capacitance: float = 0.0      # C_oo, F
     reverse_capacitance: float = 0.0     # C_io, F
     forward_capacitance: float = 0.0     # C_oi, F
-    transfer: tuple = ()                 # f(v) polynomial, lowest order first
+    transfer: tuple = ()                 # f(v_in, v_out) as ((i, j), a_ij) terms
     noise_frequency: np.ndarray = None   # Hz
     noise_density: np.ndarray = None     # A^2/Hz at the output
     offset_sigma: float = 0.0            # V, input-referred
     transfer_residual: float = 0.0       # A, worst misfit of the polynomial
 
-    def current(self, voltage):
-        """Large-signal output current for a differential input, linear without a fitted transfer."""
+    def current(self, voltage, output=0.0):
+        """Large-signal output current, linear without a fitted transfer."""
         if not self.transfer:
-            return self.conductance * voltage
-        return np.polynomial.polynomial.polyval(voltage, self.transfer)
+            return self.conductance * voltage - self.output_conductance * output
+        if getattr(self, "_terms", None) is not self.transfer:
+            size = 1 + max(max(i, j) for (i, j), _ in self.transfer)
+            self._matrix = np.zeros((size, size))
+            for (i, j), a in self.transfer:
+                self._matrix[i, j] += a
+            self._terms = self.transfer
+        return np.polynomial.polynomial.polyval2d(voltage, output, self._matrix)
 
 
 @dataclass
@@ -112,8 +118,8 @@ class Filter:
 # State equations
 # ==================================================================================================
 
-def state_matrices(model, transconductance=True):
-    """C, Y and B of C dV/dt = -Y V + B Vin, or without the units' G for the large-signal model."""
+def state_matrices(model, large_signal=False):
+    """C, Y and B of C dV/dt = -Y V + B Vin, or without each unit's f for the large-signal model."""
     count = len(model.nodes)
     index = {name: i for i, name in enumerate(NODES[:count])}
     capacitance = np.zeros((count, count))
@@ -131,13 +137,14 @@ def state_matrices(model, transconductance=True):
     for _, source, sign, target, kind in model.ladder:
         unit = model.kind(kind)
         b = index[target]
-        admittance[b, b] += unit.output_conductance
+        keep = not large_signal
+        admittance[b, b] += unit.output_conductance * keep
         capacitance[b, b] += unit.output_capacitance
         if source == "in":
-            drive[b] += sign * unit.conductance * transconductance
+            drive[b] += sign * unit.conductance * keep
             continue
         a = index[source]
-        admittance[b, a] -= sign * unit.conductance * transconductance
+        admittance[b, a] -= sign * unit.conductance * keep
         capacitance[b, a] += sign * unit.forward_capacitance
         admittance[a, a] += unit.input_conductance
         capacitance[a, a] += unit.input_capacitance
@@ -307,11 +314,12 @@ def offset_sigma(model):
 # ==================================================================================================
 
 def node_currents(model, voltage, vin, coupling, linear):
-    """Large-signal node currents: each unit's fitted transfer, and every linear conductance."""
+    """Large-signal node currents: each unit's f, and every other conductance. coupling holds, for
+    each unit kind, the source node of every unit (-1 for the pins), its sign and its target node."""
     current = -linear @ voltage
-    for source, sign, target, kind in coupling:
-        drive = vin if source is None else voltage[source]
-        current[target] += model.kind(kind).current(sign * drive)
+    padded = np.append(voltage, vin)
+    for kind, (source, sign, target) in coupling.items():
+        np.add.at(current, target, model.kind(kind).current(sign * padded[source], voltage[target]))
     return current
 
 
@@ -319,11 +327,16 @@ def transient(model, amplitude, frequency, periods=6, steps=2000):
     """Last period of the output for a sine input, by fourth-order Runge-Kutta on the nonlinear
     state equations with the linear capacitance matrix."""
     capacitance, admittance, _ = state_matrices(model)
-    linear = state_matrices(model, transconductance=False)[1]
+    linear = state_matrices(model, large_signal=True)[1]
     inverse = np.linalg.inv(capacitance)
     index = {name: i for i, name in enumerate(NODES[:len(model.nodes)])}
-    coupling = [(None if source == "in" else index[source], sign, index[target], kind)
-                for _, source, sign, target, kind in model.ladder]
+    coupling = {}
+    for _, source, sign, target, kind in model.ladder:
+        rows = coupling.setdefault(kind, ([], [], []))
+        rows[0].append(-1 if source == "in" else index[source])
+        rows[1].append(sign)
+        rows[2].append(index[target])
+    coupling = {kind: tuple(np.array(row) for row in rows) for kind, rows in coupling.items()}
 
     def slope(time, voltage):
         vin = amplitude * math.sin(2 * math.pi * frequency * time)
@@ -400,23 +413,35 @@ def slope_at_zero(voltage, current):
     return (np.interp(step, voltage, current) - np.interp(-step, voltage, current)) / (2 * step)
 
 
-def fit_transfer(voltage, current, order=9, span=None):
-    """Polynomial f(v), lowest order first, with its worst residual against the sweep."""
-    if span is not None:
-        keep = np.abs(voltage) <= span + 1e-12
-        voltage, current = voltage[keep], current[keep]
-    if len(voltage) <= order:
-        raise ModelError(f"{len(voltage)} points, too few for a polynomial of order {order}")
-    coefficients = np.polynomial.polynomial.polyfit(voltage, current, order)
-    residual = np.max(np.abs(np.polynomial.polynomial.polyval(voltage, coefficients) - current))
-    return tuple(coefficients), float(residual)
+def fit_transfer(voltage, output, current, degree=13, span=0.4):
+    """Polynomial f(v_in, v_out) of total degree `degree` over |v| <= span on both axes, as
+    ((i, j), a_ij) terms, and its worst residual there."""
+    keep = (np.abs(voltage) <= span + 1e-12) & (np.abs(output) <= span + 1e-12)
+    terms = [(i, j) for i in range(degree + 1) for j in range(degree + 1 - i)]
+    if keep.sum() <= 2 * len(terms):
+        raise ModelError(f"{keep.sum()} points within +-{span} V, too few for {len(terms)} terms")
+    basis = np.column_stack([voltage[keep] ** i * output[keep] ** j for i, j in terms])
+    coefficients, *_ = np.linalg.lstsq(basis, current[keep], rcond=None)
+    residual = float(np.max(np.abs(basis @ coefficients - current[keep])))
+    return tuple(zip(terms, coefficients)), residual
 
 
-def units_from_sweeps(transfer_path, output_path, order=9):
+def transfers_from_grid(path, unit, input_unit, degree=13, span=0.4):
+    """Fits both kinds' f(v_in, v_out) to the grid run and keeps them on the units."""
+    grid = read_table(path, 3, rows=100)
+    voltage, output = grid[:, 0], grid[:, 3]
+    if len(np.unique(np.round(voltage, 9))) < 5 or len(np.unique(np.round(output, 9))) < 5:
+        raise ModelError(f"{path}: the grid holds too few input or output voltages")
+    for target, column in ((unit, 1), (input_unit, 2)):
+        target.transfer, target.transfer_residual = fit_transfer(voltage, output, grid[:, column], degree, span)
+
+
+def units_from_sweeps(transfer_path, output_path):
     """Both unit kinds from the DC sweeps of the unit decks.
 
     The termination unit reads (I_n - I_p) / 2 with its crossed inputs on its outputs, which is
-    -f(-v) + g_out v, so f(v) = -(i(-v) + g_out v). The input unit reads f(v) directly.
+    (G + g_out) v for small signals, so G is the slope of -(i(-v) + g_out v) at zero. The input
+    unit reads G v directly.
     """
     transfer = read_table(transfer_path, 2, rows=21)
     output = read_table(output_path, 2, rows=5)
@@ -430,9 +455,7 @@ def units_from_sweeps(transfer_path, output_path, order=9):
     voltage = -swing
     unit_current = -(termination + go_unit * voltage)
     unit = Unit(conductance=slope_at_zero(voltage, unit_current), output_conductance=go_unit)
-    unit.transfer, unit.transfer_residual = fit_transfer(voltage, unit_current, order)
     input_unit = Unit(conductance=slope_at_zero(swing, folded), output_conductance=go_input)
-    input_unit.transfer, input_unit.transfer_residual = fit_transfer(swing, folded, order)
     for name, value in (("unit", unit.conductance), ("input unit", input_unit.conductance)):
         if not value > 0:
             raise ModelError(f"{transfer_path}: G of the {name} is {value} S, not positive")

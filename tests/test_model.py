@@ -197,14 +197,41 @@ def test_thd_of_a_cubic_input_unit():
     # far below the pole the node follows f(vin)/G, so only the input unit's cubic term shows
     g, a, amplitude = 40e-9, 2.0, 0.15
     model = single_pole()
-    model.input_unit.transfer = (0.0, g, 0.0, -g * a)
+    model.input_unit.transfer = (((1, 0), g), ((3, 0), -g * a))
     expected = 20 * math.log10((a * amplitude ** 2 / 4) / (1 - 3 * a * amplitude ** 2 / 4))
     close(leawell.thd_db(model, amplitude, 10.0, periods=3, steps=400), expected, 0.1)
-    model.input_unit.transfer = (0.0, g, 0.0, -2 * g * a)
+    model.input_unit.transfer = (((1, 0), g), ((3, 0), -2 * g * a))
     doubled = leawell.thd_db(model, amplitude, 10.0, periods=3, steps=400)
     assert 5.5 < doubled - expected < 6.6
     model.input_unit.transfer = ()
     assert leawell.thd_db(model, amplitude, 10.0, periods=3, steps=400) < -100
+
+
+def test_thd_reads_the_output_voltage():
+    # U2's input is X1 crossed, so v_out^3 and v_in^2 v_out both act as -c X1^3 and add, while
+    # the same terms with input and output swapped would cancel
+    g, c, amplitude = 40e-9, 20e-9, 0.1
+    model = single_pole()
+    model.unit.transfer = (((1, 0), g), ((0, 3), -c))
+    single = leawell.thd_db(model, amplitude, 5.0, periods=3, steps=400)
+    close(single, 20 * math.log10(c / g * amplitude ** 2 / 4), 0.3)
+    model.unit.transfer = (((1, 0), g), ((0, 3), -c), ((2, 1), -c))
+    close(leawell.thd_db(model, amplitude, 5.0, periods=3, steps=400) - single, 6.02, 0.3)
+    model.unit.transfer = (((1, 0), g), ((0, 3), -c), ((1, 2), -c))
+    assert leawell.thd_db(model, amplitude, 5.0, periods=3, steps=400) < single - 30
+
+
+def test_transfer_fit_known_answer():
+    voltage, output = np.meshgrid(np.linspace(-0.4, 0.4, 41), np.linspace(-0.4, 0.4, 33))
+    voltage, output = voltage.ravel(), output.ravel()
+    current = 35e-9 * voltage - 1e-9 * output - 20e-9 * voltage ** 3 + 5e-9 * voltage ** 2 * output
+    terms, residual = leawell.fit_transfer(voltage, output, current)
+    assert residual < 1e-15
+    fitted = dict(terms)
+    close(fitted[(1, 0)], 35e-9, 1e-14)
+    close(fitted[(0, 1)], -1e-9, 1e-14)
+    close(fitted[(2, 1)], 5e-9, 1e-13)
+    fails(leawell.fit_transfer, voltage[:50], output[:50], current[:50], says="too few")
 
 
 # ---- cutoff of a simulated curve -----------------------------------------------------------------
@@ -235,8 +262,8 @@ def test_unit_sweeps_known_answer():
         close(unit.output_conductance, go, 1e-15)
         close(input_unit.conductance, gi, 1e-12)
         close(input_unit.output_conductance, goi, 1e-15)
-        close(unit.current(0.2), g * (0.2 - 0.5 * 0.2 ** 3), 1e-12)
-        close(unit.current(-0.2), -g * (0.2 - 0.5 * 0.2 ** 3), 1e-12)
+        # small signals without a fitted transfer
+        close(unit.current(0.2, 0.1), g * 0.2 - go * 0.1, 1e-12)
         # a sweep read with the wrong sign gives a negative G, which fails
         inverted = write(folder, "inverted.txt", zip(swing, -termination, swing, gi * swing))
         fails(leawell.units_from_sweeps, inverted, output, says="not positive")
