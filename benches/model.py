@@ -205,31 +205,46 @@ def record_header(handle, title):
                  "extracted gm_core, schematic elsewhere\n")
 
 
+def fit_for(amplitude):
+    """Span and degree of the transfer fit for a sine of the given peak at the input.
+
+    The nodes swing up to about 1.2 times the input, and a fit over the whole grid leaves a
+    residual near 2 pA, which alone reads about -60 dB at 100 mVpp. Each amplitude therefore gets
+    a fit over twice its peak, of a degree that the points in that span carry.
+    """
+    span = min(0.4, max(0.1, 2 * amplitude))
+    return span, 5 if span <= 0.12 else 9 if span <= 0.24 else 13
+
+
 def command_thd(arguments):
     session = Session()
     model = build_model(session)
     session.run("unit_grid.sp", ["grid.txt"])
-    leawell.transfers_from_grid(session.path("grid.txt"), model.unit, model.input_unit)
+    grid = session.path("grid.txt")
     os.makedirs(arguments.out, exist_ok=True)
+
+    cases = [("amplitude", amplitude, 50.0) for amplitude in arguments.amplitudes]
+    cases += [("frequency", 300.0, frequency) for frequency in arguments.frequencies]
     rows = []
-    for amplitude_mvpp in arguments.amplitudes:
-        rows.append(("amplitude", amplitude_mvpp, 50.0,
-                     leawell.thd_db(model, amplitude_mvpp / 2000, 50.0)))
-    for frequency in arguments.frequencies:
-        rows.append(("frequency", 300.0, frequency, leawell.thd_db(model, 0.15, frequency)))
+    for sweep, amplitude_mvpp, frequency in cases:
+        peak = amplitude_mvpp / 2000
+        span, degree = fit_for(peak)
+        leawell.transfers_from_grid(grid, model.unit, model.input_unit, degree, span)
+        residual = max(model.unit.transfer_residual, model.input_unit.transfer_residual)
+        rows.append((sweep, amplitude_mvpp, frequency, span, degree, residual,
+                     leawell.thd_db(model, peak, frequency)))
+
     path = os.path.join(arguments.out, "thd.csv")
     with open(path, "w") as handle:
         record_header(handle, "THD of the filter against amplitude and frequency")
-        handle.write(f"# f(v_in, v_out) of each unit fitted to degree 13 over +-0.4 V, worst residual "
-                     f"{model.unit.transfer_residual * 1e12:.2f} pA (internal), "
-                     f"{model.input_unit.transfer_residual * 1e12:.2f} pA (input)\n")
+        handle.write("# f(v_in, v_out) of each unit fitted to the grid over +-fit_span_v, worst residual of both kinds\n")
         handle.write("# differential state equations only: linear capacitances and buffers, no common-mode loop\n")
-        handle.write("sweep,amplitude_mvpp,frequency_hz,thd_db\n")
-        for sweep, amplitude, frequency, thd in rows:
-            handle.write(f"{sweep},{amplitude:.1f},{frequency:.1f},{thd:.3f}\n")
-    for sweep, amplitude, frequency, thd in rows:
+        handle.write("sweep,amplitude_mvpp,frequency_hz,fit_span_v,fit_degree,fit_residual_pa,thd_db\n")
+        for sweep, amplitude, frequency, span, degree, residual, thd in rows:
+            handle.write(f"{sweep},{amplitude:.1f},{frequency:.1f},{span:.3f},{degree},{residual * 1e12:.3f},{thd:.3f}\n")
+    for sweep, amplitude, frequency, *_, thd in rows:
         print(f"# {sweep}: {amplitude:.0f} mVpp at {frequency:.0f} Hz, THD {thd:.2f} dB")
-    print(f"thd_db = {[row[3] for row in rows if row[1] == 300.0 and row[2] == 50.0][0]:.3f}")
+    print(f"thd_db = {next(row[-1] for row in rows if row[1] == 300.0 and row[2] == 50.0):.3f}")
 
 
 def read_raw(path):

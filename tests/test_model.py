@@ -419,3 +419,10 @@ def test_offset_summary():
         assert bench.main(["offset-summary", "--out", folder, "--samples", "5"]) == 1
         offset_record(folder, 5, [("U1a", "x", 0.5)])
         assert bench.main(["offset-summary", "--out", folder, "--samples", "5"]) == 1
+
+
+def test_fit_span_follows_amplitude():
+    assert bench.fit_for(0.025) == (0.1, 5)
+    assert bench.fit_for(0.1) == (0.2, 9)
+    assert bench.fit_for(0.15) == (0.3, 13)
+    assert bench.fit_for(0.3) == (0.4, 13)
