@@ -88,7 +88,6 @@ let y21i = -(i(bcq)-i(bcr))/2
 let y22i = -(i(bdq)-i(bdr))/2
 let y11c = -(i(bep)-i(ben))/2
 let y11b = -2*i(bfx)
-let unit_re = real(y11u)
 wrdata admittance.txt real(y11u) imag(y11u) real(y21u) imag(y21u) real(y12u) imag(y12u) real(y22u) imag(y22u) real(y21i) imag(y21i) real(y22i) imag(y22i) real(y11c) imag(y11c) real(y11b) imag(y11b)
 
 ac dec 20 1 1meg
