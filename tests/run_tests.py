@@ -8,7 +8,8 @@ import os
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-MODULES = ["test_measure", "test_tables", "test_generated", "test_layout", "test_figures", "test_flow_report"]
+MODULES = ["test_measure", "test_tables", "test_generated", "test_layout", "test_figures", "test_flow_report",
+           "test_model"]
 
 
 def main():
