@@ -192,8 +192,8 @@ def bench_table(run, bench, corner, name, columns):
     return read_table(os.path.join(run, "spec", bench, corner, name), columns)
 
 
-def read_record(path, names):
-    """A model record: a CSV with a header holding `names`."""
+def read_record(path, names, sweep=None):
+    """A model record: a CSV with a header holding `names`, optionally the lines of one sweep."""
     if not os.path.isfile(path):
         raise FigureError(f"{path}: no such file")
     with open(path, newline="") as handle:
@@ -201,6 +201,11 @@ def read_record(path, names):
     if not rows or any(name not in rows[0] for name in names):
         raise FigureError(f"{path}: header lacks {', '.join(names)}")
     index = [rows[0].index(name) for name in names]
+    if sweep is not None:
+        if "sweep" not in rows[0]:
+            raise FigureError(f"{path}: header lacks sweep")
+        column = rows[0].index("sweep")
+        rows = rows[:1] + [row for row in rows[1:] if len(row) > column and row[column] == sweep]
     try:
         data = np.array([[float(row[i]) for i in index] for row in rows[1:]])
     except (ValueError, IndexError):
@@ -275,16 +280,26 @@ def plot_icmr(run, out, name):
 
 
 def plot_thd(values, model, out, name):
-    plot, axes = figure()
-    record = read_record(os.path.join(model, "thd_amplitude.csv"), ["amplitude_mvpp", "thd_db"])
-    axes.plot(record[:, 0], record[:, 1], marker=".", label="model, 50 Hz, tt")
+    import matplotlib.pyplot as plt
+    plt.close("all")
+    plot, (amplitude, frequency) = plt.subplots(1, 2, figsize=(7.5, 3.4), dpi=100, sharey=True)
+    path = os.path.join(model, "thd.csv")
+    by_amplitude = read_record(path, ["amplitude_mvpp", "thd_db"], "amplitude")
+    by_frequency = read_record(path, ["frequency_hz", "thd_db"], "frequency")
     points = [value for row, where, value, _, _ in values if row == "thd" and where == "tt"]
     if not points:
         raise FigureError("the run holds no thd figure at tt")
-    axes.plot([300.0], points[:1], "s", color="black", label="transistors, 300 mVpp")
-    axes.set_xlabel("Differential input (mVpp)")
-    axes.set_ylabel("THD (dB)")
-    axes.legend()
+    amplitude.plot(by_amplitude[:, 0], by_amplitude[:, 1], marker=".", label="model, 50 Hz")
+    amplitude.plot([300.0], points[:1], "s", color="black", label="transistors")
+    amplitude.set_xlabel("Differential input (mVpp)")
+    amplitude.set_ylabel("THD (dB)")
+    frequency.semilogx(by_frequency[:, 0], by_frequency[:, 1], marker=".", label="model, 300 mVpp")
+    frequency.plot([50.0], points[:1], "s", color="black", label="transistors")
+    frequency.set_xlabel("Frequency (Hz)")
+    for axes in (amplitude, frequency):
+        axes.grid(True, which="both", linewidth=0.4, alpha=0.6)
+        axes.axhline(-40, color="grey", linewidth=0.8, linestyle="--")
+        axes.legend(fontsize=8)
     save(plot, os.path.join(out, "thd.png"), name)
 
 

@@ -112,3 +112,12 @@ def test_record_known_and_bad():
     raises(make_figures.read_record, path, ["frequency_hz"])
     raises(make_figures.read_record, written("amplitude_mvpp,thd_db\n50,x\n300,-48\n", "thd.csv"), ["thd_db"])
     raises(make_figures.read_record, written("amplitude_mvpp,thd_db\n50,-70\n", "thd.csv"), ["thd_db"])
+
+
+def test_record_sweep():
+    text = "sweep,amplitude_mvpp,frequency_hz,thd_db\namplitude,50,50,-80\nfrequency,300,10,-48\namplitude,300,50,-47\nfrequency,300,20,-49\n"
+    path = written(text, "thd.csv")
+    assert make_figures.read_record(path, ["amplitude_mvpp", "thd_db"], "amplitude").tolist() == [[50.0, -80.0], [300.0, -47.0]]
+    assert make_figures.read_record(path, ["frequency_hz", "thd_db"], "frequency").tolist() == [[10.0, -48.0], [20.0, -49.0]]
+    raises(make_figures.read_record, path, ["thd_db"], "noise")
+    raises(make_figures.read_record, written("amplitude_mvpp,thd_db\n50,-70\n300,-48\n", "thd.csv"), ["thd_db"], "amplitude")
