@@ -121,3 +121,38 @@ def test_record_sweep():
     assert make_figures.read_record(path, ["frequency_hz", "thd_db"], "frequency").tolist() == [[10.0, -48.0], [20.0, -49.0]]
     raises(make_figures.read_record, path, ["thd_db"], "noise")
     raises(make_figures.read_record, written("amplitude_mvpp,thd_db\n50,-70\n300,-48\n", "thd.csv"), ["thd_db"], "amplitude")
+
+
+# ---- model bench logs ----------------------------------------------------------------------------
+
+MODEL_LOG = """# unit        G   35.000 nS   g_out  1.0000 nS   g_ii  0.0249 nS
+# input unit  G   42.000 nS   g_out  0.3000 nS   C_oo    8.9 fF
+# transistors: cutoff 252.901 Hz, gain at 10 Hz 0.3979 dB
+cutoff_err_pct = 1.2515
+cutoff_hz = 249.736
+gain_db = 0.3898
+vn_uvrms = 73.351
+"""
+
+
+def test_model_log_known_answer():
+    found = make_figures.read_model_log(written(MODEL_LOG, "command.log"))
+    assert found["transistors"] == (252.901, 0.3979) and found["cutoff_hz"] == 249.736, found
+    assert found["unit"] == (35.0, 1.0) and found["input"] == (42.0, 0.3), found
+
+
+def test_model_log_missing_or_garbled():
+    raises(make_figures.read_model_log, os.path.join(tempfile.mkdtemp(), "command.log"))
+    raises(make_figures.read_model_log, written(MODEL_LOG.replace("vn_uvrms = 73.351\n", ""), "command.log"))
+    raises(make_figures.read_model_log, written(MODEL_LOG.replace("# transistors", "# transistor"), "command.log"))
+    raises(make_figures.read_model_log, written(MODEL_LOG.replace("= 249.736", "= nan"), "command.log"))
+
+
+def test_model_table_rows():
+    run = tempfile.mkdtemp()
+    for corner in make_figures.CORNERS:
+        os.makedirs(os.path.join(run, "spec", "model", corner))
+        with open(os.path.join(run, "spec", "model", corner, "command.log"), "w") as handle:
+            handle.write(MODEL_LOG)
+    text = make_figures.model_table(run, "the test run")
+    assert text.count("   * - ") == 4 and "     - 35.0\n" in text and "     - 249.7\n" in text, text
