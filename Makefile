@@ -97,11 +97,13 @@ tables:
 budget:
 	$(MAKE) -C tables budget
 
-# The datasheet's table and curves, from the last whole sign-off (make signoff) and the model's
-# records. FIGURE_RUN names that run in the captions.
-FIGURE_RUN ?= the last make signoff run
+# The datasheet's tables and curves, from the last whole sign-off (make signoff) and the model's
+# records (make model-thd model-noise model-offset). FIGURE_RUN and FIGURE_RECORDS name those runs
+# in the captions.
+FIGURE_RUN     ?= the last make signoff run
+FIGURE_RECORDS ?= the last make model-thd, model-noise and model-offset runs
 figures:
-	$(PYTHON) doc/make_figures.py --name "$(FIGURE_RUN)"
+	$(PYTHON) doc/make_figures.py --name "$(FIGURE_RUN)" --records "$(FIGURE_RECORDS)"
 
 doc/plots/gm_core.png: layout/plot_gm_core.py build/gds/gm_core.gds
 	klayout -zz -r layout/plot_gm_core.py -rd gds=build/gds/gm_core.gds -rd png=$@

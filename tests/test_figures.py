@@ -156,3 +156,25 @@ def test_model_table_rows():
             handle.write(MODEL_LOG)
     text = make_figures.model_table(run, "the test run")
     assert text.count("   * - ") == 4 and "     - 35.0\n" in text and "     - 249.7\n" in text, text
+
+
+# ---- model records -------------------------------------------------------------------------------
+
+def test_records_known_and_bad():
+    model = tempfile.mkdtemp()
+    files = {
+        "noise_classes.csv": "# from the model\nblocks,device_class,uvrms,share_pct\ninternal units,input pair,40.4,30.3\ninternal units,load leg,0.0,0.0\n",
+        "offset.csv": "group,samples,mean_mv,sigma_mv\ninternal unit,160,0.32,1.86\nfilter from the unit sigmas and weights,,,3.18\n",
+        "thd.csv": "sweep,amplitude_mvpp,frequency_hz,thd_db\namplitude,50,50,-82.9\namplitude,300,50,-47.0\nfrequency,300,10,-48.2\nfrequency,300,20,-48.1\n",
+    }
+    for name, text in files.items():
+        with open(os.path.join(model, name), "w") as handle:
+            handle.write(text)
+    text = make_figures.records_table(model, "make model-noise")
+    assert "     - input pair\n     - 40.4\n     - 30.3\n" in text and "load leg" not in text, text
+    assert "     - 3.18\n" in text and "     - -82.9\n" in text and "     - -48.1\n" in text, text
+    with open(os.path.join(model, "offset.csv"), "w") as handle:
+        handle.write("group,samples,mean_mv,sigma_mv\ninternal unit,160,0.32,x\n")
+    raises(make_figures.records_table, model, "run")
+    os.remove(os.path.join(model, "offset.csv"))
+    raises(make_figures.records_table, model, "run")
