@@ -353,3 +353,41 @@ back to the instances. A step after clock tree synthesis (flow/clock_names.tcl) 
 instance and net that carries pins[0] to carry tck, except the port's own net. The corner report
 begins with the annotation check, and its parser fails on any unannotated driver (seq_flow bench,
 signoff sim at tt).
+
+32. Model cutoff 7.4% high at tt
+--------------------------------
+
+The first model read 271.6 Hz against the transistors' 252.9 Hz at tt, with a gain of -0.22 dB
+against +0.40 dB. In the filter the tail gates of the eight internal units leak about 1.6 nA of
+the 22.7 nA that the vbt copy carries, so the tails run at 21.1 nA, against 22.5 nA in a deck with
+two units (G of 35.0 nS against 38.0 nS). Each unit deck of the model bench now carries idle
+blocks that give the bias lines the filter's fan-out (benches/model/fanout.sp), which brought the
+error to 1.2% (model bench, signoff sim at tt).
+
+33. Model noise from the buffers' common mode
+---------------------------------------------
+
+The model read 97 uVrms against 68.3 uVrms from the noise bench, with 65 uVrms from the buffers
+alone against 13.2 uVrms in the filter. The single-ended buffer noise deck carried the noise of
+vcm, which cancels differentially in the filter. The deck now reads two buffer paths
+differentially, which gives 13.9 uVrms for the buffers and 73.2 uVrms in all.
+
+34. Model passband at the fast corner
+-------------------------------------
+
+The model read +0.37 dB at fast against -0.22 dB from the transistors. At ff 70 C each unit's
+input has 0.67 nS of real conductance, flat from 1 Hz to 1 kHz (0.025 nS at tt), and the buffer
+path 0.40 nS a side. The model now keeps the real parts of these admittances, which gives -0.43 dB
+and a cutoff error of 0.9% instead of 2.8% (model bench, signoff sim at fast).
+
+35. Model THD from one wiring of the unit
+-----------------------------------------
+
+The model read -54.1 dB against -47.4 dB from the thd bench. The unit's transfer had been taken
+only as a termination unit is wired, with its output the inverse of its input, but a coupling
+unit's output is in phase with its input, and the pair's drain voltage bends the transfer
+differently. A scratch copy of the thd deck with a linear CM sense still read -46.1 dB, which rules
+out the cmfb's curvature. The model now fits each unit's output current over a two-dimensional
+DC sweep of input and output voltage (-46.95 dB). A fit over the whole sweep then read 100 mVpp at
+its own residual (-60.8 dB against -73.5 dB), so each amplitude now gets a fit over twice its peak
+(-70.6 dB, make model-thd).
