@@ -17,7 +17,7 @@ xbias IBIAS vbt vbti vls vlsi vcm VDD 0 bias
 
 * ---- cmc at the cmfb's balance -----------------------------------------------------------------
 xcmt  cmc IBIAS VDD VDD sg13_lv_pmos w=0.3u l=20u ng=1
-xcmd  cmc cmc 0 0 sg13_lv_nmos w=0.375u l=50u ng=1
+xcmd  cmc cmc 0 0 sg13_lv_nmos w=0.75u l=50u ng=2
 
 vd    d 0 0
 vo    o 0 0

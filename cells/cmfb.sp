@@ -22,6 +22,8 @@ xb1   cmc xn tb tb sg13_lv_pmos w=10u l=10u ng=1
 xb2   VSS vref tb tb sg13_lv_pmos w=10u l=10u ng=1
 
 * ---- output diode --------------------------------------------------------------------------
-xd    cmc cmc VSS VSS sg13_lv_nmos w=0.375u l=50u ng=1       ; 10 nA against 8 nA a unit leg
+* Two fingers of the units' 0.375u/50u mirror device, so that every steering leg copies d by a
+* whole-finger ratio at every corner.
+xd    cmc cmc VSS VSS sg13_lv_nmos w=0.75u l=50u ng=2        ; 10 nA at balance
 
 .ends cmfb

@@ -40,14 +40,16 @@ xlke  g en lk VSS sg13_lv_nmos w=0.3u l=4u ng=1
 xgoff g en VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1
 
 * ---- fold sinks ----------------------------------------------------------------------------
-* Two 1.5u/300u devices a side, 900 um^2 at about 62 nA, sized for offset against gate leakage.
+* Two 1u/200u devices a side, 400 um^2 at about 57 nA, sized for offset against gate leakage.
 * Their gm over G (about 16) refers their mismatch and noise to the input. The gates on fg leak
-* about 0.6 pA/um^2 at ff 70 C, which the replica leg cannot supply at low currents: with four
-* devices a side and a quarter-scale replica the sinks lost 15% of their current there.
-xfp1  fp fg VSS VSS sg13_lv_nmos w=1.5u l=300u ng=1
-xfp2  fp fg VSS VSS sg13_lv_nmos w=1.5u l=300u ng=1
-xfn1  fn fg VSS VSS sg13_lv_nmos w=1.5u l=300u ng=1
-xfn2  fn fg VSS VSS sg13_lv_nmos w=1.5u l=300u ng=1
+* about 1.2 pA/um^2 at ff 70 C, and that current leaves the replica leg before its diode: with
+* 1.5u/300u devices the sinks lost 5.8 nA a side there against 2.4 nA at tt, so X1 needed a third
+* of its typical steering at fast and its cmfb ran out of range. Less than half the gate area
+* cuts that loss to 3.5 nA, at the cost of about 0.5 mV of filter offset sigma.
+xfp1  fp fg VSS VSS sg13_lv_nmos w=1u l=200u ng=1
+xfp2  fp fg VSS VSS sg13_lv_nmos w=1u l=200u ng=1
+xfn1  fn fg VSS VSS sg13_lv_nmos w=1u l=200u ng=1
+xfn2  fn fg VSS VSS sg13_lv_nmos w=1u l=200u ng=1
 
 * ---- cascodes ------------------------------------------------------------------------------
 * Weak inversion at about 35 nA. Their gate sits one long-diode V_GS above VSS, which puts the fold
@@ -59,7 +61,7 @@ xkn   outn vk fn VSS sg13_lv_nmos w=6u l=4u ng=1
 * 0.95 of a tail each. The replica leg below is one tail into one of two sink devices, so the
 * sinks carry two tails and the cascodes about one tail plus half the level-shift current. The
 * steering returns the rest, the half level-shift current and a twentieth of a tail less the
-* sinks' gate leakage (2.7 nA at ff 70 C), which puts cmfb1 at its balance at the typical corner.
+* sinks' gate leakage (1.5 nA at ff 70 C), which puts cmfb1 at its balance at the typical corner.
 * The thd bench is steep in this ratio: 0.9 of a tail read -33 dB and a whole tail -47.5 dB,
 * because a static CM error at X1 turns the sensing pairs' curvature into ripple at twice the
 * signal frequency. A whole tail left X1 0.12 V above vcm at the fast corner. The cascodes need
@@ -80,18 +82,19 @@ xkd   vk vk VSS VSS sg13_lv_nmos w=0.5u l=300u ng=1
 * fg floating in a disabled unit, and the test states' operating points then failed.
 xft   ft vbt VDD VDD sg13_lv_pmos w=1.5u l=80u ng=1     ; one tail
 xfte  fg en_b ft VDD sg13_lv_pmos w=1u l=1u ng=1
-xfr   fg fg VSS VSS sg13_lv_nmos w=1.5u l=300u ng=1
+xfr   fg fg VSS VSS sg13_lv_nmos w=1u l=200u ng=1
 
 * ---- CM steering ---------------------------------------------------------------------------
-* As in gm_unit, with steering devices twice as wide, because the input units return up to 7 nA
-* a side.
-xsm   sn cmc VSS VSS sg13_lv_nmos w=0.3u l=50u ng=1
+* As in gm_unit, with whole fingers in both mirrors. The NMOS copies the cmfb's diode finger for
+* finger, and the steering devices have two fingers each, because the input units return about
+* 4 nA a side at tt.
+xsm   sn cmc VSS VSS sg13_lv_nmos w=0.75u l=50u ng=2    ; copies d
 * The enable's source sits one diode drop below VDD, only 0.43 V above its gate at the slow
 * corner, so it is short and wide. A 0.5u/2u switch there left the leg starved and stopped the
 * filter's operating point from converging.
 xse   sn en_b cp VDD sg13_lv_pmos w=2u l=0.5u ng=1
-xsd   cp cp VDD VDD sg13_lv_pmos w=2u l=100u ng=1
-xcp   outp cp VDD VDD sg13_lv_pmos w=1u l=100u ng=1
-xcn   outn cp VDD VDD sg13_lv_pmos w=1u l=100u ng=1
+xsd   cp cp VDD VDD sg13_lv_pmos w=2.5u l=100u ng=5
+xcp   outp cp VDD VDD sg13_lv_pmos w=1u l=100u ng=2     ; 0.4 of d
+xcn   outn cp VDD VDD sg13_lv_pmos w=1u l=100u ng=2
 
 .ends gm_input

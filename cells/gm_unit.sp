@@ -49,17 +49,20 @@ xgoff g en VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1         ; gate to VDD when disa
 * ---- output loads --------------------------------------------------------------------------
 * Loads sit in moderate-to-strong inversion with 450 um^2 each, because their gm over G refers
 * their offset and noise to the input about five times over. They sink the pair's 23.2 nA and the
-* 2 nA that the CM steering adds at balance.
-xlp   outp lg VSS VSS sg13_lv_nmos w=1.5u l=300u ng=1   ; 25 nA main sink
+* 2.7 nA that the CM steering adds at balance.
+xlp   outp lg VSS VSS sg13_lv_nmos w=1.5u l=300u ng=1   ; 26 nA main sink
 xln   outn lg VSS VSS sg13_lv_nmos w=1.5u l=300u ng=1
 
 * ---- load bias leg -------------------------------------------------------------------------
-* A tail device feeds a load device, so each load copies one tail exactly and the pair's deficit
-* of half the level-shift current (1.8 nA) is what the steering returns at balance, at every
-* corner. Half-current legs ratioed by width, length or series devices drifted by 10% to 20%
-* between corners, which is more than cmfb can steer. The leg's noise and mismatch reach both
-* loads alike, so they only move the node CM.
-xlt   lt vbt VDD VDD sg13_lv_pmos w=1.5u l=80u ng=1     ; one tail
+* A tail device feeds a load device, so each load copies the tail and the steering returns the
+* pair's deficit of half the level-shift current. Half-current legs ratioed by width, length or
+* series devices drifted by 10% to 20% between corners, which is more than cmfb can steer. The
+* leg's tail is 4 um shorter than the unit's tails, so the loads sink 5% more and the steering
+* has about 1.3 nA more to return a side at every corner. That fixed share lowers the spread of
+* the steering need between tt and fast from 23% to 18%, and a 5% length ratio drifts by a few
+* tenths of a nanoampere only. The leg's noise and mismatch reach both loads alike, so they only
+* move the node CM.
+xlt   lt vbt VDD VDD sg13_lv_pmos w=1.5u l=76u ng=1     ; 1.05 of a tail
 xlte  lg en_b lt VDD sg13_lv_pmos w=1u l=1u ng=1
 xld   lg lg VSS VSS sg13_lv_nmos w=1.5u l=300u ng=1     ; one load
 
@@ -68,13 +71,17 @@ xld   lg lg VSS VSS sg13_lv_nmos w=1.5u l=300u ng=1     ; one load
 * whose gate sets two small PMOS sources onto the outputs, a tenth of each load at balance. A
 * rising node CM lowers cmc, so less current is steered into the node. The steering devices are
 * 50 um^2 because their gm is close to G and their mismatch reaches the input almost one to one.
-xsm   sn cmc VSS VSS sg13_lv_nmos w=0.3u l=50u ng=1     ; 8 nA at balance
+* Both mirrors are made of whole fingers of the device they copy, 0.375u/50u on the NMOS side
+* and 0.5u/100u on the PMOS side. The earlier 0.3u:0.375u and 0.5u:2u width ratios gave 0.22 of
+* the cmfb current a side at slow and 0.36 at fast, against 0.2 drawn, which held X2 to X4 60 mV
+* above vcm at fast. Whole fingers alone brought them to 25 mV.
+xsm   sn cmc VSS VSS sg13_lv_nmos w=0.375u l=50u ng=1   ; half of cmfb's two-finger diode
 * The enable's source sits one diode drop below VDD, only 0.43 V above its gate at the slow
 * corner, so it is short and wide. A 0.5u/2u switch there left the leg starved and stopped the
 * filter's operating point from converging.
 xse   sn en_b cp VDD sg13_lv_pmos w=2u l=0.5u ng=1
-xsd   cp cp VDD VDD sg13_lv_pmos w=2u l=100u ng=1       ; four steering widths
-xcp   outp cp VDD VDD sg13_lv_pmos w=0.5u l=100u ng=1   ; 2 nA
+xsd   cp cp VDD VDD sg13_lv_pmos w=1u l=100u ng=2       ; two steering fingers
+xcp   outp cp VDD VDD sg13_lv_pmos w=0.5u l=100u ng=1   ; a quarter of d, 2.7 nA at tt
 xcn   outn cp VDD VDD sg13_lv_pmos w=0.5u l=100u ng=1
 
 .ends gm_unit
