@@ -391,3 +391,73 @@ out the cmfb's curvature. The model now fits each unit's output current over a t
 DC sweep of input and output voltage (-46.95 dB). A fit over the whole sweep then read 100 mVpp at
 its own residual (-60.8 dB against -73.5 dB), so each amplitude now gets a fit over twice its peak
 (-70.6 dB, make model-thd).
+
+36. CM steering balance at the fast corner
+------------------------------------------
+
+At ff 1.1 V 70 C the cmfb output diodes carried 1.7 nA (X1) and 3.7 nA (X2 to X4) of their 20 nA
+range, and the nodes sat 93 mV and 60 mV above vcm, against 7.1 nA, 6.1 nA, 19 mV and 26 mV at tt
+(operating point of the ac bench's circuit, schematic core). Every row was met, but the chain
+bench's settling at fast had moved between 0.006% and 0.36% with small changes of the units'
+balance (entry 30). Probes of the steering legs found two causes. The width-ratioed mirrors
+(0.3u:0.375u NMOS, 0.5u:2u PMOS) steered 0.22 of d a side at slow, 0.27 at tt and 0.36 at fast,
+against 0.2 drawn, so a fast node reached balance at a small d. At X1 the input units' fold sinks
+also lost 5.8 nA a side at fast against 2.4 nA at tt, because about 2.7 nA of gate current
+(1.2 pA/um^2, twice the figure of entry 18) leaves the replica leg before its diode. X1 then needed
+only a third of its typical steering there.
+
+Three attempts were made. The table below gives their figures (operating points with the
+schematic core, the rest from signoff sim with the extracted core). CM errors are node CM less
+vcm at ff 1.1 V 70 C, and d is the cmfb output diode's current there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - CM error X1 / X2..X4
+     - d X1 / X2..X4
+     - cmfb_pm tt / slow / fast
+     - Settling at fast
+     - thd, noise, offset at tt
+   * - before
+     - 93 mV / 61 mV
+     - 1.7 nA / 3.7 nA
+     - 52.9 / 58.3 / 60.5 deg
+     - 0.041%
+     - -47.4 dB, 68.3 uV, 2.61 mV
+   * - 1, whole-finger mirrors, 1/7 of d a side
+     - 74 mV / 25 mV
+     - 2.7 nA / 7.7 nA
+     - 61.9 / 65.4 / 69.4 deg
+     - 0.106% (missed)
+     - -45.0 dB, 68.3 uV, 2.66 mV
+   * - 2, as 1 with 1u/200u fold sinks
+     - 30 mV / 25 mV
+     - 6.9 nA / 7.7 nA
+     - 62.5 / 65.1 / 58.8 deg
+     - 0.107% (missed)
+     - -46.1 dB, 69.1 uV, 3.08 mV
+   * - 3, as 2 with loads at 1.05 of a tail and 1/4 of d a side
+     - 30 mV / 24 mV
+     - 7.0 nA / 7.8 nA
+     - 56.3 / 59.7 / 52.5 deg
+     - 0.069%
+     - -46.4 dB, 70.1 uV, 3.14 mV
+
+In the first attempt every steering mirror was built from whole fingers of the device it copies
+(0.375u/50u NMOS, 0.5u/100u PMOS), which held the steering ratio within 10% over the corners. In
+the second the fold sinks and their replica became 1u/200u, the same W/L with less than half the
+gate area, which cut the sinks' loss at fast to 3.5 nA a side. Sinks of 0.75u/150u brought X1 to
+17 mV but read 3.55 mV of offset sigma. In the third the load leg's tail was shortened to 76 um,
+so the loads sink 1.05 of a tail and the steering has about 1.3 nA more to return a side at every
+corner, and the cmfb diode became two fingers, of which each internal unit copies one. The third
+met every row at tt, slow and fast and is in the cells, at 1.28 uA of supply at tt.
+
+Settling at fast followed the steering ratio rather than the nodes' CM, which corrects the reading
+of entry 30: 0.106% and 0.107% at 1/7, 0.069% at 1/4 and 0.041% in the old cells, whose ratio was
+0.36 at fast. The figures fit a recovery from the ADC's downward kick on X4 that is limited by the
+steering's spare current, the ratio times 20 nA less the need (about 1.9 nA, 3.4 nA and 5.8 nA a
+side). This was not checked with a transient probe. The thd bench at tt lost about 1 dB with the
+centred nodes. A sweep of the steering ratios (1/7 to 1/5 for the internal units, 1/3 to 1/2 for
+the input units) read -42.4 dB to -47.4 dB with no simple trend, and -47.4 dB needed X2 to X4
+about 15 mV above vcm at tt, which would put them about 40 mV above vcm at fast.
