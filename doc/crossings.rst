@@ -7,7 +7,7 @@ Crossings
 The crossings are the pairings of process, supply, temperature and passives that the
 specification's ranges allow beyond the three sign-off corners. They are defined in
 flow/crossings.toml, outside signoff/, and ``make crossings`` runs each block's shortest bench at
-all six. The figures below come from the run of ``make crossings`` on commit 27cc5bf, whose circuit
+all six. The figures below come from the run of ``make crossings`` on commit cd6ef79, whose circuit
 is the one signed off here, with gm_core extracted and the other blocks schematic. The table lists
 the six crossings.
 
@@ -70,57 +70,57 @@ own at the crossings and is given for reference.
      - bulk_na
      - vsb_max_v
    * - slow_hot
-     - 253.9
-     - -1.47
+     - 257.0
+     - -1.60
      - 0.9 (missed)
      - 0.9 (missed)
-     - 2.34 (missed)
-     - 0.33
-     - 0.273
+     - 2.52 (missed)
+     - 0.35
+     - 0.275
    * - slow_high
-     - 257.3
-     - 0.29
-     - 0.15
-     - 0.20
-     - 0.57
-     - 0.40
-     - 0.256
-   * - fast_low
-     - 218.7
-     - -0.20
-     - 0.20
-     - 0.175
-     - 0.32
-     - 0.076
-     - 0.181
-   * - fast_low_cold
-     - 199.0
+     - 261.7
      - 0.17
+     - 0.125
+     - 0.20
+     - 0.49
+     - 0.40
+     - 0.257
+   * - fast_low
+     - 223.3
+     - -0.32
+     - 0.175
+     - 0.20
+     - 0.46
+     - 0.078
+     - 0.183
+   * - fast_low_cold
+     - 203.3
+     - 0.01
      - 0
      - 0.125
-     - 0.44
+     - 0.34
      - 0.027
-     - 0.140
+     - 0.142
    * - slow_bcs
-     - 299.8
-     - 0.26
+     - 302.9
+     - 0.15
+     - 0.125
+     - 0.20
+     - 0.46
+     - 0.35
+     - 0.252
+   * - fast_wcs
+     - 192.6
+     - -0.34
      - 0.15
      - 0.20
-     - 0.55
-     - 0.0031
-     - 0.251
-   * - fast_wcs
-     - 188.2
-     - -0.18
-     - 0.175
-     - 0.175
-     - 0.38
+     - 0.54
      - 0.20
-     - 0.189
+     - 0.191
 
-The bulk column is the worst of the 0 C and 70 C runs that icmr_bulk asks for (0.39 nA at slow_high
+The bulk column is the worst of the 0 C and 70 C runs that icmr_bulk asks for (0.40 nA at slow_high
 and 70 C). At slow_hot the internal units' forward V_SB reaches 0.27 V, and their wells' junction
-conductance loads X2 and X3, so the passband sits 1.5 dB low and no input common mode holds the
+conductance loads X2 and X3, so the passband sits 1.6 dB low and no input common mode holds the
 1 dB band. This stays open in signoff/pending, with the three attempts that were made (failure
 28 in the design failures). The cutoff at fast_wcs was 185.4 Hz before the node capacitors were
 scaled by 0.965.
@@ -145,57 +145,57 @@ on-resistance over 0.1 V to VDD - 0.1 V (at most 1 MOhm).
      - input pair V_SD min (V)
      - input tail V_SD min (V)
    * - slow_hot
-     - 64.7
+     - 66.5
      - 82.2
      - 195
-     - 44.1
-     - -75.7
+     - 42.8
+     - -75.9
      - 0.168
      - 0.145
    * - slow_high
-     - 57.6
+     - 58.6
      - 76.9
      - 105
-     - 36.7
+     - 35.5
      - -62.8
      - 0.237
      - 0.144
    * - fast_low
-     - 59.0
+     - 52.8
      - 64.9
      - 76
-     - 34.1
-     - -47.7
-     - 0.109
+     - 33.3
+     - -47.8
+     - 0.112
      - 0.194
    * - fast_low_cold
-     - 49.8
+     - 51.6
      - 67.9
      - 78
-     - 27.3
-     - -38.3
-     - 0.163
+     - 26.6
+     - -38.4
+     - 0.165
      - 0.211
    * - slow_bcs
-     - 53.4
+     - 55.0
      - 72.9
      - 300
-     - 36.2
+     - 35.0
      - -62.9
      - 0.235
      - 0.144
    * - fast_wcs
-     - 64.2
+     - 57.7
      - 80.8
      - 55
-     - 36.0
-     - -52.6
-     - 0.123
+     - 35.0
+     - -52.7
+     - 0.126
      - 0.194
 
 The unit columns are the termination unit's G/g_out and HD3 at 150 mV peak, and the input unit's
 smallest pair and tail V_SD over an input common mode of 0.25 V to VDD - 0.25 V. No row reads the
-unit bench. The termination unit's HD3 of -38.3 dB at fast_low_cold is the worst of all corners,
+unit bench. The termination unit's HD3 of -38.4 dB at fast_low_cold is the worst of all corners,
 but the thd row is judged at tt only.
 
 4. Common-mode reference
