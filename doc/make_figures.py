@@ -374,9 +374,9 @@ def plot_response(run, out, name):
 def plot_noise(run, out, name):
     plot, axes = figure()
     table = bench_table(run, "noise", "tt", "noise.txt", 2)
-    axes.loglog(table[:, 0], 1e9 * table[:, 1], label="tt")
+    axes.loglog(table[:, 0], 1e6 * table[:, 1], label="tt")
     axes.set_xlabel("Frequency (Hz)")
-    axes.set_ylabel("Input-referred noise (nV/rtHz)")
+    axes.set_ylabel("Input-referred noise (uV/rtHz)")
     axes.legend()
     save(plot, os.path.join(out, "noise.png"), name)
 
@@ -394,6 +394,7 @@ def plot_icmr(run, out, name):
             bulk.semilogy(common_mode, np.maximum(1e9 * worst, 1e-6), label=f"{corner}, {temp} C")
     for axes in (gain, bulk):
         axes.grid(True, which="both", linewidth=0.4, alpha=0.6)
+        axes.axvline(0.25, color="grey", linewidth=0.8, linestyle="--")
     gain.set_ylabel("Gain at 10 Hz (dB)")
     gain.set_ylim(-3, 1)
     bulk.set_ylabel("Input pin current (nA)")
