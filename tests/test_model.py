@@ -19,10 +19,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import leawell  # noqa: E402
 import model as bench  # noqa: E402
-
-
-def close(value, expected, tolerance):
-    assert abs(value - expected) <= tolerance, f"{value} against {expected}"
+from test_measure import close, write  # noqa: E402
 
 
 def fails(function, *arguments, says=""):
@@ -32,14 +29,6 @@ def fails(function, *arguments, says=""):
         assert says in str(error), f"{error!r} does not say {says!r}"
         return
     raise AssertionError(f"{function.__name__} accepted a bad input")
-
-
-def write(folder, name, rows):
-    path = os.path.join(folder, name)
-    with open(path, "w") as handle:
-        for row in rows:
-            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
-    return path
 
 
 # ---- small filters -------------------------------------------------------------------------------
