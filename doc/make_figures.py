@@ -156,11 +156,11 @@ def characteristics(parts, run):
         "     - Source",
         "     - Status",
     ]
-    for values, limits, extracted in parts:
+    for values, limits, extracted, *prefix in parts:
         summary = summarise(values)
         for name, row in limits.items():
             entry = summary.get(name)
-            cells = [name, row.get("about", ""), limit_text(row)]
+            cells = ["".join(prefix) + name, row.get("about", ""), limit_text(row)]
             if entry is None:
                 cells += ["", "", "", row.get("unit", ""), "", "not in the run"]
             else:
@@ -382,24 +382,26 @@ def plot_noise(run, out, name):
 
 
 def plot_icmr(run, out, name):
+    """Gain at each corner's own temperature, and pin current at both ends of the range."""
     import matplotlib.pyplot as plt
     plt.close("all")
     plot, (gain, bulk) = plt.subplots(2, 1, figsize=(6.0, 5.0), dpi=100, sharex=True)
     for corner in CORNERS:
+        table = bench_table(run, "icmr", corner, "icmr.txt", 6)
+        gain.plot(table[:, 0], table[:, 1], label=corner)
         for temp in ("0", "70"):
             table = bench_table(run, "icmr", f"{corner}_temp_{temp}", "icmr.txt", 6)
-            common_mode = table[:, 0]
-            gain.plot(common_mode, table[:, 1], label=f"{corner}, {temp} C")
             worst = np.max(np.abs(table[:, [3, 5]]), axis=1)
-            bulk.semilogy(common_mode, np.maximum(1e9 * worst, 1e-6), label=f"{corner}, {temp} C")
+            bulk.semilogy(table[:, 0], np.maximum(1e9 * worst, 1e-6), label=f"{corner}, {temp} C")
     for axes in (gain, bulk):
         axes.grid(True, which="both", linewidth=0.4, alpha=0.6)
         axes.axvline(0.25, color="grey", linewidth=0.8, linestyle="--")
     gain.set_ylabel("Gain at 10 Hz (dB)")
-    gain.set_ylim(-3, 1)
+    gain.set_ylim(-3, 1.5)
     bulk.set_ylabel("Input pin current (nA)")
     bulk.set_xlabel("Input common mode (V)")
-    gain.legend(fontsize=7, ncol=3)
+    gain.legend(fontsize=8)
+    bulk.legend(fontsize=7, ncol=3)
     save(plot, os.path.join(out, "icmr.png"), name)
 
 
@@ -443,7 +445,7 @@ def main(argv=None):
         parts = [
             (values, read_limits("signoff/leawell.limits.toml"), "transistors, gm_core extracted"),
             (read_values(os.path.join(arguments.core_run, "spec", "values.csv")),
-             read_limits("signoff/gm_core.limits.toml"), "extracted"),
+             read_limits("signoff/gm_core.limits.toml"), "extracted", "gm_core: "),
         ]
         plots = os.path.join(arguments.out, "plots")
         os.makedirs(plots, exist_ok=True)
