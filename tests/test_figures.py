@@ -85,6 +85,8 @@ def test_characteristics_lines():
     assert "     - 180\n     - 252.9\n     - 252.9\n     - Hz\n     - gm_core extracted\n     - missed\n" in text, text
     absent = make_figures.characteristics([(values, {"noise": dict(ROW, name="noise")}, "x")], "run")
     assert "not in the run" in absent
+    named = make_figures.characteristics([(values, {"cutoff": ROW}, "extracted", "gm_core: ")], "run")
+    assert "   * - gm_core: cutoff\n" in named, named
 
 
 def test_source_by_bench():
