@@ -1,9 +1,10 @@
 Design failures
 ===============
 
-Each failure below was met in a simulation of the schematic while the first circuit was built. It
-gives what was seen, its cause and the fix now in the cells. The runs named are ``signoff sim`` runs
-of one bench at one corner, or hand runs of a single block with the kit's typical models.
+Each failure below was met while the circuit, its model and the sequencer's flow were built. It
+gives what was seen, its cause and the fix now in the cells, the model or the flow. The runs named
+are ``signoff sim`` runs of one bench at one corner, or hand runs of a single block with the kit's
+typical models.
 
 1. Level shift with the wrong density ratio
 -------------------------------------------

@@ -3,6 +3,7 @@
 * Each unit's differential input and output are swept independently around their common modes,
 * because in a coupling unit the output follows the input in phase while a termination unit's
 * output is its input inverted, and the pair's drain voltage bends the transfer differently.
+* The deck was first typed out by a short script that was not kept, so it is maintained by hand.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/cells/gm_unit.sp
