@@ -143,19 +143,8 @@ def characteristics(parts, run):
         "several temperatures or samples. Minimum and maximum are taken over every corner, temperature",
         "and sample that the run holds for the row.",
         "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - Row",
-        "     - Condition",
-        "     - Limit",
-        "     - Min",
-        "     - Typ",
-        "     - Max",
-        "     - Unit",
-        "     - Source",
-        "     - Status",
     ]
+    rows = []
     for values, limits, extracted, *prefix in parts:
         summary = summarise(values)
         for name, row in limits.items():
@@ -167,8 +156,8 @@ def characteristics(parts, run):
                 status = "met" if met(row, entry) else ("missed (stretch)" if row.get("stretch") else "missed")
                 cells += [number(entry["min"]), number(entry["typ"]), number(entry["max"]), entry["unit"],
                           source_text(row, entry["netlist"], extracted), status]
-            lines.append(f"   * - {cells[0]}")
-            lines += [f"     - {cell}" for cell in cells[1:]]
+            rows.append(cells)
+    lines += list_table(["Row", "Condition", "Limit", "Min", "Typ", "Max", "Unit", "Source", "Status"], rows)
     return "\n".join(lines) + "\n"
 
 
@@ -209,32 +198,33 @@ def model_table(run, name):
         f"The table below comes from the model bench in {name}. The transistor columns are the bench's",
         "own ac run of the whole filter at the same corner, gm_core extracted.",
         "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        *[f"   {'*' if n == 0 else ' '} - {head}" for n, head in enumerate((
-            "Corner", "Unit G (nS)", "Unit G/g_out", "Input unit G (nS)", "Cutoff, model (Hz)",
-            "Cutoff, transistors (Hz)", "Error (%)", "Gain, model (dB)", "Gain, transistors (dB)",
-            "Noise, model (uVrms)"))],
     ]
+    rows = []
     for corner in CORNERS:
         found = read_model_log(os.path.join(run, "spec", "model", corner, "command.log"))
-        cells = [corner, f"{found['unit'][0]:.2f}", f"{found['unit'][0] / found['unit'][1]:.1f}",
-                 f"{found['input'][0]:.2f}", f"{found['cutoff_hz']:.1f}", f"{found['transistors'][0]:.1f}",
-                 f"{found['cutoff_err_pct']:.2f}", f"{found['gain_db']:.2f}", f"{found['transistors'][1]:.2f}",
-                 f"{found['vn_uvrms']:.1f}"]
-        lines += [f"   {'*' if n == 0 else ' '} - {cell}" for n, cell in enumerate(cells)]
+        rows.append([corner, f"{found['unit'][0]:.2f}", f"{found['unit'][0] / found['unit'][1]:.1f}",
+                     f"{found['input'][0]:.2f}", f"{found['cutoff_hz']:.1f}", f"{found['transistors'][0]:.1f}",
+                     f"{found['cutoff_err_pct']:.2f}", f"{found['gain_db']:.2f}", f"{found['transistors'][1]:.2f}",
+                     f"{found['vn_uvrms']:.1f}"])
+    lines += list_table(["Corner", "Unit G (nS)", "Unit G/g_out", "Input unit G (nS)", "Cutoff, model (Hz)",
+                         "Cutoff, transistors (Hz)", "Error (%)", "Gain, model (dB)", "Gain, transistors (dB)",
+                         "Noise, model (uVrms)"], rows)
     return "\n".join(lines) + "\n"
 
 
 # ---- model records -------------------------------------------------------------------------------
 
-def read_csv(path, header):
-    """A record's lines under its header, comments left out."""
+def record_rows(path):
+    """A record's CSV rows, its comment lines left out."""
     if not os.path.isfile(path):
         raise FigureError(f"{path}: no such file")
     with open(path, newline="") as handle:
-        rows = list(csv.reader(line for line in handle if not line.startswith("#")))
+        return list(csv.reader(line for line in handle if not line.startswith("#")))
+
+
+def read_csv(path, header):
+    """A record's lines under its header."""
+    rows = record_rows(path)
     if not rows or rows[0] != header:
         raise FigureError(f"{path}: header {rows[0] if rows else 'missing'}, expected {','.join(header)}")
     if len(rows) < 2 or any(len(row) != len(header) for row in rows[1:]):
@@ -317,10 +307,7 @@ def bench_table(run, bench, corner, name, columns):
 
 def read_record(path, names, sweep=None):
     """A model record: a CSV with a header holding `names`, optionally the lines of one sweep."""
-    if not os.path.isfile(path):
-        raise FigureError(f"{path}: no such file")
-    with open(path, newline="") as handle:
-        rows = [row for row in csv.reader(line for line in handle if not line.startswith("#"))]
+    rows = record_rows(path)
     if not rows or any(name not in rows[0] for name in names):
         raise FigureError(f"{path}: header lacks {', '.join(names)}")
     index = [rows[0].index(name) for name in names]
