@@ -5,7 +5,7 @@
 SIGNOFF ?= signoff
 PYTHON  ?= python3
 
-.PHONY: setup all test signoff unit crossings tables budget model-thd model-noise model-offset figures clean
+.PHONY: setup all test signoff unit crossings tables budget model-thd model-noise model-offset figures spread clean
 
 # ---- setup ---------------------------------------------------------------------------------------
 # signoff, ngspice with the IHP kit, Icarus Verilog, Verilator and KLayout come with the machine.
@@ -71,6 +71,22 @@ crossings:
 	status=$$?; cat build/crossings/figures.txt; \
 	cp build/crossings/runs/spec/values.csv build/crossings/runs/spec/table.md build/crossings/; \
 	exit $$status
+
+# The cutoff's spread split into its terms: process, passives, supply and temperature, each moved
+# alone from the typical point, then the locked corners at the range's ends.
+SPREAD_CORNERS ?= tt,slow,fast,slow_bcs,fast_wcs
+
+spread:
+	mkdir -p build/spread
+	$(SIGNOFF) sim flow/spread.toml ac --corner tt,ss_mid,ff_mid,tt_bcs,tt_wcs --at vdd=1.0 --at temp=27 \
+	    --out build/spread/terms -j 2 > build/spread/figures.txt 2>&1
+	$(SIGNOFF) sim flow/spread.toml ac --corner tt --at vdd=0.9,1.1 --at temp=27 \
+	    --out build/spread/supply -j 2 >> build/spread/figures.txt 2>&1
+	$(SIGNOFF) sim flow/spread.toml ac --corner tt --at vdd=1.0 --at temp=0,70 \
+	    --out build/spread/temperature -j 2 >> build/spread/figures.txt 2>&1
+	$(SIGNOFF) sim signoff/leawell.toml ac --corner $(SPREAD_CORNERS) \
+	    --out build/spread/range -j 2 >> build/spread/figures.txt 2>&1; \
+	status=$$?; grep -h "^ac " build/spread/figures.txt; exit $$status
 
 # Records from the Python model at tt, written into build/model/ with the run that made them.
 model-thd:
