@@ -3,6 +3,10 @@
 * The gain at 10 Hz is taken as the DC gain, from two sweeps at +-5 mV differential, because the
 * filter's response at 10 Hz lies within 1e-5 dB of DC. The extra unit xue stands for one
 * internal unit, with its wells on its own node through the ammeters vep and ven.
+*
+* f1..f8 are the input fingers' forward V_SB in U1a and U1b and f9..f12 those of xue, and the
+* measurement prints the lowest and highest of each kind over 0.25 V..VDD-0.25 V. The wells' share
+* of G is estimated from xue's well current as I/(n_j U_T), with n_j = 1.9 and G = 40 nS.
 .include $ROOT/benches/lib/cells.sp
 .include $ROOT/benches/lib/adc.sp
 .include $ROOT/benches/lib/ctl_normal.sp

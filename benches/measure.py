@@ -254,6 +254,28 @@ def icmr_figures(common_mode, gain, bulk, vsb, vdd, low=0.25, gain_limit=1.0, bu
     }
 
 
+
+def window_range(common_mode, values, vdd, low=0.25):
+    """Lowest and highest of any column over the input range low..VDD-low."""
+    window = (common_mode >= low - 1e-9) & (common_mode <= vdd - low + 1e-9)
+    if not window.any():
+        raise MeasureError("the sweep does not reach 0.25 V..VDD-0.25 V")
+    values = np.asarray(values, dtype=float).reshape(len(common_mode), -1)[window]
+    return float(np.min(values)), float(np.max(values))
+
+
+def well_share(current, temperature, conductance, ideality=1.9):
+    """Small-signal conductance of a forward-biased well as a share of G, from its current.
+
+    A junction at I with ideality n has a conductance of I / (n U_T).
+    """
+    if not conductance > 0:
+        raise MeasureError(f"G of {conductance} S is not positive")
+    if not -50 <= temperature <= 200:
+        raise MeasureError(f"temperature {temperature} C is outside -50 C..200 C")
+    thermal = 1.380649e-23 * (temperature + 273.15) / 1.602176634e-19
+    return np.abs(np.asarray(current, dtype=float)) / (ideality * thermal) / conductance
+
 # ---- loop stability ------------------------------------------------------------------------------
 
 def phase_margin(frequency, loop_gain):
@@ -425,6 +447,161 @@ def load_knee(vds, current, vcm, swing, fraction=0.9, fit=(0.45, 0.55)):
     }
 
 
+# ---- junction margin -----------------------------------------------------------------------------
+# PSP103's source and drain junction currents are linear in these saturation, Shockley-Read-Hall
+# and trap-assisted terms (bottom, STI edge and gate edge), so scaling all of them scales the
+# current at every bias and temperature. The drain shares them unless swjunasym is set.
+
+JUNCTION_TERMS = ("idsatrbot", "idsatrsti", "idsatrgat", "csrhbot", "csrhsti", "csrhgat",
+                  "ctatbot", "ctatsti", "ctatgat")
+
+
+def listing_lines(path):
+    """Statements of an ngspice listing, without their line numbers."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    lines = []
+    with open(path) as handle:
+        for line in handle:
+            number, colon, statement = line.partition(" : ")
+            if colon and number.strip().isdigit():
+                lines.append(statement.strip().lower())
+    if not lines:
+        raise MeasureError(f"{path}: not an ngspice listing")
+    return lines
+
+
+def cell_instances(path, cells):
+    """Hierarchical names of every instance of the given subcircuits, from a logical listing."""
+    ports, bodies, top, current = {}, {}, [], None
+    for statement in listing_lines(path):
+        fields = statement.split()
+        if fields[0] == ".subckt":
+            current = fields[1]
+            ports[current] = len([field for field in fields[2:] if field != "params:" and "=" not in field])
+            if "params:" in fields:
+                ports[current] = fields.index("params:") - 2
+            bodies[current] = []
+        elif fields[0] == ".ends":
+            current = None
+        elif fields[0].startswith("x"):
+            (bodies[current] if current else top).append(fields)
+
+    def instance(fields):
+        for index, field in enumerate(fields[1:], 1):
+            if ports.get(field) == index - 1:
+                return fields[0], field
+        return fields[0], None
+
+    cells = {cell.lower() for cell in cells}
+    missing = cells - set(ports)
+    if missing:
+        raise MeasureError(f"{path}: no subcircuit {', '.join(sorted(missing))}")
+    found = []
+
+    def walk(prefix, statements, depth):
+        if depth > 20:
+            raise MeasureError(f"{path}: subcircuits nest too deep")
+        for fields in statements:
+            name, cell = instance(fields)
+            if cell in cells:
+                found.append(prefix + name)
+            elif cell in bodies:
+                walk(prefix + name + ".", bodies[cell], depth + 1)
+
+    walk("", top, 0)
+    if not found:
+        raise MeasureError(f"{path}: no instance of {', '.join(sorted(cells))}")
+    return found
+
+
+def bulk_driven_models(path, instances, supplies=("vdd",)):
+    """Models of the PMOS devices under the given instances whose wells are not on a supply.
+
+    Under the core this is every input finger, drawn or extracted, and leaves out the dummies.
+    Every device has a model of its own in the expanded listing, so altering it reaches that
+    device alone.
+    """
+    prefixes = tuple(f"n.{name.lower()}." for name in instances)
+    supplies = {supply.lower() for supply in supplies}
+    models, seen = [], set()
+    for statement in listing_lines(path):
+        fields = statement.split()
+        if len(fields) < 6 or not fields[0].startswith(prefixes):
+            continue
+        bulk, model = fields[4], fields[5]
+        if "pmos" in model and ":" in model and bulk not in supplies:
+            models.append(model)
+            seen.add(next(prefix for prefix in prefixes if fields[0].startswith(prefix)))
+    bare = [prefix[2:-1] for prefix in prefixes if prefix not in seen]
+    if bare:
+        raise MeasureError(f"{path}: no bulk-driven PMOS under {', '.join(bare)}")
+    return list(dict.fromkeys(models))
+
+
+def junction_script(models, factor="$junction_step"):
+    """ngspice script that multiplies every junction term of each model by factor."""
+    lines = ["*ng_script"]
+    for model in models:
+        for term in JUNCTION_TERMS:
+            lines.append(f"let junction_value = {factor}*@{model}[{term}]")
+            lines.append(f"altermod {model} {term} = $&junction_value")
+    return "\n".join(lines) + "\n"
+
+
+def junction_figures(factor, gain_db, finger_currents, tolerance=0.03):
+    """Gains at each junction factor, and the single fingers' current ratios against factor 1.
+
+    Every finger must carry factor times its own current, within tolerance, or the scaling did not
+    reach the devices and the gains mean nothing.
+    """
+    factor = np.asarray(factor, dtype=float)
+    gain_db = np.asarray(gain_db, dtype=float)
+    finger_currents = np.atleast_2d(np.asarray(finger_currents, dtype=float))
+    if finger_currents.shape[0] != len(factor):
+        finger_currents = finger_currents.T
+    base = np.nonzero(np.abs(factor - 1) < 1e-9)[0]
+    if len(base) != 1 or len(set(np.round(factor, 9))) != len(factor):
+        raise MeasureError(f"factors {list(factor)} need one run at 1 and no repeats")
+    reference = finger_currents[base[0]]
+    if np.any(np.abs(reference) < 1e-15):
+        raise MeasureError("a single finger carries no junction current at factor 1")
+    figures = {}
+    for k, scale in enumerate(factor):
+        if k == base[0]:
+            continue
+        ratios = finger_currents[k] / reference
+        if np.any(np.abs(ratios / scale - 1) > tolerance):
+            raise MeasureError(f"finger currents rose {list(np.round(ratios, 3))} times, "
+                               f"not {scale:g} times: the junction scaling did not reach them")
+        figures[f"finger_x{scale:g}_ratio"] = ratios
+    for scale, gain in zip(factor, gain_db):
+        figures[f"gain_x{scale:g}_db"] = gain
+    return figures
+
+
+# ---- well currents of disabled units -------------------------------------------------------------
+
+def disabled_well_current(enables, currents, vdd):
+    """Largest well current of any disabled unit over every state, and the state it was met in.
+
+    enables has one row a state and one column a unit, in volts, and currents has the inp and inn
+    ammeter currents of each unit side by side in the same order.
+    """
+    enables = np.atleast_2d(np.asarray(enables, dtype=float))
+    currents = np.atleast_2d(np.asarray(currents, dtype=float))
+    if currents.shape != (enables.shape[0], 2 * enables.shape[1]):
+        raise MeasureError(f"{currents.shape[1]} well currents for {enables.shape[1]} units")
+    if np.any((enables > 0.1 * vdd) & (enables < 0.9 * vdd)):
+        raise MeasureError("an enable line sits between the rails")
+    disabled = np.repeat(enables < 0.5 * vdd, 2, axis=1)
+    if not disabled.any():
+        raise MeasureError("no unit is disabled in any state")
+    magnitude = np.where(disabled, np.abs(currents), -1.0)
+    state, column = np.unravel_index(int(np.argmax(magnitude)), magnitude.shape)
+    return float(magnitude[state, column]), int(state), int(column)
+
+
 # ---- commands ------------------------------------------------------------------------------------
 
 def command_unit(arguments):
@@ -463,11 +640,25 @@ def command_chain(arguments):
 def command_icmr(arguments):
     data = read_table(arguments.file, 1 + arguments.bulk + arguments.vsb)
     common_mode, gain = data[:, 0], data[:, 1]
-    bulk = np.max(np.abs(data[:, 2:2 + arguments.bulk]), axis=1)
-    vsb = np.max(data[:, 2 + arguments.bulk:], axis=1)
-    figures = icmr_figures(common_mode, gain, bulk, vsb, arguments.vdd)
+    bulk_columns = data[:, 2:2 + arguments.bulk]
+    vsb_columns = data[:, 2 + arguments.bulk:]
+    figures = icmr_figures(common_mode, gain, np.max(np.abs(bulk_columns), axis=1),
+                           np.max(vsb_columns, axis=1), arguments.vdd)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if arguments.internal_vsb is None:
+        return
+    if not 0 < arguments.internal_vsb < arguments.vsb or not 0 < arguments.internal_bulk <= arguments.bulk:
+        raise MeasureError("the internal unit's columns must be a part of the V_SB and bulk columns")
+    if arguments.temp is None:
+        raise MeasureError("the wells' share of G needs the run's temperature")
+    split = arguments.vsb - arguments.internal_vsb
+    for name, columns in (("vsb_input_v", vsb_columns[:, :split]), ("vsb_internal_v", vsb_columns[:, split:])):
+        for value in window_range(common_mode, columns, arguments.vdd):
+            print(f"{name} = {value:.5f}")
+    wells = bulk_columns[:, arguments.bulk - arguments.internal_bulk:]
+    share = well_share(wells, arguments.temp, arguments.g_unit, arguments.ideality)
+    print(f"well_share_pct = {100 * window_range(common_mode, share, arguments.vdd)[1]:.4g}")
 
 
 def command_loop(arguments):
@@ -522,6 +713,39 @@ def command_knee(arguments):
         print(f"{name} = {value:.6g}")
 
 
+def command_wells(arguments):
+    instances = cell_instances(arguments.logical, arguments.cell)
+    models = bulk_driven_models(arguments.expanded, instances, arguments.supply)
+    with open(arguments.script, "w") as handle:
+        handle.write(junction_script(models))
+    print(f"junction_devices = {len(models)}")
+
+
+def command_junction(arguments):
+    data = read_table(arguments.file, 4)
+    figures = junction_figures(data[:, 1], data[:, 2], data[:, 3:])
+    for name, value in figures.items():
+        for item in np.atleast_1d(value):
+            print(f"{name} = {item:.6g}")
+
+
+def command_states(arguments):
+    units = arguments.units
+    data = read_table(arguments.file, 1 + 3 * units)
+    states = data[:, 1]
+    if len(set(states)) != len(states):
+        raise MeasureError(f"{arguments.file}: a state appears twice")
+    enables = data[:, 2:2 + units]
+    currents = data[:, 2 + units:2 + 3 * units]
+    value, row, column = disabled_well_current(enables, currents, arguments.vdd)
+    state, unit, port = int(round(states[row])), column // 2, "inn" if column % 2 else "inp"
+    if units == len(STATES) - 1 and 1 <= state <= len(STATES):
+        print(f"# largest in state {STATES[state - 1]}, the {port} wells of {STATES[unit + 1]}")
+    else:
+        print(f"# largest in state index {state}, the {port} wells of unit {unit + 1} of {units}")
+    print(f"state_leak_pa = {value * 1e12:.6g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -556,6 +780,11 @@ def main(argv=None):
     icmr.add_argument("--vdd", type=float, required=True)
     icmr.add_argument("--bulk", type=int, required=True, help="columns of pin and well currents")
     icmr.add_argument("--vsb", type=int, required=True, help="columns of forward source-well voltage")
+    icmr.add_argument("--internal-vsb", type=int, help="last V_SB columns that belong to the internal unit")
+    icmr.add_argument("--internal-bulk", type=int, default=2, help="last bulk columns, its well currents")
+    icmr.add_argument("--temp", type=float, help="C, for U_T")
+    icmr.add_argument("--g-unit", type=float, default=40e-9, help="G of one internal unit, S")
+    icmr.add_argument("--ideality", type=float, default=1.9, help="ideality of the source-well junction")
     icmr.set_defaults(run=command_icmr)
 
     loop = commands.add_parser("loop")
@@ -582,6 +811,24 @@ def main(argv=None):
     knee.add_argument("file")
     knee.add_argument("--swing", type=float, required=True, help="low peak of the node below vcm, V")
     knee.set_defaults(run=command_knee)
+
+    wells = commands.add_parser("wells")
+    wells.add_argument("logical", help="listing l of the deck")
+    wells.add_argument("expanded", help="listing e of the deck")
+    wells.add_argument("script")
+    wells.add_argument("--cell", action="append", required=True, help="a subcircuit whose fingers are scaled")
+    wells.add_argument("--supply", action="append", required=True, help="a supply net, one per option")
+    wells.set_defaults(run=command_wells)
+
+    junction = commands.add_parser("junction")
+    junction.add_argument("file")
+    junction.set_defaults(run=command_junction)
+
+    states = commands.add_parser("states")
+    states.add_argument("file")
+    states.add_argument("--vdd", type=float, required=True)
+    states.add_argument("--units", type=int, required=True)
+    states.set_defaults(run=command_states)
 
     arguments = parser.parse_args(argv)
     try:

@@ -573,6 +573,231 @@ def test_unit_probes_bad_listing():
         shutil.rmtree(folder)
 
 
+# ---- input units' and internal unit's V_SB, wells' share of G ------------------------------------
+
+def icmr_rows(vsb_input, vsb_internal, well_current):
+    common_mode = np.arange(0, 1.0001, 0.025)
+    rows = []
+    for cm in common_mode:
+        inside = 0.25 - 1e-9 <= cm <= 0.75 + 1e-9
+        inputs = [vsb_input(cm, k) if inside else 0.5 for k in range(8)]
+        internal = [vsb_internal(cm, k) if inside else -0.5 for k in range(4)]
+        rows.append([cm, 0.1, -1e-12, -2e-12, well_current(cm), -well_current(cm) / 2] + inputs + internal)
+    return rows
+
+
+def icmr_printed(path, *extra):
+    printed = io.StringIO()
+    with contextlib.redirect_stdout(printed):
+        status = measure.main(["icmr", path, "--vdd", "1.0", "--bulk", "4", "--vsb", "12", *extra])
+    figures = {}
+    for line in printed.getvalue().splitlines():
+        name, _, value = line.partition(" = ")
+        figures.setdefault(name, []).append(float(value))
+    return status, figures
+
+
+def test_icmr_vsb_bands_known_answer():
+    folder = tempfile.mkdtemp()
+    try:
+        # inputs 0.09 V to 0.11 V across the devices and the range, internal 0.17 V to 0.19 V; the
+        # points outside 0.25 V..0.75 V carry 0.5 V and -0.5 V, which must be left out
+        rows = icmr_rows(lambda cm, k: 0.09 + 0.02 * (cm - 0.25) / 0.5 * (k == 3),
+                         lambda cm, k: 0.17 + 0.01 * k * (k % 2) + 0.02 * (cm > 0.6) * (k == 2),
+                         lambda cm: -1e-12)
+        path = write(folder, "icmr.txt", rows)
+        status, figures = icmr_printed(path, "--internal-vsb", "4", "--temp", "27")
+        assert status == 0
+        assert len(figures["vsb_input_v"]) == 2 and len(figures["vsb_internal_v"]) == 2
+        close(figures["vsb_input_v"][0], 0.09, 1e-9)
+        close(figures["vsb_input_v"][1], 0.11, 1e-9)
+        close(figures["vsb_internal_v"][0], 0.17, 1e-9)
+        close(figures["vsb_internal_v"][1], 0.20, 1e-9)
+        close(figures["vsb_max_v"][0], 0.20, 1e-9)
+        # the internal unit's columns are the last four, so counting three moves a column across
+        status, figures = icmr_printed(path, "--internal-vsb", "3", "--temp", "27")
+        close(figures["vsb_input_v"][1], 0.17, 1e-9)
+        # the share needs a temperature, and the columns must fit
+        assert icmr_printed(path, "--internal-vsb", "4")[0] == 1
+        assert icmr_printed(path, "--internal-vsb", "12", "--temp", "27")[0] == 1
+    finally:
+        shutil.rmtree(folder)
+
+
+def test_well_share_known_answer():
+    thermal = 1.380649e-23 * 300.15 / 1.602176634e-19
+    # a tenth of 40 nS at 27 C is 4 nS, which takes 1.9 U_T times that, forward current being negative
+    current = -0.1 * 40e-9 * 1.9 * thermal
+    close(float(measure.well_share(current, 27.0, 40e-9)), 0.1, 1e-9)
+    close(float(measure.well_share(2 * current, 27.0, 40e-9)), 0.2, 1e-9)
+    close(float(measure.well_share(current, 27.0, 20e-9)), 0.2, 1e-9)
+    close(float(measure.well_share(current, 70.0, 40e-9)), 0.1 * 300.15 / 343.15, 1e-9)
+    shares = measure.well_share([current, 3 * current], 27.0, 40e-9)
+    close(float(np.max(shares)), 0.3, 1e-9)
+    raises(measure.well_share, current, 27.0, 0.0)
+    raises(measure.well_share, current, 1e3, 40e-9)
+
+
+def test_icmr_well_share_worst_in_both_orders():
+    folder = tempfile.mkdtemp()
+    try:
+        thermal = 1.380649e-23 * 343.15 / 1.602176634e-19
+        unit = 0.01 * 40e-9 * 1.9 * thermal
+        for peak in (0.3, 0.7):
+            rows = icmr_rows(lambda cm, k: 0.1, lambda cm, k: 0.18,
+                             lambda cm: -unit * (8.0 if abs(cm - peak) < 1e-9 else 2.0))
+            status, figures = icmr_printed(write(folder, "icmr.txt", rows), "--internal-vsb", "4", "--temp", "70")
+            assert status == 0
+            close(figures["well_share_pct"][0], 8.0, 1e-3)
+    finally:
+        shutil.rmtree(folder)
+
+
+# ---- junction margin -----------------------------------------------------------------------------
+
+CASES = os.path.join(ROOT, "tests", "cases", "junction")
+
+
+def test_bulk_driven_models_known_answer():
+    instances = measure.cell_instances(os.path.join(CASES, "logical.txt"), ["gm_core", "finger"])
+    assert instances == ["xdut.xfilt.xu2.xcore", "xdut.xfilt.xu4.xcore", "xf18"]
+    models = measure.bulk_driven_models(os.path.join(CASES, "expanded.txt"), instances, ["vdd"])
+    # the termination unit's fingers have the well on a listed end and stay in; dummies on VDD, the
+    # level-shift diode outside the core and a unit that is no instance stay out
+    assert models == ["xdut.xfilt.xu2.xcore.x0:sg13g2_lv_pmos_psp", "xdut.xfilt.xu2.xcore.x1:sg13g2_lv_pmos_psp",
+                      "xdut.xfilt.xu4.xcore.x0:sg13g2_lv_pmos_psp", "xdut.xfilt.xu4.xcore.x1:sg13g2_lv_pmos_psp",
+                      "xf18.xf:sg13g2_lv_pmos_psp"]
+    script = measure.junction_script(models[:1])
+    lines = script.splitlines()
+    assert lines[0] == "*ng_script" and len(lines) == 1 + 2 * len(measure.JUNCTION_TERMS)
+    # the gate-edge recombination term carries most of the current, so it must be among them
+    assert lines[11] == "let junction_value = $junction_step*@xdut.xfilt.xu2.xcore.x0:sg13g2_lv_pmos_psp[csrhgat]"
+    assert lines[12] == "altermod xdut.xfilt.xu2.xcore.x0:sg13g2_lv_pmos_psp csrhgat = $&junction_value"
+
+
+def test_bulk_driven_models_bad_listings():
+    logical, expanded = os.path.join(CASES, "logical.txt"), os.path.join(CASES, "expanded.txt")
+    raises(measure.cell_instances, logical, ["gm_cores"])
+    raises(measure.cell_instances, os.path.join(CASES, "absent.txt"), ["gm_core"])
+    raises(measure.cell_instances, expanded, ["gm_core"])
+    # an instance with no bulk-driven device under it means the scaling would miss it
+    raises(measure.bulk_driven_models, expanded, ["xdut.xfilt.xu2.xcore", "xdut.xfilt.xu3.xcore"], ["vdd"])
+    raises(measure.bulk_driven_models, expanded, ["xdut.xfilt.xu2.xcore"], ["vdd", "xdut.x1p", "xdut.x1n"])
+    folder = tempfile.mkdtemp()
+    try:
+        garbled = os.path.join(folder, "garbled.txt")
+        with open(garbled, "w") as handle:
+            handle.write("no listing here\n")
+        raises(measure.cell_instances, garbled, ["gm_core"])
+        script = os.path.join(folder, "scale")
+        with contextlib.redirect_stdout(io.StringIO()):
+            assert measure.main(["wells", logical, expanded, script, "--cell", "gm_core", "--supply", "vdd"]) == 0
+        with open(script) as handle:
+            assert handle.read().count("altermod ") == 4 * len(measure.JUNCTION_TERMS)
+        assert measure.main(["wells", garbled, expanded, script, "--cell", "gm_core", "--supply", "vdd"]) == 1
+    finally:
+        shutil.rmtree(folder)
+
+
+def test_junction_figures_known_answer():
+    base = np.array([11.6e-12, 33.4e-12])
+    # rows in any order, each gain kept with its own factor
+    figures = measure.junction_figures([10, 1, 3], [-10.7, -0.8, -3.2], [10 * base, base, 3 * base])
+    close(figures["gain_x1_db"], -0.8, 1e-12)
+    close(figures["gain_x3_db"], -3.2, 1e-12)
+    close(figures["gain_x10_db"], -10.7, 1e-12)
+    assert np.allclose(figures["finger_x3_ratio"], 3.0) and np.allclose(figures["finger_x10_ratio"], 10.0)
+    # forward current into the ammeter may have either sign, the ratio keeps it
+    figures = measure.junction_figures([1, 3, 10], [0, 0, 0], [-base, -3 * base, -10 * base])
+    assert np.allclose(figures["finger_x3_ratio"], 3.0)
+    # a factor that reached the fingers twice, or not at all, or one finger only, fails
+    raises(measure.junction_figures, [1, 3, 10], [0, 0, 0], [base, 9 * base, 10 * base])
+    raises(measure.junction_figures, [1, 3, 10], [0, 0, 0], [base, base, base])
+    raises(measure.junction_figures, [1, 3, 10], [0, 0, 0], [base, base * [3, 1], 10 * base])
+    raises(measure.junction_figures, [2, 3, 10], [0, 0, 0], [base, 3 * base, 10 * base])
+    raises(measure.junction_figures, [1, 3, 3], [0, 0, 0], [base, 3 * base, 3 * base])
+    raises(measure.junction_figures, [1, 3, 10], [0, 0, 0], [0 * base, 0 * base, 0 * base])
+
+
+def test_junction_command():
+    folder = tempfile.mkdtemp()
+    try:
+        rows = [(10, factor, 10, gain, 10, factor * 1e-11, 10, factor * 3e-11)
+                for factor, gain in ((1, -0.84), (3, -3.19), (10, -10.99))]
+        path = write(folder, "junction.txt", rows)
+        printed = io.StringIO()
+        with contextlib.redirect_stdout(printed):
+            assert measure.main(["junction", path]) == 0
+        figures = {}
+        for line in printed.getvalue().splitlines():
+            name, _, value = line.partition(" = ")
+            figures.setdefault(name, []).append(float(value))
+        assert figures["gain_x3_db"] == [-3.19] and figures["gain_x10_db"] == [-10.99]
+        assert figures["finger_x3_ratio"] == [3.0, 3.0]
+        assert measure.main(["junction", write(folder, "short.txt", rows[:2])]) == 1
+        assert measure.main(["junction", os.path.join(folder, "absent.txt")]) == 1
+    finally:
+        shutil.rmtree(folder)
+
+
+# ---- well current of disabled units --------------------------------------------------------------
+
+def test_disabled_well_current_known_answer():
+    vdd = 1.1
+    enables = np.full((3, 4), vdd)
+    enables[1, [0, 2, 3]] = 0.0
+    enables[2, [0, 1, 3]] = 0.0
+    currents = np.full((3, 8), -1e-12)
+    currents[0, :] = -500e-12              # every unit on: not counted
+    currents[1, 1] = 7e-12                 # U0 inn, disabled, flowing in
+    currents[2, 6] = -9e-12                # U3 inp, disabled, flowing out
+    currents[2, 4] = -40e-12               # U2 is the enabled unit in that state: not counted
+    value, state, column = measure.disabled_well_current(enables, currents, vdd)
+    close(value, 9e-12, 1e-18)
+    assert (state, column) == (2, 6)
+    # the other order of states and of the two values
+    value, state, column = measure.disabled_well_current(enables[::-1], currents[::-1], vdd)
+    close(value, 9e-12, 1e-18)
+    assert state == 0
+    currents[1, 1], currents[2, 6] = -9e-12, 7e-12
+    value, state, column = measure.disabled_well_current(enables, currents, vdd)
+    assert (state, column) == (1, 1)
+    raises(measure.disabled_well_current, enables, currents[:, :6], vdd)
+    raises(measure.disabled_well_current, np.full((3, 4), vdd), currents, vdd)
+    middle = enables.copy()
+    middle[1, 0] = 0.5 * vdd
+    raises(measure.disabled_well_current, middle, currents, vdd)
+
+
+def test_states_command():
+    folder = tempfile.mkdtemp()
+    try:
+        vdd = 1.0
+        rows = []
+        for state in range(1, 12):
+            enables = [vdd] * 10 if state == 1 else [vdd if unit == state - 2 else 0.0 for unit in range(10)]
+            currents = [-2e-12] * 20
+            if state == 1:
+                currents = [-1e-9] * 20
+            if state == 9:
+                currents[11] = -604.56e-12
+            values = [state] + enables + currents
+            rows.append([value for item in values for value in (1.0, item)])
+        path = write(folder, "states.txt", rows)
+        printed = io.StringIO()
+        with contextlib.redirect_stdout(printed):
+            assert measure.main(["states", path, "--vdd", "1.0", "--units", "10"]) == 0
+        lines = printed.getvalue().splitlines()
+        assert lines[0] == "# largest in state U7, the inn wells of U5"
+        assert lines[1] == "state_leak_pa = 604.56"
+        assert measure.main(["states", path, "--vdd", "1.0", "--units", "9"]) == 1
+        assert measure.main(["states", path, "--vdd", "2.0", "--units", "10"]) == 1
+        assert measure.main(["states", write(folder, "twice.txt", rows[:3] + rows[2:3]), "--vdd", "1.0",
+                             "--units", "10"]) == 1
+    finally:
+        shutil.rmtree(folder)
+
+
 # ---- files ---------------------------------------------------------------------------------------
 
 def test_missing_and_garbled_files():
