@@ -515,28 +515,33 @@ def cell_instances(path, cells):
     return found
 
 
-def bulk_driven_models(path, instances, supplies=("vdd",)):
-    """Models of the PMOS devices under the given instances whose wells are not on a supply.
+def bulk_driven_devices(path, instances, supplies=("vdd",)):
+    """PMOS devices under the given instances whose wells are not on a supply.
 
     Under the core this is every input finger, drawn or extracted, and leaves out the dummies.
-    Every device has a model of its own in the expanded listing, so altering it reaches that
-    device alone.
+    Each is returned as (device, instance, bulk net, model). Every device has a model of its own in
+    the expanded listing, so altering it reaches that device alone.
     """
-    prefixes = tuple(f"n.{name.lower()}." for name in instances)
+    prefixes = {f"n.{name.lower()}.": name.lower() for name in instances}
     supplies = {supply.lower() for supply in supplies}
-    models, seen = [], set()
+    devices, seen = [], set()
     for statement in listing_lines(path):
         fields = statement.split()
-        if len(fields) < 6 or not fields[0].startswith(prefixes):
+        if len(fields) < 6 or not fields[0].startswith(tuple(prefixes)):
             continue
         bulk, model = fields[4], fields[5]
         if "pmos" in model and ":" in model and bulk not in supplies:
-            models.append(model)
-            seen.add(next(prefix for prefix in prefixes if fields[0].startswith(prefix)))
-    bare = [prefix[2:-1] for prefix in prefixes if prefix not in seen]
+            prefix = max((prefix for prefix in prefixes if fields[0].startswith(prefix)), key=len)
+            devices.append((fields[0], prefixes[prefix], bulk, model))
+            seen.add(prefixes[prefix])
+    bare = [name for name in prefixes.values() if name not in seen]
     if bare:
         raise MeasureError(f"{path}: no bulk-driven PMOS under {', '.join(bare)}")
-    return list(dict.fromkeys(models))
+    return devices
+
+
+def bulk_driven_models(path, instances, supplies=("vdd",)):
+    return list(dict.fromkeys(model for *_, model in bulk_driven_devices(path, instances, supplies)))
 
 
 def junction_script(models, factor="$junction_step"):
@@ -582,25 +587,76 @@ def junction_figures(factor, gain_db, finger_currents, tolerance=0.03):
 
 # ---- well currents of disabled units -------------------------------------------------------------
 
-def disabled_well_current(enables, currents, vdd):
-    """Largest well current of any disabled unit over every state, and the state it was met in.
+def finger_script(devices):
+    """ngspice script that reads each finger's bulk terminal current into f1, f2, ... and lists them
+    in $fingers, and the column map: one line a finger with its unit and its well's net."""
+    lines, names, columns = ["*ng_script"], [], []
+    for number, (device, instance, bulk, _) in enumerate(devices, 1):
+        lines.append(f"let f{number} = @{device}[ibe]")
+        names.append(f"f{number}")
+        columns.append(f"{device} {instance.rsplit('.', 1)[0]} {bulk}")
+    lines.append(f"set fingers = ( {' '.join(names)} )")
+    return "\n".join(lines) + "\n", "\n".join(columns) + "\n"
 
-    enables has one row a state and one column a unit, in volts, and currents has the inp and inn
-    ammeter currents of each unit side by side in the same order.
+
+def read_columns(path):
+    """Column map of finger_script: (device, unit, well net) a column."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        columns = [tuple(line.split()) for line in handle if line.strip()]
+    if not columns or any(len(column) != 3 for column in columns):
+        raise MeasureError(f"{path}: not a column map of three fields a line")
+    return columns
+
+
+def unit_state(unit):
+    """State-table name of a filter unit instance (xdut.xfilt.xu1a is U1a)."""
+    name = unit.rsplit(".", 1)[-1]
+    if not name.startswith("xu") or "U" + name[2:] not in STATES:
+        raise MeasureError(f"{unit} is no unit of the state table")
+    return "U" + name[2:]
+
+
+def disabled_well_current(states, enables, currents, columns, vdd):
+    """Largest current of a disabled unit's fingers, summed on each well net and one by one.
+
+    states holds the state index of each row (1 is Z, 2.. are U1a to U9), enables the ten enable
+    lines of U1a to U9 in volts, which must agree with the state table, and currents one column a
+    finger as columns maps them. Returns the largest net sum and the largest finger, each as
+    (value, state, unit, net or device).
     """
-    enables = np.atleast_2d(np.asarray(enables, dtype=float))
     currents = np.atleast_2d(np.asarray(currents, dtype=float))
-    if currents.shape != (enables.shape[0], 2 * enables.shape[1]):
-        raise MeasureError(f"{currents.shape[1]} well currents for {enables.shape[1]} units")
+    enables = np.atleast_2d(np.asarray(enables, dtype=float))
+    units = STATES[1:]
+    if currents.shape != (len(states), len(columns)) or enables.shape != (len(states), len(units)):
+        raise MeasureError(f"{currents.shape[1]} currents for {len(columns)} fingers, or enables not one a unit")
     if np.any((enables > 0.1 * vdd) & (enables < 0.9 * vdd)):
         raise MeasureError("an enable line sits between the rails")
-    disabled = np.repeat(enables < 0.5 * vdd, 2, axis=1)
-    if not disabled.any():
+    worst_net, worst_finger = None, None
+    for row, index in enumerate(states):
+        index = int(round(index))
+        if not 1 <= index <= len(STATES):
+            raise MeasureError(f"state index {index} is not a test state")
+        on = set(units) if index == 1 else {STATES[index - 1]}
+        lines = {unit for unit, level in zip(units, enables[row]) if level > 0.5 * vdd}
+        if lines != on:
+            raise MeasureError(f"state {STATES[index - 1]} enables {sorted(lines)}, the state table {sorted(on)}")
+        sums = {}
+        for column, (device, unit, net) in enumerate(columns):
+            name = unit_state(unit)
+            if name in on:
+                continue
+            value = currents[row, column]
+            sums[(name, net)] = sums.get((name, net), 0.0) + value
+            if worst_finger is None or abs(value) > worst_finger[0]:
+                worst_finger = (abs(value), STATES[index - 1], name, device)
+        for (name, net), value in sums.items():
+            if worst_net is None or abs(value) > worst_net[0]:
+                worst_net = (abs(value), STATES[index - 1], name, net)
+    if worst_net is None:
         raise MeasureError("no unit is disabled in any state")
-    magnitude = np.where(disabled, np.abs(currents), -1.0)
-    state, column = np.unravel_index(int(np.argmax(magnitude)), magnitude.shape)
-    return float(magnitude[state, column]), int(state), int(column)
-
+    return worst_net, worst_finger
 
 # ---- commands ------------------------------------------------------------------------------------
 
@@ -729,21 +785,28 @@ def command_junction(arguments):
             print(f"{name} = {item:.6g}")
 
 
+def command_fingers(arguments):
+    instances = cell_instances(arguments.logical, arguments.cell)
+    script, columns = finger_script(bulk_driven_devices(arguments.expanded, instances, arguments.supply))
+    with open(arguments.script, "w") as handle:
+        handle.write(script)
+    with open(arguments.columns, "w") as handle:
+        handle.write(columns)
+
+
 def command_states(arguments):
-    units = arguments.units
-    data = read_table(arguments.file, 1 + 3 * units)
+    columns = read_columns(arguments.columns)
+    units = len(STATES) - 1
+    data = read_table(arguments.file, 1 + units + len(columns))
     states = data[:, 1]
     if len(set(states)) != len(states):
         raise MeasureError(f"{arguments.file}: a state appears twice")
     enables = data[:, 2:2 + units]
-    currents = data[:, 2 + units:2 + 3 * units]
-    value, row, column = disabled_well_current(enables, currents, arguments.vdd)
-    state, unit, port = int(round(states[row])), column // 2, "inn" if column % 2 else "inp"
-    if units == len(STATES) - 1 and 1 <= state <= len(STATES):
-        print(f"# largest in state {STATES[state - 1]}, the {port} wells of {STATES[unit + 1]}")
-    else:
-        print(f"# largest in state index {state}, the {port} wells of unit {unit + 1} of {units}")
-    print(f"state_leak_pa = {value * 1e12:.6g}")
+    net, finger = disabled_well_current(states, enables, data[:, 2 + units:], columns, arguments.vdd)
+    print(f"# largest well: {net[3]} of {net[2]} in state {net[1]}")
+    print(f"# largest finger: {finger[3]} in state {finger[1]}")
+    print(f"state_leak_pa = {net[0] * 1e12:.6g}")
+    print(f"finger_leak_pa = {finger[0] * 1e12:.6g}")
 
 
 def main(argv=None):
@@ -824,10 +887,19 @@ def main(argv=None):
     junction.add_argument("file")
     junction.set_defaults(run=command_junction)
 
+    fingers = commands.add_parser("fingers")
+    fingers.add_argument("logical", help="listing l of the deck")
+    fingers.add_argument("expanded", help="listing e of the deck")
+    fingers.add_argument("script")
+    fingers.add_argument("columns")
+    fingers.add_argument("--cell", action="append", required=True, help="a subcircuit whose fingers are read")
+    fingers.add_argument("--supply", action="append", required=True, help="a supply net, one per option")
+    fingers.set_defaults(run=command_fingers)
+
     states = commands.add_parser("states")
     states.add_argument("file")
+    states.add_argument("columns")
     states.add_argument("--vdd", type=float, required=True)
-    states.add_argument("--units", type=int, required=True)
     states.set_defaults(run=command_states)
 
     arguments = parser.parse_args(argv)

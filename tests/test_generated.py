@@ -27,19 +27,3 @@ def test_testmode_deck_probes_every_unit():
     # the probe scripts must be in place before the transient, and the residuals defined after it
     order = [deck.index(line) for line in ("testmode_probes\nsave $probes", "tran ", "testmode_residuals\n")]
     assert order == sorted(order)
-
-
-def test_well_ammeter_cells_are_current():
-    sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
-    import cells_wells
-    with open(cells_wells.OUTPUT) as handle:
-        committed = handle.read()
-    assert committed == cells_wells.deck(), "benches/lib/cells_wells.sp differs from cells_wells.py"
-    # every unit gets an ammeter on each input, and the filter is inlined in place of its include
-    assert committed.count("\nvw_u") == 20
-    assert "/cells/filter.sp" not in committed and committed.count(".subckt filter ") == 1
-    try:
-        cells_wells.deck(filter_text=".subckt filter a b\nr1 a b 1k\n.ends filter\n")
-    except cells_wells.GenerateError:
-        return
-    raise AssertionError("a filter without units was accepted")

@@ -742,61 +742,110 @@ def test_junction_command():
 
 # ---- well current of disabled units --------------------------------------------------------------
 
+UNITS = ["U1a", "U1b", "U2", "U3", "U4", "U5", "U6", "U7", "U8", "U9"]
+
+
+def state_record(vdd=1.1):
+    """Eleven test states of two fingers on each input net of every unit, all at -2 pA."""
+    columns = []
+    for unit in UNITS:
+        for net in ("p", "n"):
+            for finger in (1, 2):
+                columns.append((f"n.xdut.xfilt.x{unit.lower()}.xcore.x{net}{finger}.nsg13_lv_pmos",
+                                f"xdut.xfilt.x{unit.lower()}", f"xdut.w_{unit.lower()}{net}"))
+    states = np.arange(1, 12)
+    enables = np.array([[vdd] * 10 if state == 1 else [vdd if k == state - 2 else 0.0 for k in range(10)]
+                        for state in states])
+    currents = np.full((11, len(columns)), 2e-12)
+    return states, enables, currents, columns
+
+
+def column(columns, unit, net, finger):
+    return columns.index((f"n.xdut.xfilt.x{unit.lower()}.xcore.x{net}{finger}.nsg13_lv_pmos",
+                          f"xdut.xfilt.x{unit.lower()}", f"xdut.w_{unit.lower()}{net}"))
+
+
 def test_disabled_well_current_known_answer():
-    vdd = 1.1
-    enables = np.full((3, 4), vdd)
-    enables[1, [0, 2, 3]] = 0.0
-    enables[2, [0, 1, 3]] = 0.0
-    currents = np.full((3, 8), -1e-12)
-    currents[0, :] = -500e-12              # every unit on: not counted
-    currents[1, 1] = 7e-12                 # U0 inn, disabled, flowing in
-    currents[2, 6] = -9e-12                # U3 inp, disabled, flowing out
-    currents[2, 4] = -40e-12               # U2 is the enabled unit in that state: not counted
-    value, state, column = measure.disabled_well_current(enables, currents, vdd)
-    close(value, 9e-12, 1e-18)
-    assert (state, column) == (2, 6)
-    # the other order of states and of the two values
-    value, state, column = measure.disabled_well_current(enables[::-1], currents[::-1], vdd)
-    close(value, 9e-12, 1e-18)
-    assert state == 0
-    currents[1, 1], currents[2, 6] = -9e-12, 7e-12
-    value, state, column = measure.disabled_well_current(enables, currents, vdd)
-    assert (state, column) == (1, 1)
-    raises(measure.disabled_well_current, enables, currents[:, :6], vdd)
-    raises(measure.disabled_well_current, np.full((3, 4), vdd), currents, vdd)
+    states, enables, currents, columns = state_record()
+    currents[0, :] = 500e-12                                       # Z, every unit on: not counted
+    currents[8, column(columns, "U7", "p", 1)] = 900e-12           # U7 is the unit on in its own state
+    currents[8, column(columns, "U6", "n", 1)] = 300e-12           # state U7, U6 inn: 300 + 200 pA
+    currents[8, column(columns, "U6", "n", 2)] = 200e-12
+    currents[3, column(columns, "U4", "p", 2)] = -450e-12          # state U2, U4 inp: -450 + 2 pA
+    net, finger = measure.disabled_well_current(states, enables, currents, columns, 1.1)
+    close(net[0], 500e-12, 1e-18)
+    assert net[1:] == ("U7", "U6", "xdut.w_u6n")
+    close(finger[0], 450e-12, 1e-18)
+    assert finger[1:3] == ("U2", "U4")
+    # the other order of the states, and of the two values
+    net, finger = measure.disabled_well_current(states[::-1], enables[::-1], currents[::-1], columns, 1.1)
+    assert net[1:] == ("U7", "U6", "xdut.w_u6n") and finger[1:3] == ("U2", "U4")
+    currents[3, column(columns, "U4", "p", 2)] = -600e-12
+    net, finger = measure.disabled_well_current(states, enables, currents, columns, 1.1)
+    close(net[0], 598e-12, 1e-18)
+    assert net[1:] == ("U2", "U4", "xdut.w_u4p")
+
+
+def test_disabled_well_current_bad_records():
+    states, enables, currents, columns = state_record()
+    raises(measure.disabled_well_current, states, enables, currents[:, :-1], columns, 1.1)
+    raises(measure.disabled_well_current, states, enables[:, :9], currents, columns, 1.1)
+    # enables that disagree with the state table, or sit between the rails
+    swapped = enables.copy()
+    swapped[[3, 4]] = swapped[[4, 3]]
+    raises(measure.disabled_well_current, states, swapped, currents, columns, 1.1)
     middle = enables.copy()
-    middle[1, 0] = 0.5 * vdd
-    raises(measure.disabled_well_current, middle, currents, vdd)
+    middle[5, 0] = 0.55
+    raises(measure.disabled_well_current, states, middle, currents, columns, 1.1)
+    # only state Z, where nothing is disabled; a state index outside the table
+    raises(measure.disabled_well_current, states[:1], enables[:1], currents[:1], columns, 1.1)
+    raises(measure.disabled_well_current, states + 1, enables, currents, columns, 1.1)
+    unknown = [(device, unit.replace("xu2", "xbuf"), net) for device, unit, net in columns]
+    raises(measure.disabled_well_current, states, enables, currents, unknown, 1.1)
+
+
+def test_finger_script_known_answer():
+    instances = measure.cell_instances(os.path.join(CASES, "logical.txt"), ["gm_core"])
+    devices = measure.bulk_driven_devices(os.path.join(CASES, "expanded.txt"), instances, ["vdd"])
+    script, columns = measure.finger_script(devices)
+    assert script.splitlines() == [
+        "*ng_script",
+        "let f1 = @n.xdut.xfilt.xu2.xcore.x0.nsg13_lv_pmos[ibe]",
+        "let f2 = @n.xdut.xfilt.xu2.xcore.x1.nsg13_lv_pmos[ibe]",
+        "let f3 = @n.xdut.xfilt.xu4.xcore.x0.nsg13_lv_pmos[ibe]",
+        "let f4 = @n.xdut.xfilt.xu4.xcore.x1.nsg13_lv_pmos[ibe]",
+        "set fingers = ( f1 f2 f3 f4 )"]
+    assert columns.splitlines()[0] == "n.xdut.xfilt.xu2.xcore.x0.nsg13_lv_pmos xdut.xfilt.xu2 xdut.x1p"
+    assert columns.splitlines()[3] == "n.xdut.xfilt.xu4.xcore.x1.nsg13_lv_pmos xdut.xfilt.xu4 xdut.x1p"
 
 
 def test_states_command():
     folder = tempfile.mkdtemp()
     try:
-        vdd = 1.0
-        rows = []
-        for state in range(1, 12):
-            enables = [vdd] * 10 if state == 1 else [vdd if unit == state - 2 else 0.0 for unit in range(10)]
-            currents = [-2e-12] * 20
-            if state == 1:
-                currents = [-1e-9] * 20
-            if state == 9:
-                currents[11] = -604.56e-12
-            values = [state] + enables + currents
-            rows.append([value for item in values for value in (1.0, item)])
+        states, enables, currents, columns = state_record(vdd=1.0)
+        currents[7, column(columns, "U5", "n", 1)] = 604.56e-12
+        currents[7, column(columns, "U5", "n", 2)] = 0.0
+        rows = [[value for item in [state] + list(enable) + list(current) for value in (1.0, item)]
+                for state, enable, current in zip(states, enables, currents)]
         path = write(folder, "states.txt", rows)
+        map_path = os.path.join(folder, "columns.txt")
+        with open(map_path, "w") as handle:
+            handle.write("".join(" ".join(entry) + "\n" for entry in columns))
         printed = io.StringIO()
         with contextlib.redirect_stdout(printed):
-            assert measure.main(["states", path, "--vdd", "1.0", "--units", "10"]) == 0
+            assert measure.main(["states", path, map_path, "--vdd", "1.0"]) == 0
         lines = printed.getvalue().splitlines()
-        assert lines[0] == "# largest in state U7, the inn wells of U5"
-        assert lines[1] == "state_leak_pa = 604.56"
-        assert measure.main(["states", path, "--vdd", "1.0", "--units", "9"]) == 1
-        assert measure.main(["states", path, "--vdd", "2.0", "--units", "10"]) == 1
-        assert measure.main(["states", write(folder, "twice.txt", rows[:3] + rows[2:3]), "--vdd", "1.0",
-                             "--units", "10"]) == 1
+        assert lines[0] == "# largest well: xdut.w_u5n of U5 in state U6"
+        assert lines[2] == "state_leak_pa = 604.56" and lines[3] == "finger_leak_pa = 604.56"
+        assert measure.main(["states", path, map_path, "--vdd", "2.0"]) == 1
+        assert measure.main(["states", path, os.path.join(folder, "absent.txt"), "--vdd", "1.0"]) == 1
+        assert measure.main(["states", write(folder, "twice.txt", rows[:3] + rows[2:3]), map_path,
+                             "--vdd", "1.0"]) == 1
+        with open(map_path, "a") as handle:
+            handle.write("n.extra xdut.xfilt.xu2\n")
+        assert measure.main(["states", path, map_path, "--vdd", "1.0"]) == 1
     finally:
         shutil.rmtree(folder)
-
 
 # ---- files ---------------------------------------------------------------------------------------
 
