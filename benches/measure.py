@@ -276,6 +276,7 @@ def well_share(current, temperature, conductance, ideality=1.9):
     thermal = 1.380649e-23 * (temperature + 273.15) / 1.602176634e-19
     return np.abs(np.asarray(current, dtype=float)) / (ideality * thermal) / conductance
 
+
 # ---- loop stability ------------------------------------------------------------------------------
 
 def phase_margin(frequency, loop_gain):
@@ -562,9 +563,7 @@ def junction_figures(factor, gain_db, finger_currents, tolerance=0.03):
     """
     factor = np.asarray(factor, dtype=float)
     gain_db = np.asarray(gain_db, dtype=float)
-    finger_currents = np.atleast_2d(np.asarray(finger_currents, dtype=float))
-    if finger_currents.shape[0] != len(factor):
-        finger_currents = finger_currents.T
+    finger_currents = np.asarray(finger_currents, dtype=float).reshape(len(factor), -1)
     base = np.nonzero(np.abs(factor - 1) < 1e-9)[0]
     if len(base) != 1 or len(set(np.round(factor, 9))) != len(factor):
         raise MeasureError(f"factors {list(factor)} need one run at 1 and no repeats")
