@@ -4,7 +4,8 @@
 * The deck lists itself and reads PSP's bulk terminal current (ibe) of every PMOS under an instance
 * of gm_core whose well is not on VDD, so it finds the input fingers of a drawn or an extracted core
 * alike. The measurement sums them on each input net of every unit whose enable is low, which is
-* the current that the unit's wells draw from the node, and also gives the largest single finger.
+* the current that the unit's wells draw from the node (state_leak_pa), and gives the largest single
+* device (finger_leak_pa), which is one finger in the extracted core and five in the schematic.
 *
 * The 10 pS node shunt is needed for the operating points, but it would flow through an ammeter in
 * series with a unit's input, about 10 pA at mid-supply because the net's cap_cmim adds a node of
