@@ -614,6 +614,9 @@ def test_icmr_vsb_bands_known_answer():
         close(figures["vsb_internal_v"][0], 0.17, 1e-9)
         close(figures["vsb_internal_v"][1], 0.20, 1e-9)
         close(figures["vsb_max_v"][0], 0.20, 1e-9)
+        # the same record swept downwards
+        status, figures = icmr_printed(write(folder, "reverse.txt", rows[::-1]), "--internal-vsb", "4", "--temp", "27")
+        assert status == 0 and figures["vsb_input_v"] == [0.09, 0.11] and figures["vsb_internal_v"] == [0.17, 0.2]
         # the internal unit's columns are the last four, so counting three moves a column across
         status, figures = icmr_printed(path, "--internal-vsb", "3", "--temp", "27")
         close(figures["vsb_input_v"][1], 0.17, 1e-9)
