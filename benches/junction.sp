@@ -34,7 +34,7 @@ xf24  fs24 fw24 finger
 set width=20000
 listing l > junction_logical.txt
 listing e > junction_expanded.txt
-shell python3 $ROOT/benches/measure.py wells junction_logical.txt junction_expanded.txt junction_scale --cell gm_core --cell finger --supply vdd
+shell python3 $ROOT/benches/measure.py wells junction_logical.txt junction_expanded.txt junction_scale --cell gm_core --cell finger --supply vdd --supply vdda
 if $shellstatus > 0
   echo Error: the junction scaling script was not written
   quit 1

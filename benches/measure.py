@@ -545,6 +545,25 @@ def bulk_driven_models(path, instances, supplies=("vdd",)):
     return list(dict.fromkeys(model for *_, model in bulk_driven_devices(path, instances, supplies)))
 
 
+def other_wells(path, instances, supplies=("vdd",)):
+    """PMOS devices outside the given instances whose well is on neither a supply nor their own ends.
+
+    None is expected today. A device found here (a replica well, say) is bulk-driven but is not
+    scaled, so the bench prints how many there are.
+    """
+    prefixes = tuple(f"n.{name.lower()}." for name in instances)
+    supplies = {supply.lower() for supply in supplies}
+    found = []
+    for statement in listing_lines(path):
+        fields = statement.split()
+        if len(fields) < 6 or not fields[0].startswith("n.") or fields[0].startswith(prefixes):
+            continue
+        drain, _, source, bulk, model = fields[1:6]
+        if "pmos" in model and bulk not in supplies and bulk not in (drain, source):
+            found.append(fields[0])
+    return found
+
+
 def junction_script(models, factor="$junction_step"):
     """ngspice script that multiplies every junction term of each model by factor."""
     lines = ["*ng_script"]
@@ -774,6 +793,7 @@ def command_wells(arguments):
     with open(arguments.script, "w") as handle:
         handle.write(junction_script(models))
     print(f"junction_devices = {len(models)}")
+    print(f"junction_unscaled = {len(other_wells(arguments.expanded, instances, arguments.supply))}")
 
 
 def command_junction(arguments):

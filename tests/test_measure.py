@@ -670,6 +670,9 @@ def test_bulk_driven_models_known_answer():
     assert models == ["xdut.xfilt.xu2.xcore.x0:sg13g2_lv_pmos_psp", "xdut.xfilt.xu2.xcore.x1:sg13g2_lv_pmos_psp",
                       "xdut.xfilt.xu4.xcore.x0:sg13g2_lv_pmos_psp", "xdut.xfilt.xu4.xcore.x1:sg13g2_lv_pmos_psp",
                       "xf18.xf:sg13g2_lv_pmos_psp"]
+    # outside the instances only a well on a net of its own counts, not one on its own tail
+    assert measure.other_wells(os.path.join(CASES, "expanded.txt"), instances, ["vdd"]) == [
+        "n.xdut.xfilt.xu40.xcore.x1.nsg13_lv_pmos", "n.xdut.xbias.xrep.nsg13_lv_pmos"]
     script = measure.junction_script(models[:1])
     lines = script.splitlines()
     assert lines[0] == "*ng_script" and len(lines) == 1 + 2 * len(measure.JUNCTION_TERMS)
