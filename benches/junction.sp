@@ -5,6 +5,8 @@
 * instance of gm_core whose well is not on VDD (the input fingers, drawn or extracted) and
 * multiplies their junction saturation and recombination terms with altermod, so that no other
 * device changes. A reset would reload the kit's values, so the factor rises in steps: 1, 3, 10.
+* junction_unscaled counts the PMOS elsewhere whose well is on neither a supply nor its own source
+* or drain. None is expected, and one found there is bulk-driven but left unscaled.
 *
 * Two lone 5u/40u fingers, gate and drain on the source, at 0.18 V and 0.24 V of forward bias, are
 * scaled with the cores and show that the junction current follows the factor. The gain is read at
