@@ -573,6 +573,286 @@ def test_unit_probes_bad_listing():
         shutil.rmtree(folder)
 
 
+# ---- input units' and internal unit's V_SB, wells' share of G ------------------------------------
+
+def icmr_rows(vsb_input, vsb_internal, well_current):
+    common_mode = np.arange(0, 1.0001, 0.025)
+    rows = []
+    for cm in common_mode:
+        inside = 0.25 - 1e-9 <= cm <= 0.75 + 1e-9
+        inputs = [vsb_input(cm, k) if inside else 0.5 for k in range(8)]
+        internal = [vsb_internal(cm, k) if inside else -0.5 for k in range(4)]
+        rows.append([cm, 0.1, -1e-12, -2e-12, well_current(cm), -well_current(cm) / 2] + inputs + internal)
+    return rows
+
+
+def icmr_printed(path, *extra):
+    printed = io.StringIO()
+    with contextlib.redirect_stdout(printed):
+        status = measure.main(["icmr", path, "--vdd", "1.0", "--bulk", "4", "--vsb", "12", *extra])
+    figures = {}
+    for line in printed.getvalue().splitlines():
+        name, _, value = line.partition(" = ")
+        figures.setdefault(name, []).append(float(value))
+    return status, figures
+
+
+def test_icmr_vsb_bands_known_answer():
+    folder = tempfile.mkdtemp()
+    try:
+        # inputs 0.09 V to 0.11 V across the devices and the range, internal 0.17 V to 0.19 V; the
+        # points outside 0.25 V..0.75 V carry 0.5 V and -0.5 V, which must be left out
+        rows = icmr_rows(lambda cm, k: 0.09 + 0.02 * (cm - 0.25) / 0.5 * (k == 3),
+                         lambda cm, k: 0.17 + 0.01 * k * (k % 2) + 0.02 * (cm > 0.6) * (k == 2),
+                         lambda cm: -1e-12)
+        path = write(folder, "icmr.txt", rows)
+        status, figures = icmr_printed(path, "--internal-vsb", "4", "--temp", "27")
+        assert status == 0
+        assert len(figures["vsb_input_v"]) == 2 and len(figures["vsb_internal_v"]) == 2
+        close(figures["vsb_input_v"][0], 0.09, 1e-9)
+        close(figures["vsb_input_v"][1], 0.11, 1e-9)
+        close(figures["vsb_internal_v"][0], 0.17, 1e-9)
+        close(figures["vsb_internal_v"][1], 0.20, 1e-9)
+        close(figures["vsb_max_v"][0], 0.20, 1e-9)
+        # the same record swept downwards
+        status, figures = icmr_printed(write(folder, "reverse.txt", rows[::-1]), "--internal-vsb", "4", "--temp", "27")
+        assert status == 0 and figures["vsb_input_v"] == [0.09, 0.11] and figures["vsb_internal_v"] == [0.17, 0.2]
+        # the internal unit's columns are the last four, so counting three moves a column across
+        status, figures = icmr_printed(path, "--internal-vsb", "3", "--temp", "27")
+        close(figures["vsb_input_v"][1], 0.17, 1e-9)
+        # the share needs a temperature, and the columns must fit
+        assert icmr_printed(path, "--internal-vsb", "4")[0] == 1
+        assert icmr_printed(path, "--internal-vsb", "12", "--temp", "27")[0] == 1
+    finally:
+        shutil.rmtree(folder)
+
+
+def test_well_share_known_answer():
+    thermal = 1.380649e-23 * 300.15 / 1.602176634e-19
+    # a tenth of 40 nS at 27 C is 4 nS, which takes 1.9 U_T times that, forward current being negative
+    current = -0.1 * 40e-9 * 1.9 * thermal
+    close(float(measure.well_share(current, 27.0, 40e-9)), 0.1, 1e-9)
+    close(float(measure.well_share(2 * current, 27.0, 40e-9)), 0.2, 1e-9)
+    close(float(measure.well_share(current, 27.0, 20e-9)), 0.2, 1e-9)
+    close(float(measure.well_share(current, 70.0, 40e-9)), 0.1 * 300.15 / 343.15, 1e-9)
+    shares = measure.well_share([current, 3 * current], 27.0, 40e-9)
+    close(float(np.max(shares)), 0.3, 1e-9)
+    raises(measure.well_share, current, 27.0, 0.0)
+    raises(measure.well_share, current, 1e3, 40e-9)
+
+
+def test_icmr_well_share_worst_in_both_orders():
+    folder = tempfile.mkdtemp()
+    try:
+        thermal = 1.380649e-23 * 343.15 / 1.602176634e-19
+        unit = 0.01 * 40e-9 * 1.9 * thermal
+        for peak in (0.3, 0.7):
+            rows = icmr_rows(lambda cm, k: 0.1, lambda cm, k: 0.18,
+                             lambda cm: -unit * (8.0 if abs(cm - peak) < 1e-9 else 2.0))
+            status, figures = icmr_printed(write(folder, "icmr.txt", rows), "--internal-vsb", "4", "--temp", "70")
+            assert status == 0
+            close(figures["well_share_pct"][0], 8.0, 1e-3)
+    finally:
+        shutil.rmtree(folder)
+
+
+# ---- junction margin -----------------------------------------------------------------------------
+
+CASES = os.path.join(ROOT, "tests", "cases", "junction")
+
+
+def test_bulk_driven_models_known_answer():
+    instances = measure.cell_instances(os.path.join(CASES, "logical.txt"), ["gm_core", "finger"])
+    assert instances == ["xdut.xfilt.xu2.xcore", "xdut.xfilt.xu4.xcore", "xf18"]
+    models = measure.bulk_driven_models(os.path.join(CASES, "expanded.txt"), instances, ["vdd"])
+    # the termination unit's fingers have the well on a listed end and stay in; dummies on VDD, the
+    # level-shift diode outside the core and a unit that is no instance stay out
+    assert models == ["xdut.xfilt.xu2.xcore.x0:sg13g2_lv_pmos_psp", "xdut.xfilt.xu2.xcore.x1:sg13g2_lv_pmos_psp",
+                      "xdut.xfilt.xu4.xcore.x0:sg13g2_lv_pmos_psp", "xdut.xfilt.xu4.xcore.x1:sg13g2_lv_pmos_psp",
+                      "xf18.xf:sg13g2_lv_pmos_psp"]
+    # outside the instances only a well on a net of its own counts, not one on its own tail
+    assert measure.other_wells(os.path.join(CASES, "expanded.txt"), instances, ["vdd"]) == [
+        "n.xdut.xfilt.xu40.xcore.x1.nsg13_lv_pmos", "n.xdut.xbias.xrep.nsg13_lv_pmos"]
+    script = measure.junction_script(models[:1])
+    lines = script.splitlines()
+    assert lines[0] == "*ng_script" and len(lines) == 1 + 2 * len(measure.JUNCTION_TERMS)
+    # the gate-edge recombination term carries most of the current, so it must be among them
+    assert lines[11] == "let junction_value = $junction_step*@xdut.xfilt.xu2.xcore.x0:sg13g2_lv_pmos_psp[csrhgat]"
+    assert lines[12] == "altermod xdut.xfilt.xu2.xcore.x0:sg13g2_lv_pmos_psp csrhgat = $&junction_value"
+
+
+def test_bulk_driven_models_bad_listings():
+    logical, expanded = os.path.join(CASES, "logical.txt"), os.path.join(CASES, "expanded.txt")
+    raises(measure.cell_instances, logical, ["gm_cores"])
+    raises(measure.cell_instances, os.path.join(CASES, "absent.txt"), ["gm_core"])
+    raises(measure.cell_instances, expanded, ["gm_core"])
+    # an instance with no bulk-driven device under it means the scaling would miss it
+    raises(measure.bulk_driven_models, expanded, ["xdut.xfilt.xu2.xcore", "xdut.xfilt.xu3.xcore"], ["vdd"])
+    raises(measure.bulk_driven_models, expanded, ["xdut.xfilt.xu2.xcore"], ["vdd", "xdut.x1p", "xdut.x1n"])
+    folder = tempfile.mkdtemp()
+    try:
+        garbled = os.path.join(folder, "garbled.txt")
+        with open(garbled, "w") as handle:
+            handle.write("no listing here\n")
+        raises(measure.cell_instances, garbled, ["gm_core"])
+        script = os.path.join(folder, "scale")
+        with contextlib.redirect_stdout(io.StringIO()):
+            assert measure.main(["wells", logical, expanded, script, "--cell", "gm_core", "--supply", "vdd"]) == 0
+        with open(script) as handle:
+            assert handle.read().count("altermod ") == 4 * len(measure.JUNCTION_TERMS)
+        assert measure.main(["wells", garbled, expanded, script, "--cell", "gm_core", "--supply", "vdd"]) == 1
+    finally:
+        shutil.rmtree(folder)
+
+
+def test_junction_figures_known_answer():
+    base = np.array([11.6e-12, 33.4e-12])
+    # rows in any order, each gain kept with its own factor
+    figures = measure.junction_figures([10, 1, 3], [-10.7, -0.8, -3.2], [10 * base, base, 3 * base])
+    close(figures["gain_x1_db"], -0.8, 1e-12)
+    close(figures["gain_x3_db"], -3.2, 1e-12)
+    close(figures["gain_x10_db"], -10.7, 1e-12)
+    assert np.allclose(figures["finger_x3_ratio"], 3.0) and np.allclose(figures["finger_x10_ratio"], 10.0)
+    # forward current into the ammeter may have either sign, the ratio keeps it
+    figures = measure.junction_figures([1, 3, 10], [0, 0, 0], [-base, -3 * base, -10 * base])
+    assert np.allclose(figures["finger_x3_ratio"], 3.0)
+    # a factor that reached the fingers twice, or not at all, or one finger only, fails
+    raises(measure.junction_figures, [1, 3, 10], [0, 0, 0], [base, 9 * base, 10 * base])
+    raises(measure.junction_figures, [1, 3, 10], [0, 0, 0], [base, base, base])
+    raises(measure.junction_figures, [1, 3, 10], [0, 0, 0], [base, base * [3, 1], 10 * base])
+    raises(measure.junction_figures, [2, 3, 10], [0, 0, 0], [base, 3 * base, 10 * base])
+    raises(measure.junction_figures, [1, 3, 3], [0, 0, 0], [base, 3 * base, 3 * base])
+    raises(measure.junction_figures, [1, 3, 10], [0, 0, 0], [0 * base, 0 * base, 0 * base])
+
+
+def test_junction_command():
+    folder = tempfile.mkdtemp()
+    try:
+        rows = [(10, factor, 10, gain, 10, factor * 1e-11, 10, factor * 3e-11)
+                for factor, gain in ((1, -0.84), (3, -3.19), (10, -10.99))]
+        path = write(folder, "junction.txt", rows)
+        printed = io.StringIO()
+        with contextlib.redirect_stdout(printed):
+            assert measure.main(["junction", path]) == 0
+        figures = {}
+        for line in printed.getvalue().splitlines():
+            name, _, value = line.partition(" = ")
+            figures.setdefault(name, []).append(float(value))
+        assert figures["gain_x3_db"] == [-3.19] and figures["gain_x10_db"] == [-10.99]
+        assert figures["finger_x3_ratio"] == [3.0, 3.0]
+        assert measure.main(["junction", write(folder, "short.txt", rows[:2])]) == 1
+        assert measure.main(["junction", os.path.join(folder, "absent.txt")]) == 1
+    finally:
+        shutil.rmtree(folder)
+
+
+# ---- well current of disabled units --------------------------------------------------------------
+
+UNITS = ["U1a", "U1b", "U2", "U3", "U4", "U5", "U6", "U7", "U8", "U9"]
+
+
+def state_record(vdd=1.1):
+    """Eleven test states of two fingers on each input net of every unit, all at -2 pA."""
+    columns = []
+    for unit in UNITS:
+        for net in ("p", "n"):
+            for finger in (1, 2):
+                columns.append((f"n.xdut.xfilt.x{unit.lower()}.xcore.x{net}{finger}.nsg13_lv_pmos",
+                                f"xdut.xfilt.x{unit.lower()}", f"xdut.w_{unit.lower()}{net}"))
+    states = np.arange(1, 12)
+    enables = np.array([[vdd] * 10 if state == 1 else [vdd if k == state - 2 else 0.0 for k in range(10)]
+                        for state in states])
+    currents = np.full((11, len(columns)), 2e-12)
+    return states, enables, currents, columns
+
+
+def column(columns, unit, net, finger):
+    return columns.index((f"n.xdut.xfilt.x{unit.lower()}.xcore.x{net}{finger}.nsg13_lv_pmos",
+                          f"xdut.xfilt.x{unit.lower()}", f"xdut.w_{unit.lower()}{net}"))
+
+
+def test_disabled_well_current_known_answer():
+    states, enables, currents, columns = state_record()
+    currents[0, :] = 500e-12                                       # Z, every unit on: not counted
+    currents[8, column(columns, "U7", "p", 1)] = 900e-12           # U7 is the unit on in its own state
+    currents[8, column(columns, "U6", "n", 1)] = 300e-12           # state U7, U6 inn: 300 + 200 pA
+    currents[8, column(columns, "U6", "n", 2)] = 200e-12
+    currents[3, column(columns, "U4", "p", 2)] = -450e-12          # state U2, U4 inp: -450 + 2 pA
+    net, finger = measure.disabled_well_current(states, enables, currents, columns, 1.1)
+    close(net[0], 500e-12, 1e-18)
+    assert net[1:] == ("U7", "U6", "xdut.w_u6n")
+    close(finger[0], 450e-12, 1e-18)
+    assert finger[1:3] == ("U2", "U4")
+    # the other order of the states, and of the two values
+    net, finger = measure.disabled_well_current(states[::-1], enables[::-1], currents[::-1], columns, 1.1)
+    assert net[1:] == ("U7", "U6", "xdut.w_u6n") and finger[1:3] == ("U2", "U4")
+    currents[3, column(columns, "U4", "p", 2)] = -600e-12
+    net, finger = measure.disabled_well_current(states, enables, currents, columns, 1.1)
+    close(net[0], 598e-12, 1e-18)
+    assert net[1:] == ("U2", "U4", "xdut.w_u4p")
+
+
+def test_disabled_well_current_bad_records():
+    states, enables, currents, columns = state_record()
+    raises(measure.disabled_well_current, states, enables, currents[:, :-1], columns, 1.1)
+    raises(measure.disabled_well_current, states, enables[:, :9], currents, columns, 1.1)
+    # enables that disagree with the state table, or sit between the rails
+    swapped = enables.copy()
+    swapped[[3, 4]] = swapped[[4, 3]]
+    raises(measure.disabled_well_current, states, swapped, currents, columns, 1.1)
+    middle = enables.copy()
+    middle[5, 0] = 0.55
+    raises(measure.disabled_well_current, states, middle, currents, columns, 1.1)
+    # only state Z, where nothing is disabled; a state index outside the table
+    raises(measure.disabled_well_current, states[:1], enables[:1], currents[:1], columns, 1.1)
+    raises(measure.disabled_well_current, states + 1, enables, currents, columns, 1.1)
+    unknown = [(device, unit.replace("xu2", "xbuf"), net) for device, unit, net in columns]
+    raises(measure.disabled_well_current, states, enables, currents, unknown, 1.1)
+
+
+def test_finger_script_known_answer():
+    instances = measure.cell_instances(os.path.join(CASES, "logical.txt"), ["gm_core"])
+    devices = measure.bulk_driven_devices(os.path.join(CASES, "expanded.txt"), instances, ["vdd"])
+    script, columns = measure.finger_script(devices)
+    assert script.splitlines() == [
+        "*ng_script",
+        "let f1 = @n.xdut.xfilt.xu2.xcore.x0.nsg13_lv_pmos[ibe]",
+        "let f2 = @n.xdut.xfilt.xu2.xcore.x1.nsg13_lv_pmos[ibe]",
+        "let f3 = @n.xdut.xfilt.xu4.xcore.x0.nsg13_lv_pmos[ibe]",
+        "let f4 = @n.xdut.xfilt.xu4.xcore.x1.nsg13_lv_pmos[ibe]",
+        "set fingers = ( f1 f2 f3 f4 )"]
+    assert columns.splitlines()[0] == "n.xdut.xfilt.xu2.xcore.x0.nsg13_lv_pmos xdut.xfilt.xu2 xdut.x1p"
+    assert columns.splitlines()[3] == "n.xdut.xfilt.xu4.xcore.x1.nsg13_lv_pmos xdut.xfilt.xu4 xdut.x1p"
+
+
+def test_states_command():
+    folder = tempfile.mkdtemp()
+    try:
+        states, enables, currents, columns = state_record(vdd=1.0)
+        currents[7, column(columns, "U5", "n", 1)] = 604.56e-12
+        currents[7, column(columns, "U5", "n", 2)] = 0.0
+        rows = [[value for item in [state] + list(enable) + list(current) for value in (1.0, item)]
+                for state, enable, current in zip(states, enables, currents)]
+        path = write(folder, "states.txt", rows)
+        map_path = os.path.join(folder, "columns.txt")
+        with open(map_path, "w") as handle:
+            handle.write("".join(" ".join(entry) + "\n" for entry in columns))
+        printed = io.StringIO()
+        with contextlib.redirect_stdout(printed):
+            assert measure.main(["states", path, map_path, "--vdd", "1.0"]) == 0
+        lines = printed.getvalue().splitlines()
+        assert lines[0] == "# largest well: xdut.w_u5n of U5 in state U6"
+        assert lines[2] == "state_leak_pa = 604.56" and lines[3] == "finger_leak_pa = 604.56"
+        assert measure.main(["states", path, map_path, "--vdd", "2.0"]) == 1
+        assert measure.main(["states", path, os.path.join(folder, "absent.txt"), "--vdd", "1.0"]) == 1
+        assert measure.main(["states", write(folder, "twice.txt", rows[:3] + rows[2:3]), map_path,
+                             "--vdd", "1.0"]) == 1
+        with open(map_path, "a") as handle:
+            handle.write("n.extra xdut.xfilt.xu2\n")
+        assert measure.main(["states", path, map_path, "--vdd", "1.0"]) == 1
+    finally:
+        shutil.rmtree(folder)
+
 # ---- files ---------------------------------------------------------------------------------------
 
 def test_missing_and_garbled_files():
