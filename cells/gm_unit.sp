@@ -42,7 +42,7 @@ xls2  g g s2 s2 sg13_lv_pmos w=10u l=40u ng=1
 * Long, because its output resistance holds the shift current, and V_SB with it, as the gate moves
 * with the signal (thd bench 1.5 dB better than with 0.3u/60u sinks). Its noise and mismatch
 * reach both sub-pairs alike. The eight gates on vls leak part of its 3.6 nA at ff 70 C.
-xlk   lk vls VSS VSS sg13_lv_nmos w=1.5u l=300u ng=1    ; 3.6 nA
+xlk   lk vls VSS VSS sg13_lv_nmos w=1.5u l=300u ng=2    ; two replica sink fingers
 xlke  g en lk VSS sg13_lv_nmos w=0.3u l=4u ng=1
 xgoff g en VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1         ; gate to VDD when disabled
 
