@@ -12,7 +12,7 @@
 * ---- one internal unit, as U2 is wired ---------------------------------------------------------
 bibx  ibx 0 i=10n*(temper+273.15)/300.15
 xbx   ibx vbtx vbtix vlsx vlsix vcmx VDD 0 bias
-xue   wn wp xp xn cmx VDD 0 vbtx vlsx VDD 0 gm_unit
+xue   wn wp xp xn cmx VDD 0 vbtx vlsx vcmx VDD 0 gm_unit
 vep   xp wp 0
 ven   xn wn 0
 xce   xp xn vcmx cmx ibx VDD 0 cmfb

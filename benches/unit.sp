@@ -26,23 +26,23 @@ vcmi  cmi 0 {vdd/2}
 * ---- termination unit, transfer ----------------------------------------------------------------
 btp   tp 0 v=v(vcm)+v(d)/2
 btn   tn 0 v=v(vcm)-v(d)/2
-xterm tn tp tp tn cmc VDD 0 vbt vls VDD 0 gm_unit
+xterm tn tp tp tn cmc VDD 0 vbt vls vcm VDD 0 gm_unit
 
 * ---- input unit, transfer ----------------------------------------------------------------------
 bip   ip 0 v=v(cmi)+v(d)/2
 bin   in 0 v=v(cmi)-v(d)/2
 bop   op 0 v=v(vcm)
 bon   on 0 v=v(vcm)
-xin   ip in op on cmc VDD 0 vbti vlsi VDD 0 gm_input
+xin   ip in op on cmc VDD 0 vbti vlsi vcm  VDD 0 gm_input
 
 * ---- output conductance of both kinds ----------------------------------------------------------
 bgi   gi 0 v=v(vcm)
 bgp   gp 0 v=v(vcm)+v(o)/2
 bgn   gn 0 v=v(vcm)-v(o)/2
-xgt   gi gi gp gn cmc VDD 0 vbt vls VDD 0 gm_unit
+xgt   gi gi gp gn cmc VDD 0 vbt vls vcm VDD 0 gm_unit
 bhp   hp 0 v=v(vcm)+v(o)/2
 bhn   hn 0 v=v(vcm)-v(o)/2
-xgi   cmi cmi hp hn cmc VDD 0 vbti vlsi VDD 0 gm_input
+xgi   cmi cmi hp hn cmc VDD 0 vbti vlsi vcm  VDD 0 gm_input
 
 .control
 op

@@ -18,17 +18,17 @@ xinp  inp u1p c17 VDD VSS tgate
 xinn  inn u1n c17 VDD VSS tgate
 
 * ---- units ---------------------------------------------------------------------------------
-*     inp  inn  outp outn cmc  en  en_b vbt  vls
-xu1a  u1p  u1n  x1p  x1n  cmi1 c0  e0   vbti vlsi VDD VSS gm_input   ; +2G Vin into X1, with U1b
-xu1b  u1p  u1n  x1p  x1n  cmi1 c1  e1   vbti vlsi VDD VSS gm_input
-xu2   x1n  x1p  x1p  x1n  cmi1 c2  e2   vbt  vls  VDD VSS gm_unit   ; -G X1, source termination
-xu3   x2n  x2p  x1p  x1n  cmi1 c3  e3   vbt  vls  VDD VSS gm_unit   ; -G X2 into X1
-xu4   x1p  x1n  x2p  x2n  cmi2 c4  e4   vbt  vls  VDD VSS gm_unit   ; +G X1 into X2
-xu5   x3n  x3p  x2p  x2n  cmi2 c5  e5   vbt  vls  VDD VSS gm_unit   ; -G X3 into X2
-xu6   x2p  x2n  x3p  x3n  cmi3 c6  e6   vbt  vls  VDD VSS gm_unit   ; +G X2 into X3
-xu7   x4n  x4p  x3p  x3n  cmi3 c7  e7   vbt  vls  VDD VSS gm_unit   ; -G X4 into X3
-xu8   x3p  x3n  x4p  x4n  cmi4 c8  e8   vbt  vls  VDD VSS gm_unit   ; +G X3 into X4
-xu9   x4n  x4p  x4p  x4n  cmi4 c9  e9   vbt  vls  VDD VSS gm_unit   ; -G X4, load termination
+*     inp  inn  outp outn cmc  en  en_b vbt  vls  vcm
+xu1a  u1p  u1n  x1p  x1n  cmi1 c0  e0   vbti vlsi vcm  VDD VSS gm_input   ; +2G Vin into X1, with U1b
+xu1b  u1p  u1n  x1p  x1n  cmi1 c1  e1   vbti vlsi vcm  VDD VSS gm_input
+xu2   x1n  x1p  x1p  x1n  cmi1 c2  e2   vbt  vls  vcm  VDD VSS gm_unit   ; -G X1, source termination
+xu3   x2n  x2p  x1p  x1n  cmi1 c3  e3   vbt  vls  vcm  VDD VSS gm_unit   ; -G X2 into X1
+xu4   x1p  x1n  x2p  x2n  cmi2 c4  e4   vbt  vls  vcm  VDD VSS gm_unit   ; +G X1 into X2
+xu5   x3n  x3p  x2p  x2n  cmi2 c5  e5   vbt  vls  vcm  VDD VSS gm_unit   ; -G X3 into X2
+xu6   x2p  x2n  x3p  x3n  cmi3 c6  e6   vbt  vls  vcm  VDD VSS gm_unit   ; +G X2 into X3
+xu7   x4n  x4p  x3p  x3n  cmi3 c7  e7   vbt  vls  vcm  VDD VSS gm_unit   ; -G X4 into X3
+xu8   x3p  x3n  x4p  x4n  cmi4 c8  e8   vbt  vls  vcm  VDD VSS gm_unit   ; +G X3 into X4
+xu9   x4n  x4p  x4p  x4n  cmi4 c9  e9   vbt  vls  vcm  VDD VSS gm_unit   ; -G X4, load termination
 
 * ---- enable inverters ------------------------------------------------------------------------
 xi0p  e0 c0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1

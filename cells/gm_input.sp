@@ -10,9 +10,10 @@
 * at the top of the range.
 *
 * Every bias gate of the fold comes from a leg of the unit's own, cut on the PMOS side by en_b.
-* In a disabled unit the legs' diodes then pull the sink and cascode gates to VSS.
+* In a disabled unit the legs' diodes then pull the sink and cascode gates to VSS, and the core
+* parks on vcm as in gm_unit.
 
-.subckt gm_input inp inn outp outn cmc en en_b vbt vls VDD VSS
+.subckt gm_input inp inn outp outn cmc en en_b vbt vls vcm VDD VSS
 
 xcore inp inn s1 s2 fp fn g VDD VSS gm_core              ; fp carries +G(inp-inn)
 
@@ -35,9 +36,16 @@ xte2  s2 en_b t2 VDD sg13_lv_pmos w=0.5u l=2u ng=1
 * saturation, so V_SB rises by a few tens of mV at the very bottom of the range.
 xls1  g g s1 s1 sg13_lv_pmos w=10u l=40u ng=1
 xls2  g g s2 s2 sg13_lv_pmos w=10u l=40u ng=1
-xlk   lk vls VSS VSS sg13_lv_nmos w=1.5u l=300u ng=1    ; from vlsi
+xlk   lk vls VSS VSS sg13_lv_nmos w=3u l=300u ng=2      ; two replica sink fingers
 xlke  g en lk VSS sg13_lv_nmos w=0.3u l=4u ng=1
-xgoff g en VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1
+xlu   lk en VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1      ; lifts lk when disabled, as in gm_unit
+
+* ---- disabled state --------------------------------------------------------------------------
+* As in gm_unit, the common sources park on vcm and the gate on them. At the bottom of the input
+* range the sources sit near vcm, and the parking NMOS still see V_GS of about -0.35 V.
+xpk1  s1 en_b vcm VSS sg13_lv_nmos w=0.3u l=1u ng=1
+xpk2  s2 en_b vcm VSS sg13_lv_nmos w=0.3u l=1u ng=1
+xpg   g  en   s1  s1  sg13_lv_pmos w=0.3u l=1u ng=1
 
 * ---- fold sinks ----------------------------------------------------------------------------
 * Two 1u/200u devices a side, 400 um^2 at about 57 nA, sized for offset against gate leakage.

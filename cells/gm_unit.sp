@@ -2,17 +2,16 @@
 * gm_unit.sp   Transconductor unit G with tails, loads, level shift
 * ==================================================================================================
 *
-* The gate of the core follows its own sources through two PMOS diodes that run at a lower
-* current density than the input fingers. V_SG is then fixed by the diodes, so the tails hold
-* the input fingers at a constant V_SB and g_mb stays flat over the input common mode. The
-* density ratio, set by the current at vls, fixes how far the wells sit below the sources.
+* The gate of the core follows its own sources through two PMOS diodes. The bias cell's replica
+* sets their current so that the tails hold the input fingers at the replica's forward V_SB, and
+* g_mb stays flat over the input common mode.
 *
 * The unit biases its load and steering gates from legs of its own, and en_b cuts every leg on
-* its PMOS side. No NMOS switch then holds a shared bias line, and a disabled unit leaves its
-* load and steering gates near VSS and its core's gate at VDD, so it neither sources nor sinks
-* current on its nodes.
+* its PMOS side. No NMOS switch then holds a shared bias line. A disabled unit parks its common
+* sources and its core's gate on vcm, so no junction of the core is forward biased and its wells
+* see the nodes' own common mode.
 
-.subckt gm_unit inp inn outp outn cmc en en_b vbt vls VDD VSS
+.subckt gm_unit inp inn outp outn cmc en en_b vbt vls vcm VDD VSS
 
 xcore inp inn s1 s2 outp outn g VDD VSS gm_core           ; dp carries +G(inp-inn)
 
@@ -32,19 +31,26 @@ xte1  s1 en_b t1 VDD sg13_lv_pmos w=0.5u l=2u ng=1     ; enable, 3 mV at 25 nA
 xte2  s2 en_b t2 VDD sg13_lv_pmos w=0.5u l=2u ng=1
 
 * ---- gate level shift ----------------------------------------------------------------------
-* 10u/40u at 1.8 nA against 5u/40u fingers at 3.9 nA: the diodes run at a quarter of the fingers'
-* density, so the fingers need about 0.23 V of forward V_SB to carry their share at the same V_SG.
-* That V_SB also keeps 0.15 V of V_SD on the fingers at the +-80 mV peaks of the nodes, where the
-* unit-level sweep found HD3 falling fast below 0.2 V. Each diode lives in a well tied to its own
-* source.
+* Each 10u/40u diode lives in a well tied to its own source and carries half the sink's current,
+* as the replica's one diode carries one sink finger's.
 xls1  g g s1 s1 sg13_lv_pmos w=10u l=40u ng=1
 xls2  g g s2 s2 sg13_lv_pmos w=10u l=40u ng=1
 * Long, because its output resistance holds the shift current, and V_SB with it, as the gate moves
 * with the signal (thd bench 1.5 dB better than with 0.3u/60u sinks). Its noise and mismatch
-* reach both sub-pairs alike. The eight gates on vls leak part of its 3.6 nA at ff 70 C.
-xlk   lk vls VSS VSS sg13_lv_nmos w=1.5u l=300u ng=2    ; two replica sink fingers
+* reach both sub-pairs alike.
+xlk   lk vls VSS VSS sg13_lv_nmos w=1u l=100u ng=2      ; two replica sink fingers
 xlke  g en lk VSS sg13_lv_nmos w=0.3u l=4u ng=1
-xgoff g en VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1         ; gate to VDD when disabled
+* In a disabled unit lk is lifted to VDD, so the enable sits at V_GS = -vcm and the sink draws
+* from VDD, not from vcm through the parked gate. In normal mode the pull-up is off at V_GS = 0
+* and its few pA of leakage add to the sink.
+xlu   lk en VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1
+
+* ---- disabled state --------------------------------------------------------------------------
+* The NMOS park the common sources on vcm and the PMOS ties the gate to them. In normal mode the
+* NMOS sit at V_GS = -vcm and the PMOS at V_SG near -0.4 V, so neither leaks from the core.
+xpk1  s1 en_b vcm VSS sg13_lv_nmos w=0.3u l=1u ng=1
+xpk2  s2 en_b vcm VSS sg13_lv_nmos w=0.3u l=1u ng=1
+xpg   g  en   s1  s1  sg13_lv_pmos w=0.3u l=1u ng=1
 
 * ---- output loads --------------------------------------------------------------------------
 * Loads sit in moderate-to-strong inversion with 450 um^2 each, because their gm over G refers

@@ -9,11 +9,11 @@
 * currents never reach vcm itself.
 
 .subckt idle_unit idle cmc vbt vls VDD VSS
-xu   idle idle idle idle cmc VDD VSS vbt vls VDD VSS gm_unit
+xu   idle idle idle idle cmc VDD VSS vbt vls idle VDD VSS gm_unit
 .ends idle_unit
 
 .subckt idle_input cmi idle cmc vbt vls VDD VSS
-xu   cmi cmi idle idle cmc VDD VSS vbt vls VDD VSS gm_input
+xu   cmi cmi idle idle cmc VDD VSS vbt vls idle VDD VSS gm_input
 .ends idle_input
 
 .subckt idle_cmfb idle vcm ibias VDD VSS

@@ -26,28 +26,28 @@ bap   ap 0 v=v(vcm)+v(d)/2
 ban   an 0 v=v(vcm)-v(d)/2
 baq   aq 0 v=v(vcm)
 bar   ar 0 v=v(vcm)
-xua   ap an aq ar cmc VDD 0 vbt vls VDD 0 gm_unit
+xua   ap an aq ar cmc VDD 0 vbt vls vcm VDD 0 gm_unit
 
 * ---- internal unit, output driven --------------------------------------------------------------
 bbp   bp 0 v=v(vcm)
 bbn   bn 0 v=v(vcm)
 bbq   bq 0 v=v(vcm)+v(o)/2
 bbr   br 0 v=v(vcm)-v(o)/2
-xub   bp bn bq br cmc VDD 0 vbt vls VDD 0 gm_unit
+xub   bp bn bq br cmc VDD 0 vbt vls vcm VDD 0 gm_unit
 
 * ---- input unit, input driven ------------------------------------------------------------------
 bcp   cp 0 v=v(cmi)+v(d)/2
 bcn   cn 0 v=v(cmi)-v(d)/2
 bcq   cq 0 v=v(vcm)
 bcr   cr 0 v=v(vcm)
-xia   cp cn cq cr cmc VDD 0 vbti vlsi VDD 0 gm_input
+xia   cp cn cq cr cmc VDD 0 vbti vlsi vcm  VDD 0 gm_input
 
 * ---- input unit, output driven -----------------------------------------------------------------
 bdp   dp 0 v=v(cmi)
 bdn   dn 0 v=v(cmi)
 bdq   dq 0 v=v(vcm)+v(o)/2
 bdr   dr 0 v=v(vcm)-v(o)/2
-xib   dp dn dq dr cmc VDD 0 vbti vlsi VDD 0 gm_input
+xib   dp dn dq dr cmc VDD 0 vbti vlsi vcm  VDD 0 gm_input
 
 * ---- cmfb input --------------------------------------------------------------------------------
 bep   ep 0 v=v(vcm)+v(d)/2

@@ -23,14 +23,14 @@ bup   up 0 v=v(vcm)+v(d)/2
 bun   un 0 v=v(vcm)-v(d)/2
 buq   uq 0 v=v(vcm)+v(o)/2
 bur   ur 0 v=v(vcm)-v(o)/2
-xunit up un uq ur cmc VDD 0 vbt vls VDD 0 gm_unit
+xunit up un uq ur cmc VDD 0 vbt vls vcm VDD 0 gm_unit
 
 * ---- input unit --------------------------------------------------------------------------------
 bip   ip 0 v=v(cmi)+v(d)/2
 bin   in 0 v=v(cmi)-v(d)/2
 biq   iq 0 v=v(vcm)+v(o)/2
 bir   ir 0 v=v(vcm)-v(o)/2
-xin   ip in iq ir cmc VDD 0 vbti vlsi VDD 0 gm_input
+xin   ip in iq ir cmc VDD 0 vbti vlsi vcm  VDD 0 gm_input
 
 * ---- bias fan-out of the filter ------------------------------------------------------------------
 bidle idle 0 v=v(vcm)

@@ -28,7 +28,7 @@ baq   aqs 0 v=v(vcm)
 bar   ars 0 v=v(vcm)
 vaq   aq aqs 0
 var   ar ars 0
-xua   ap an aq ar cmc VDD 0 vbt vls VDD 0 gm_unit
+xua   ap an aq ar cmc VDD 0 vbt vls vcm VDD 0 gm_unit
 haq   nuq 0 vaq 0.5
 har   nur 0 var 0.5
 
@@ -39,7 +39,7 @@ bcq   cqs 0 v=v(vcm)
 bcr   crs 0 v=v(vcm)
 vcq   cq cqs 0
 vcr   cr crs 0
-xia   cp cn cq cr cmc VDD 0 vbti vlsi VDD 0 gm_input
+xia   cp cn cq cr cmc VDD 0 vbti vlsi vcm  VDD 0 gm_input
 hcq   niq 0 vcq 0.5
 hcr   nir 0 vcr 0.5
 

@@ -21,36 +21,36 @@ boi   oi 0 v=v(vcm)
 * ---- internal units ----------------------------------------------------------------------------
 bu1p  u1p 0 v=v(vcm)
 bu1n  u1n 0 v=v(vcm)
-xu1   oi oi u1p u1n cmc VDD 0 vbt vls VDD 0 gm_unit
+xu1   oi oi u1p u1n cmc VDD 0 vbt vls vcm VDD 0 gm_unit
 bu2p  u2p 0 v=v(vcm)
 bu2n  u2n 0 v=v(vcm)
-xu2   oi oi u2p u2n cmc VDD 0 vbt vls VDD 0 gm_unit
+xu2   oi oi u2p u2n cmc VDD 0 vbt vls vcm VDD 0 gm_unit
 bu3p  u3p 0 v=v(vcm)
 bu3n  u3n 0 v=v(vcm)
-xu3   oi oi u3p u3n cmc VDD 0 vbt vls VDD 0 gm_unit
+xu3   oi oi u3p u3n cmc VDD 0 vbt vls vcm VDD 0 gm_unit
 bu4p  u4p 0 v=v(vcm)
 bu4n  u4n 0 v=v(vcm)
-xu4   oi oi u4p u4n cmc VDD 0 vbt vls VDD 0 gm_unit
+xu4   oi oi u4p u4n cmc VDD 0 vbt vls vcm VDD 0 gm_unit
 bu5p  u5p 0 v=v(vcm)
 bu5n  u5n 0 v=v(vcm)
-xu5   oi oi u5p u5n cmc VDD 0 vbt vls VDD 0 gm_unit
+xu5   oi oi u5p u5n cmc VDD 0 vbt vls vcm VDD 0 gm_unit
 bu6p  u6p 0 v=v(vcm)
 bu6n  u6n 0 v=v(vcm)
-xu6   oi oi u6p u6n cmc VDD 0 vbt vls VDD 0 gm_unit
+xu6   oi oi u6p u6n cmc VDD 0 vbt vls vcm VDD 0 gm_unit
 bu7p  u7p 0 v=v(vcm)
 bu7n  u7n 0 v=v(vcm)
-xu7   oi oi u7p u7n cmc VDD 0 vbt vls VDD 0 gm_unit
+xu7   oi oi u7p u7n cmc VDD 0 vbt vls vcm VDD 0 gm_unit
 bu8p  u8p 0 v=v(vcm)
 bu8n  u8n 0 v=v(vcm)
-xu8   oi oi u8p u8n cmc VDD 0 vbt vls VDD 0 gm_unit
+xu8   oi oi u8p u8n cmc VDD 0 vbt vls vcm VDD 0 gm_unit
 
 * ---- input units -------------------------------------------------------------------------------
 bi1p  i1p 0 v=v(vcm)
 bi1n  i1n 0 v=v(vcm)
-xi1   cmi cmi i1p i1n cmc VDD 0 vbti vlsi VDD 0 gm_input
+xi1   cmi cmi i1p i1n cmc VDD 0 vbti vlsi vcm  VDD 0 gm_input
 bi2p  i2p 0 v=v(vcm)
 bi2n  i2n 0 v=v(vcm)
-xi2   cmi cmi i2p i2n cmc VDD 0 vbti vlsi VDD 0 gm_input
+xi2   cmi cmi i2p i2n cmc VDD 0 vbti vlsi vcm  VDD 0 gm_input
 
 * ---- buffers -----------------------------------------------------------------------------------
 xb1   oi ob1 IBIAS VDD 0 buffer
