@@ -46,6 +46,10 @@ xlu   lk en VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1      ; lifts lk when disabled
 xpk1  s1 en_b vcm VSS sg13_lv_nmos w=0.3u l=1u ng=1
 xpk2  s2 en_b vcm VSS sg13_lv_nmos w=0.3u l=1u ng=1
 xpg   g  en   s1  s1  sg13_lv_pmos w=0.3u l=1u ng=1
+* The fold nodes, the fingers' drains, park on vcm as well. Left floating near 0.15 V they held
+* the drain junctions 0.3 V in reverse, which drew about 20 pA into each well at ff 70 C.
+xpf1  fp en_b vcm VSS sg13_lv_nmos w=0.3u l=2u ng=1
+xpf2  fn en_b vcm VSS sg13_lv_nmos w=0.3u l=2u ng=1
 
 * ---- fold sinks ----------------------------------------------------------------------------
 * Two 1u/200u devices a side, 400 um^2 at about 57 nA, sized for offset against gate leakage.
