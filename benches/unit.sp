@@ -51,14 +51,13 @@ let vcm_v = v(vcm)
 print vcm_v
 
 * ---- internal unit at rest ---------------------------------------------------------------------
+* The unit's forward V_SB beside its replica's in the bias cell, the headroom of the replica's
+* first stack feed and the V_DS of the unit's shift sink.
 let vsb_unit_v = (v(xterm.s1)+v(xterm.s2))/2 - v(vcm)
-let vsb_rep_v = v(xbias.rs) - v(xbias.rw)
-let q1_hr_v = v(VDD) - v(xbias.q1)
+let vsb_replica_v = v(xbias.rs) - v(xbias.rw)
+let feed_vsd_v = v(VDD) - v(xbias.q1)
 let shift_vds_v = v(xterm.g)
-let tail_vsd_unit_v = v(VDD) - (v(xterm.t1)+v(xterm.t2))/2
-let vls_v = v(vls)
-let vlsi_v = v(vlsi)
-print vsb_unit_v vsb_rep_v q1_hr_v shift_vds_v tail_vsd_unit_v vls_v vlsi_v
+print vsb_unit_v vsb_replica_v feed_vsd_v shift_vds_v
 
 dc vd -0.3 0.3 0.002
 let iterm = (i(btn)-i(btp))/2

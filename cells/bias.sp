@@ -1,10 +1,10 @@
 * ==================================================================================================
-* bias.sp   Simple mirrors from the PTAT reference at IBIAS
+* bias.sp   Mirrors from IBIAS and the units' level-shift replicas
 * ==================================================================================================
 *
-* IBIAS sinks 10 nA PTAT out of the reference diode, so every current below is PTAT and the
-* weak-inversion g_mb of the units stays nearly flat over temperature. All mirrors are simple
-* ones. Each output is a gate voltage for devices of exactly the reference's W/L family.
+* IBIAS sinks 10 nA PTAT out of the reference diode, so the tails and loads are PTAT and the
+* weak-inversion g_mb of the units stays nearly flat over temperature. The level-shift currents
+* come from replicas of the units instead, which hold the units' forward V_SB at a set value.
 
 .subckt bias ibias vbt vbti vls vlsi vcm VDD VSS
 
@@ -26,11 +26,13 @@ xn4   vbti n2 VSS VSS sg13_lv_nmos w=0.525u l=40u ng=1
 xti   vbti vbti VDD VDD sg13_lv_pmos w=1.5u l=80u ng=1       ; tail-sized diode, 30 nA
 
 * ---- level-shift bias, internal units (vls) -------------------------------------------------
-* A replica of one half of gm_unit (its tail, six fingers, level-shift diode and sink) has its
-* wells held a fixed PTAT voltage below its common source by the stack below. Its tail splits
-* between the fingers and the diode as a unit's does at that V_SB, so the diode current, copied
-* one to one into every unit's sink through vls, gives every unit the same V_SB. Threshold, bulk
-* coupling and mirror spread then drop out, and only the stack's U_T ln(ratio) remains.
+* A replica of one half of gm_unit (its tail, six fingers, level-shift diode and one sink finger)
+* has its wells held below its common source by the stack below. Its tail splits between the
+* fingers and the diode as a unit's does at that V_SB, and every unit's sink copies the diode's
+* current finger for finger through vls, so every unit takes the replica's V_SB. Threshold, bulk
+* coupling and mirror spread drop out. The sinks are 0.5u/100u fingers, because the gate leakage
+* of 1.5u/300u fingers on vls took 0.6 nA of the replica's 2.2 nA at ff 70 C and raised the units'
+* V_SB 56 mV above the replica's.
 xrt   rt   vbt  VDD  VDD  sg13_lv_pmos w=1.5u l=80u ng=1     ; one tail
 xrte  rs   VSS  rt   VDD  sg13_lv_pmos w=0.5u l=2u  ng=1     ; the tail enable, on
 xra   VSS  vls  rs   rw   sg13_lv_pmos w=25u  l=40u ng=5     ; five fingers
@@ -39,10 +41,11 @@ xrd   vls  vls  rs   rs   sg13_lv_pmos w=10u  l=40u ng=1     ; level-shift diode
 xrk   vls  vls  VSS  VSS  sg13_lv_nmos w=0.5u l=100u ng=1    ; one sink finger
 
 * ---- replica well stack ----------------------------------------------------------------------
-* Two self-cascode cells hang from rs and set rw U_T ln(34) + U_T ln(25) below it, plus about 17%
-* for the chains' moderate inversion: 0.19 V at 0 C and 0.205 V at 27 C. The upper cell's chain
+* Two self-cascode cells hang from rs and set rw U_T ln(34) + U_T ln(25) below it, plus about 15%
+* for the chains' moderate inversion, 0.19 V at 0 C and 0.205 V at 27 C. The upper cell's chain
 * takes its own diode's feed back out of rs, and the well sink takes both feeds, so the replica's
-* tail current is its own.
+* tail current is its own. Each cell has a feed of its own from VDD, because two reference
+* devices in series left 0.12 V at ss 0 C 0.9 V and the icmr bench's operating point failed.
 xw1   q1   ibias VDD  VDD sg13_lv_pmos w=0.3u l=20u ng=1     ; 10 nA into cell 1
 xw2   q2   ibias VDD  VDD sg13_lv_pmos w=0.3u l=20u ng=1     ; 10 nA into cell 2
 
@@ -106,14 +109,14 @@ xq210 r209 q2   r210 VSS sg13_lv_nmos w=4u l=4u ng=1
 xq211 r210 q2   r211 VSS sg13_lv_nmos w=4u l=4u ng=1
 xq212 r211 q2   rw   VSS sg13_lv_nmos w=4u l=4u ng=1
 
-* well sink, two cmfb diode fingers at 10 nA
+* ---- well sink ------------------------------------------------------------------------------
 xwf   wd   ibias VDD  VDD sg13_lv_pmos w=0.3u l=20u ng=1     ; 10 nA
-xwd   wd   wd    VSS  VSS sg13_lv_nmos w=0.75u l=50u ng=2
+xwd   wd   wd    VSS  VSS sg13_lv_nmos w=0.75u l=50u ng=2     ; two cmfb diode fingers
 xws2  rw   wd    VSS  VSS sg13_lv_nmos w=1.5u l=50u ng=4     ; both feeds
 
 * ---- level-shift bias, input units (vlsi) --------------------------------------------------
 * The same replica for the folded input units, on their own tail bias, with a shallower stack for
-* about 0.1 V. The well sink is a second copy of the one above.
+* about 0.1 V. Their junctions carry a few pA there, so no clamp is needed.
 xit   it   vbti VDD  VDD  sg13_lv_pmos w=1.5u l=80u ng=1     ; one input-unit tail
 xite  is   VSS  it   VDD  sg13_lv_pmos w=0.5u l=2u  ng=1
 xia   VSS  vlsi is   iw   sg13_lv_pmos w=25u  l=40u ng=5
@@ -134,6 +137,7 @@ xp1d  i1c  p1   ix   VSS sg13_lv_nmos w=4u l=4u ng=1
 xe2   p2   p2   ix   VSS sg13_lv_nmos w=4u l=4u ng=1
 xp2a  ix   p2   i2a  VSS sg13_lv_nmos w=4u l=4u ng=1
 xp2b  i2a  p2   iw   VSS sg13_lv_nmos w=4u l=4u ng=1
+
 xwi2  iw   wd    VSS  VSS sg13_lv_nmos w=1.5u l=50u ng=4     ; both feeds
 
 * ---- common-mode reference vcm -------------------------------------------------------------

@@ -78,16 +78,16 @@ xcm4  x4p x4n vcm cmo4 vbp VDD VSS cmfb
 * C1 = C4 = 15.5 pF and C2 = C3 = 37.5 pF, each as two halves with the bottom plate on opposite
 * nodes so that both sides see the same parasitic. Each node's grounded CM capacitance counts
 * as half its value across the node, so the floating parts are 13.0, 37.25, 37.25 and 14.0 pF,
-* all scaled by 0.965. That centres the cutoff between ff with wcs passives (185 Hz unscaled, the
-* crossings run) and ss with bcs passives (293 Hz).
-xc1a  x1p x1n cap_cmim w=64.6u  l=64.6u
-xc1b  x1n x1p cap_cmim w=64.6u  l=64.6u
-xc2a  x2p x2n cap_cmim w=109.4u l=109.4u
-xc2b  x2n x2p cap_cmim w=109.4u l=109.4u
-xc3a  x3p x3n cap_cmim w=109.4u l=109.4u
-xc3b  x3n x3p cap_cmim w=109.4u l=109.4u
-xc4a  x4p x4n cap_cmim w=67.1u  l=67.1u
-xc4b  x4n x4p cap_cmim w=67.1u  l=67.1u
+* all scaled by 0.946. That centres the cutoff between its lowest point, ff with wcs passives at
+* 0 C and 0.9 V, and its highest, ss with bcs passives at 70 C and 1.1 V.
+xc1a  x1p x1n cap_cmim w=64.0u  l=64.0u
+xc1b  x1n x1p cap_cmim w=64.0u  l=64.0u
+xc2a  x2p x2n cap_cmim w=108.4u l=108.4u
+xc2b  x2n x2p cap_cmim w=108.4u l=108.4u
+xc3a  x3p x3n cap_cmim w=108.4u l=108.4u
+xc3b  x3n x3p cap_cmim w=108.4u l=108.4u
+xc4a  x4p x4n cap_cmim w=66.4u  l=66.4u
+xc4b  x4n x4p cap_cmim w=66.4u  l=66.4u
 
 * ---- CM capacitance ---------------------------------------------------------------------------
 * The node is the CM loop's dominant pole, and each unit's steering diode is its second. X1
