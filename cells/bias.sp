@@ -41,7 +41,7 @@ xrd   vls  vls  rs   rs   sg13_lv_pmos w=10u  l=40u ng=1     ; level-shift diode
 xrk   vls  vls  VSS  VSS  sg13_lv_nmos w=0.5u l=100u ng=1    ; one sink finger
 
 * ---- replica well stack ----------------------------------------------------------------------
-* Two self-cascode cells hang from rs and set rw U_T ln(34) + U_T ln(25) below it, plus about 15%
+* Two self-cascode cells hang from rs and set rw U_T ln(28) + U_T ln(25) below it, plus about 15%
 * for the chains' moderate inversion, 0.19 V at 0 C and 0.205 V at 27 C. The upper cell's chain
 * takes its own diode's feed back out of rs, and the well sink takes both feeds, so the replica's
 * tail current is its own. Each cell has a feed of its own from VDD, because two reference
@@ -58,56 +58,50 @@ xw2   q2   ibias VDD  VDD sg13_lv_pmos w=0.3u l=20u ng=1     ; 10 nA into cell 2
 * PTAT 0.235 V. The junction's saturation current is within 10% between process corners.
 xjs   rs   rs   rs   rw  sg13_lv_pmos w=1200u l=0.13u ng=240
 
-* cell 1, rx to rs, 33 units below a one-unit diode
-xd1   q1   q1   rs   VSS sg13_lv_nmos w=4u l=4u ng=1
-xq101 rs   q1   r101 VSS sg13_lv_nmos w=4u l=4u ng=1
-xq102 r101 q1   r102 VSS sg13_lv_nmos w=4u l=4u ng=1
-xq103 r102 q1   r103 VSS sg13_lv_nmos w=4u l=4u ng=1
-xq104 r103 q1   r104 VSS sg13_lv_nmos w=4u l=4u ng=1
-xq105 r104 q1   r105 VSS sg13_lv_nmos w=4u l=4u ng=1
-xq106 r105 q1   r106 VSS sg13_lv_nmos w=4u l=4u ng=1
-xq107 r106 q1   r107 VSS sg13_lv_nmos w=4u l=4u ng=1
-xq108 r107 q1   r108 VSS sg13_lv_nmos w=4u l=4u ng=1
-xq109 r108 q1   r109 VSS sg13_lv_nmos w=4u l=4u ng=1
-xq110 r109 q1   r110 VSS sg13_lv_nmos w=4u l=4u ng=1
-xq111 r110 q1   r111 VSS sg13_lv_nmos w=4u l=4u ng=1
-xq112 r111 q1   r112 VSS sg13_lv_nmos w=4u l=4u ng=1
-xq113 r112 q1   r113 VSS sg13_lv_nmos w=4u l=4u ng=1
-xq114 r113 q1   r114 VSS sg13_lv_nmos w=4u l=4u ng=1
-xq115 r114 q1   r115 VSS sg13_lv_nmos w=4u l=4u ng=1
-xq116 r115 q1   r116 VSS sg13_lv_nmos w=4u l=4u ng=1
-xq117 r116 q1   r117 VSS sg13_lv_nmos w=4u l=4u ng=1
-xq118 r117 q1   r118 VSS sg13_lv_nmos w=4u l=4u ng=1
-xq119 r118 q1   r119 VSS sg13_lv_nmos w=4u l=4u ng=1
-xq120 r119 q1   r120 VSS sg13_lv_nmos w=4u l=4u ng=1
-xq121 r120 q1   r121 VSS sg13_lv_nmos w=4u l=4u ng=1
-xq122 r121 q1   r122 VSS sg13_lv_nmos w=4u l=4u ng=1
-xq123 r122 q1   r123 VSS sg13_lv_nmos w=4u l=4u ng=1
-xq124 r123 q1   r124 VSS sg13_lv_nmos w=4u l=4u ng=1
-xq125 r124 q1   r125 VSS sg13_lv_nmos w=4u l=4u ng=1
-xq126 r125 q1   r126 VSS sg13_lv_nmos w=4u l=4u ng=1
-xq127 r126 q1   r127 VSS sg13_lv_nmos w=4u l=4u ng=1
-xq128 r127 q1   r128 VSS sg13_lv_nmos w=4u l=4u ng=1
-xq129 r128 q1   r129 VSS sg13_lv_nmos w=4u l=4u ng=1
-xq130 r129 q1   r130 VSS sg13_lv_nmos w=4u l=4u ng=1
-xq131 r130 q1   r131 VSS sg13_lv_nmos w=4u l=4u ng=1
-xq132 r131 q1   r132 VSS sg13_lv_nmos w=4u l=4u ng=1
-xq133 r132 q1   rx   VSS sg13_lv_nmos w=4u l=4u ng=1
+* cell 1, rx to rs, 27 units below a one-unit diode
+xd1   q1   q1   rs   VSS sg13_lv_nmos w=4u l=8u ng=1
+xq101 rs   q1   r101 VSS sg13_lv_nmos w=4u l=8u ng=1
+xq102 r101 q1   r102 VSS sg13_lv_nmos w=4u l=8u ng=1
+xq103 r102 q1   r103 VSS sg13_lv_nmos w=4u l=8u ng=1
+xq104 r103 q1   r104 VSS sg13_lv_nmos w=4u l=8u ng=1
+xq105 r104 q1   r105 VSS sg13_lv_nmos w=4u l=8u ng=1
+xq106 r105 q1   r106 VSS sg13_lv_nmos w=4u l=8u ng=1
+xq107 r106 q1   r107 VSS sg13_lv_nmos w=4u l=8u ng=1
+xq108 r107 q1   r108 VSS sg13_lv_nmos w=4u l=8u ng=1
+xq109 r108 q1   r109 VSS sg13_lv_nmos w=4u l=8u ng=1
+xq110 r109 q1   r110 VSS sg13_lv_nmos w=4u l=8u ng=1
+xq111 r110 q1   r111 VSS sg13_lv_nmos w=4u l=8u ng=1
+xq112 r111 q1   r112 VSS sg13_lv_nmos w=4u l=8u ng=1
+xq113 r112 q1   r113 VSS sg13_lv_nmos w=4u l=8u ng=1
+xq114 r113 q1   r114 VSS sg13_lv_nmos w=4u l=8u ng=1
+xq115 r114 q1   r115 VSS sg13_lv_nmos w=4u l=8u ng=1
+xq116 r115 q1   r116 VSS sg13_lv_nmos w=4u l=8u ng=1
+xq117 r116 q1   r117 VSS sg13_lv_nmos w=4u l=8u ng=1
+xq118 r117 q1   r118 VSS sg13_lv_nmos w=4u l=8u ng=1
+xq119 r118 q1   r119 VSS sg13_lv_nmos w=4u l=8u ng=1
+xq120 r119 q1   r120 VSS sg13_lv_nmos w=4u l=8u ng=1
+xq121 r120 q1   r121 VSS sg13_lv_nmos w=4u l=8u ng=1
+xq122 r121 q1   r122 VSS sg13_lv_nmos w=4u l=8u ng=1
+xq123 r122 q1   r123 VSS sg13_lv_nmos w=4u l=8u ng=1
+xq124 r123 q1   r124 VSS sg13_lv_nmos w=4u l=8u ng=1
+xq125 r124 q1   r125 VSS sg13_lv_nmos w=4u l=8u ng=1
+xq126 r125 q1   r126 VSS sg13_lv_nmos w=4u l=8u ng=1
+xq127 r126 q1   rx   VSS sg13_lv_nmos w=4u l=8u ng=1
 
 * cell 2, rw to rx, 12 units below a one-unit diode, carrying both feeds
-xd2   q2   q2   rx   VSS sg13_lv_nmos w=4u l=4u ng=1
-xq201 rx   q2   r201 VSS sg13_lv_nmos w=4u l=4u ng=1
-xq202 r201 q2   r202 VSS sg13_lv_nmos w=4u l=4u ng=1
-xq203 r202 q2   r203 VSS sg13_lv_nmos w=4u l=4u ng=1
-xq204 r203 q2   r204 VSS sg13_lv_nmos w=4u l=4u ng=1
-xq205 r204 q2   r205 VSS sg13_lv_nmos w=4u l=4u ng=1
-xq206 r205 q2   r206 VSS sg13_lv_nmos w=4u l=4u ng=1
-xq207 r206 q2   r207 VSS sg13_lv_nmos w=4u l=4u ng=1
-xq208 r207 q2   r208 VSS sg13_lv_nmos w=4u l=4u ng=1
-xq209 r208 q2   r209 VSS sg13_lv_nmos w=4u l=4u ng=1
-xq210 r209 q2   r210 VSS sg13_lv_nmos w=4u l=4u ng=1
-xq211 r210 q2   r211 VSS sg13_lv_nmos w=4u l=4u ng=1
-xq212 r211 q2   rw   VSS sg13_lv_nmos w=4u l=4u ng=1
+xd2   q2   q2   rx   VSS sg13_lv_nmos w=4u l=8u ng=1
+xq201 rx   q2   r201 VSS sg13_lv_nmos w=4u l=8u ng=1
+xq202 r201 q2   r202 VSS sg13_lv_nmos w=4u l=8u ng=1
+xq203 r202 q2   r203 VSS sg13_lv_nmos w=4u l=8u ng=1
+xq204 r203 q2   r204 VSS sg13_lv_nmos w=4u l=8u ng=1
+xq205 r204 q2   r205 VSS sg13_lv_nmos w=4u l=8u ng=1
+xq206 r205 q2   r206 VSS sg13_lv_nmos w=4u l=8u ng=1
+xq207 r206 q2   r207 VSS sg13_lv_nmos w=4u l=8u ng=1
+xq208 r207 q2   r208 VSS sg13_lv_nmos w=4u l=8u ng=1
+xq209 r208 q2   r209 VSS sg13_lv_nmos w=4u l=8u ng=1
+xq210 r209 q2   r210 VSS sg13_lv_nmos w=4u l=8u ng=1
+xq211 r210 q2   r211 VSS sg13_lv_nmos w=4u l=8u ng=1
+xq212 r211 q2   rw   VSS sg13_lv_nmos w=4u l=8u ng=1
 
 * ---- well sink ------------------------------------------------------------------------------
 xwf   wd   ibias VDD  VDD sg13_lv_pmos w=0.3u l=20u ng=1     ; 10 nA
@@ -127,16 +121,16 @@ xv1   p1   ibias VDD  VDD sg13_lv_pmos w=0.3u l=20u ng=1     ; 10 nA into cell 1
 xv2   p2   ibias VDD  VDD sg13_lv_pmos w=0.3u l=20u ng=1     ; 10 nA into cell 2
 
 * cell 1, ix to is, 4 units below a one-unit diode
-xe1   p1   p1   is   VSS sg13_lv_nmos w=4u l=4u ng=1
-xp1a  is   p1   i1a  VSS sg13_lv_nmos w=4u l=4u ng=1
-xp1b  i1a  p1   i1b  VSS sg13_lv_nmos w=4u l=4u ng=1
-xp1c  i1b  p1   i1c  VSS sg13_lv_nmos w=4u l=4u ng=1
-xp1d  i1c  p1   ix   VSS sg13_lv_nmos w=4u l=4u ng=1
+xe1   p1   p1   is   VSS sg13_lv_nmos w=4u l=8u ng=1
+xp1a  is   p1   i1a  VSS sg13_lv_nmos w=4u l=8u ng=1
+xp1b  i1a  p1   i1b  VSS sg13_lv_nmos w=4u l=8u ng=1
+xp1c  i1b  p1   i1c  VSS sg13_lv_nmos w=4u l=8u ng=1
+xp1d  i1c  p1   ix   VSS sg13_lv_nmos w=4u l=8u ng=1
 
 * cell 2, iw to ix, 2 units below a one-unit diode
-xe2   p2   p2   ix   VSS sg13_lv_nmos w=4u l=4u ng=1
-xp2a  ix   p2   i2a  VSS sg13_lv_nmos w=4u l=4u ng=1
-xp2b  i2a  p2   iw   VSS sg13_lv_nmos w=4u l=4u ng=1
+xe2   p2   p2   ix   VSS sg13_lv_nmos w=4u l=8u ng=1
+xp2a  ix   p2   i2a  VSS sg13_lv_nmos w=4u l=8u ng=1
+xp2b  i2a  p2   iw   VSS sg13_lv_nmos w=4u l=8u ng=1
 
 xwi2  iw   wd    VSS  VSS sg13_lv_nmos w=1.5u l=50u ng=4     ; both feeds
 
