@@ -41,21 +41,22 @@ xrd   vls  vls  rs   rs   sg13_lv_pmos w=10u  l=40u ng=1     ; level-shift diode
 xrk   vls  vls  VSS  VSS  sg13_lv_nmos w=0.5u l=100u ng=1    ; one sink finger
 
 * ---- replica well stack ----------------------------------------------------------------------
-* Two self-cascode cells hang from rs and set rw U_T ln(28) + U_T ln(25) below it, plus about 15%
-* for the chains' moderate inversion, 0.19 V at 0 C and 0.205 V at 27 C. The upper cell's chain
-* takes its own diode's feed back out of rs, and the well sink takes both feeds, so the replica's
-* tail current is its own. Each cell has a feed of its own from VDD, because two reference
-* devices in series left 0.12 V at ss 0 C 0.9 V and the icmr bench's operating point failed.
+* Two self-cascode cells hang from rs and set rw U_T ln(28) + U_T ln(25) below it, plus about a
+* quarter for the chains' moderate inversion, 0.195 V at 0 C and 0.21 V at 27 C. The upper cell's
+* chain takes its own diode's feed back out of rs, and the well sink takes both feeds, so the
+* replica's tail current is its own. Each cell has a feed of its own from VDD, because two
+* reference devices in series left 0.12 V at ss 0 C 0.9 V, and the units are 4u/8u, because with
+* either change undone the icmr bench's DC sweep stopped with "timestep too small".
 xw1   q1   ibias VDD  VDD sg13_lv_pmos w=0.3u l=20u ng=1     ; 10 nA into cell 1
 xw2   q2   ibias VDD  VDD sg13_lv_pmos w=0.3u l=20u ng=1     ; 10 nA into cell 2
 
 * ---- junction clamp ---------------------------------------------------------------------------
 * Gate-edge source and drain junctions of 1200 um of lv PMOS, all terminals on rs and the well on
 * rw, so they carry the forward current of the replica's own V_SB and no channel current. That
-* current returns to the well sink and is taken from the upper cell's chain. Near 0.19 V it stays
-* below 0.2 nA up to 27 C, but at 70 C it rises to several nA and shortens the upper cell until the
-* junctions' current density matches, which holds V_SB near 0.19 V there instead of the stack's
-* PTAT 0.235 V. The junction's saturation current is within 10% between process corners.
+* current returns to the well sink and is taken from the upper cell's chain. It stays near 0.2 nA
+* at 27 C, but at 70 C it rises to about 6 nA of the chain's 10 nA and shortens the upper cell,
+* which holds V_SB near 0.19 V there instead of the stack's PTAT 0.24 V. The junction's saturation
+* current is within 10% between process corners.
 xjs   rs   rs   rs   rw  sg13_lv_pmos w=1200u l=0.13u ng=240
 
 * cell 1, rx to rs, 27 units below a one-unit diode
