@@ -30,15 +30,16 @@ xti   vbti vbti VDD VDD sg13_lv_pmos w=1.5u l=80u ng=1       ; tail-sized diode,
 * has its wells held below its common source by the stack below. Its tail splits between the
 * fingers and the diode as a unit's does at that V_SB, and every unit's sink copies the diode's
 * current finger for finger through vls, so every unit takes the replica's V_SB. Threshold, bulk
-* coupling and mirror spread drop out. The sinks are 0.5u/100u fingers, because the gate leakage
-* of 1.5u/300u fingers on vls took 0.6 nA of the replica's 2.2 nA at ff 70 C and raised the units'
-* V_SB 56 mV above the replica's.
+* coupling and mirror spread drop out. The sinks are 0.75u/150u fingers. With 1.5u/300u fingers
+* the gate leakage on vls took 0.6 nA of the replica's 2.2 nA at ff 70 C and raised the units' V_SB
+* 56 mV above the replica's, and 0.5u/100u fingers put the units 16 mV below it there, since a
+* unit's sink sits at 0.3 V to 0.5 V of V_DS against the replica's 0.15 V to 0.2 V.
 xrt   rt   vbt  VDD  VDD  sg13_lv_pmos w=1.5u l=80u ng=1     ; one tail
 xrte  rs   VSS  rt   VDD  sg13_lv_pmos w=0.5u l=2u  ng=1     ; the tail enable, on
 xra   VSS  vls  rs   rw   sg13_lv_pmos w=25u  l=40u ng=5     ; five fingers
 xrb   VSS  vls  rs   rw   sg13_lv_pmos w=5u   l=40u ng=1     ; one finger
 xrd   vls  vls  rs   rs   sg13_lv_pmos w=10u  l=40u ng=1     ; level-shift diode
-xrk   vls  vls  VSS  VSS  sg13_lv_nmos w=0.5u l=100u ng=1    ; one sink finger
+xrk   vls  vls  VSS  VSS  sg13_lv_nmos w=0.75u l=150u ng=1   ; one sink finger
 
 * ---- replica well stack ----------------------------------------------------------------------
 * Two self-cascode cells hang from rs and set rw U_T ln(28) + U_T ln(25) below it, plus about a

@@ -37,7 +37,7 @@ xls1  g g s1 s1 sg13_lv_pmos w=10u l=40u ng=1
 xls2  g g s2 s2 sg13_lv_pmos w=10u l=40u ng=1
 * Long, because its output resistance holds the shift current, and V_SB with it, as the gate moves
 * with the signal. Its noise and mismatch reach both sub-pairs alike.
-xlk   lk vls VSS VSS sg13_lv_nmos w=1u l=100u ng=2      ; two replica sink fingers
+xlk   lk vls VSS VSS sg13_lv_nmos w=1.5u l=150u ng=2     ; two replica sink fingers
 xlke  g en lk VSS sg13_lv_nmos w=0.3u l=4u ng=1
 * In a disabled unit lk is lifted to VDD, so the enable sits at V_GS = -vcm and the sink draws
 * from VDD, not from vcm through the parked gate. In normal mode the pull-up is off at V_GS = 0
