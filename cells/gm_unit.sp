@@ -8,8 +8,8 @@
 *
 * The unit biases its load and steering gates from legs of its own, and en_b cuts every leg on
 * its PMOS side. No NMOS switch then holds a shared bias line. A disabled unit parks its common
-* sources and its core's gate on vcm, so no junction of the core is forward biased and its wells
-* see the nodes' own common mode.
+* sources and its core's gate on vcm, near its wells' level, so no junction of the core is forward
+* biased.
 
 .subckt gm_unit inp inn outp outn cmc en en_b vbt vls vcm VDD VSS
 
@@ -32,7 +32,9 @@ xte2  s2 en_b t2 VDD sg13_lv_pmos w=0.5u l=2u ng=1
 
 * ---- gate level shift ----------------------------------------------------------------------
 * Each 10u/40u diode lives in a well tied to its own source and carries half the sink's current,
-* as the replica's one diode carries one sink finger's.
+* as the replica's one diode carries one sink finger's. The replica holds about 0.2 V of V_SB at
+* 27 C, because V_SB is also the fingers' V_SD and the nodes' 80 mV peaks take it into triode
+* below that (thd bench -33.5 dB at 0.18 V, -44.9 dB at 0.21 V).
 xls1  g g s1 s1 sg13_lv_pmos w=10u l=40u ng=1
 xls2  g g s2 s2 sg13_lv_pmos w=10u l=40u ng=1
 * Long, because its output resistance holds the shift current, and V_SB with it, as the gate moves
