@@ -32,8 +32,8 @@ xte2  s2 en_b t2 VDD sg13_lv_pmos w=0.5u l=2u ng=1
 
 * ---- gate level shift ----------------------------------------------------------------------
 * The bias cell's replica sets the diodes' current for about 0.1 V of forward V_SB at mid-range.
-* Toward the ends of the input range the shift sink and the tails lose headroom, so V_SB rises by
-* up to 40 mV at the bottom and falls by a few mV at the top.
+* Toward the ends of the input range the shift sink and the tails lose headroom, so V_SB moves by
+* about 35 mV (tt) to 65 mV (ss 0 C) over the range (unit bench).
 xls1  g g s1 s1 sg13_lv_pmos w=10u l=40u ng=1
 xls2  g g s2 s2 sg13_lv_pmos w=10u l=40u ng=1
 xlk   lk vls VSS VSS sg13_lv_nmos w=3u l=300u ng=2      ; two replica sink fingers
