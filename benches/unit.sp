@@ -26,29 +26,38 @@ vcmi  cmi 0 {vdd/2}
 * ---- termination unit, transfer ----------------------------------------------------------------
 btp   tp 0 v=v(vcm)+v(d)/2
 btn   tn 0 v=v(vcm)-v(d)/2
-xterm tn tp tp tn cmc VDD 0 vbt vls VDD 0 gm_unit
+xterm tn tp tp tn cmc VDD 0 vbt vls vcm VDD 0 gm_unit
 
 * ---- input unit, transfer ----------------------------------------------------------------------
 bip   ip 0 v=v(cmi)+v(d)/2
 bin   in 0 v=v(cmi)-v(d)/2
 bop   op 0 v=v(vcm)
 bon   on 0 v=v(vcm)
-xin   ip in op on cmc VDD 0 vbti vlsi VDD 0 gm_input
+xin   ip in op on cmc VDD 0 vbti vlsi vcm  VDD 0 gm_input
 
 * ---- output conductance of both kinds ----------------------------------------------------------
 bgi   gi 0 v=v(vcm)
 bgp   gp 0 v=v(vcm)+v(o)/2
 bgn   gn 0 v=v(vcm)-v(o)/2
-xgt   gi gi gp gn cmc VDD 0 vbt vls VDD 0 gm_unit
+xgt   gi gi gp gn cmc VDD 0 vbt vls vcm VDD 0 gm_unit
 bhp   hp 0 v=v(vcm)+v(o)/2
 bhn   hn 0 v=v(vcm)-v(o)/2
-xgi   cmi cmi hp hn cmc VDD 0 vbti vlsi VDD 0 gm_input
+xgi   cmi cmi hp hn cmc VDD 0 vbti vlsi vcm  VDD 0 gm_input
 
 .control
 op
 print v(vcm)
 let vcm_v = v(vcm)
 print vcm_v
+
+* ---- internal unit at rest ---------------------------------------------------------------------
+* The unit's forward V_SB beside its replica's in the bias cell, the headroom of the replica's
+* first stack feed and the V_DS of the unit's shift sink.
+let vsb_unit_v = (v(xterm.s1)+v(xterm.s2))/2 - v(vcm)
+let vsb_replica_v = v(xbias.rs) - v(xbias.rw)
+let feed_vsd_v = v(VDD) - v(xbias.q1)
+let shift_vds_v = v(xterm.g)
+print vsb_unit_v vsb_replica_v feed_vsd_v shift_vds_v
 
 dc vd -0.3 0.3 0.002
 let iterm = (i(btn)-i(btp))/2
