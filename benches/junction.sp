@@ -2,11 +2,13 @@
 * --------------------------------------------------------------------------------------------------
 * The source and drain junctions of sg13_lv_pmos are PSP103's own, and every device carries its
 * own copy of the model in the expanded netlist. The deck lists itself, finds every PMOS under an
-* instance of gm_core whose well is not on VDD (the input fingers, drawn or extracted) and
-* multiplies their junction saturation and recombination terms with altermod, so that no other
-* device changes. A reset would reload the kit's values, so the factor rises in steps: 1, 3, 10.
-* junction_unscaled counts the PMOS elsewhere whose well is on neither a supply nor its own source
-* or drain. None is expected, and one found there is bulk-driven but left unscaled.
+* instance of gm_core or bias whose well is not on VDD (the input fingers, drawn or extracted, and
+* the level-shift replicas with their junction clamp) and multiplies their junction saturation and
+* recombination terms with altermod. The replicas are scaled too, because a model that misjudges
+* the fingers' junctions misjudges theirs alike. A reset would reload the kit's values, so the
+* factor rises in steps: 1, 3, 10. junction_unscaled counts the PMOS elsewhere whose well is on
+* neither a supply nor its own source or drain. None is expected, and one found there is
+* bulk-driven but left unscaled.
 *
 * Two lone 5u/40u fingers, gate and drain on the source, at 0.18 V and 0.24 V of forward bias, are
 * scaled with the cores and show that the junction current follows the factor. The gain is read at
@@ -36,7 +38,7 @@ xf24  fs24 fw24 finger
 set width=20000
 listing l > junction_logical.txt
 listing e > junction_expanded.txt
-shell python3 $ROOT/benches/measure.py wells junction_logical.txt junction_expanded.txt junction_scale --cell gm_core --cell finger --supply vdd --supply vdda
+shell python3 $ROOT/benches/measure.py wells junction_logical.txt junction_expanded.txt junction_scale --cell gm_core --cell bias --cell finger --supply vdd --supply vdda
 if $shellstatus > 0
   echo Error: the junction scaling script was not written
   quit 1
