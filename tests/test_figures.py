@@ -57,6 +57,14 @@ def test_summary_both_orders():
     for order in (rows, rows[::-1]):
         entry = make_figures.summarise(order)["cutoff"]
         assert (entry["min"], entry["typ"], entry["max"]) == (200.0, 250.0, 300.0), entry
+        assert (entry["min_where"], entry["max_where"]) == ("slow", "fast"), entry
+
+
+def test_point_names():
+    assert make_figures.point_text("fast_wcs temp=0 vdd=0.9") == "fast_wcs, 0 C, 0.9 V"
+    assert make_figures.point_text("slow_bcs vdd=1.1 temp=70") == "slow_bcs, 1.1 V, 70 C"
+    assert make_figures.point_text("tt") == "tt"
+    assert make_figures.point_text("tt sample 3") == "tt sample 3"
 
 
 def test_summary_typical_of_samples():
@@ -82,7 +90,9 @@ def test_characteristics_lines():
     values = [("cutoff", "tt", 252.9, "Hz", "configured"), ("cutoff", "fast", 180.0, "Hz", "configured")]
     text = make_figures.characteristics([(values, {"cutoff": ROW}, "gm_core extracted")], "the test run")
     assert "the test run" in text
-    assert "     - 180\n     - 252.9\n     - 252.9\n     - Hz\n     - gm_core extracted\n     - missed\n" in text, text
+    assert "     - 180 (fast)\n     - 252.9\n     - 252.9 (tt)\n     - Hz\n     - gm_core extracted\n     - missed\n" in text, text
+    single = make_figures.characteristics([(values[:1], {"cutoff": ROW}, "x")], "run")
+    assert "     - 252.9\n     - 252.9\n     - 252.9\n" in single, single
     absent = make_figures.characteristics([(values, {"noise": dict(ROW, name="noise")}, "x")], "run")
     assert "not in the run" in absent
     named = make_figures.characteristics([(values, {"cutoff": ROW}, "extracted", "gm_core: ")], "run")
