@@ -53,6 +53,16 @@ def read_table(path, columns):
     return data
 
 
+def time_points(time):
+    """Accepted time points of one transient record, which starts at 0 and never steps back.
+
+    wrdata prints ten digits, so two points a few picoseconds apart late in a run can print alike.
+    """
+    if time[0] != 0 or np.any(np.diff(time) < 0):
+        raise MeasureError("the time column does not start at 0 and rise, so it is not one whole transient")
+    return len(time)
+
+
 def uniform(time, value, start, stop, points):
     """Resamples value on a uniform grid over [start, stop)."""
     if start < time[0] or stop > time[-1] + 1e-12:
@@ -452,12 +462,14 @@ def command_thd(arguments):
 def command_chain(arguments):
     data = read_table(arguments.file, 4)
     time, stimulus, sample, clock, control = (data[:, i] for i in range(5))
+    points = time_points(time)
     normal_control(time, control, arguments.vdd, arguments.start, time[-1])
     gain = chain_gain(time, stimulus, sample, clock, arguments.frequency, arguments.start, arguments.stop)
     settle = read_table(arguments.settle, 5)
     short, long = settle_samples(*(settle[:, i] for i in range(6)))
     print(f"gain_db = {gain:.4f}")
     print(f"settle_err_pct = {settle_error_pct(short, long):.5f}")
+    print(f"points = {points}")
 
 
 def command_icmr(arguments):
@@ -501,6 +513,7 @@ def command_testmode(arguments):
     units = STATES[1:]
     data = read_table(arguments.file, 3 + 2 * len(units))
     time, clock, output, control = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+    points = time_points(time)
     control_states(time, clock, control, arguments.vdd)
     inputs = {unit: data[:, 4 + 2 * i] for i, unit in enumerate(units)}
     currents = {unit: data[:, 5 + 2 * i] for i, unit in enumerate(units)}
@@ -510,6 +523,7 @@ def command_testmode(arguments):
         print(f"# {unit}: {errors[unit]:.4f} mV, {bounds[unit]:.4f} mV for a G 20% off")
     print(f"err_mv = {max(errors.values()):.5f}")
     print(f"g_bound_mv = {max(bounds.values()):.5f}")
+    print(f"points = {points}")
 
 
 def command_knee(arguments):

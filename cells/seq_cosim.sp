@@ -11,15 +11,18 @@
 * should check that ctl17 (insw) is high in normal operation, which also catches a library that
 * failed to load.
 
+* edge sets the control lines' rise and fall. The filter needs none faster than a microsecond, and
+* every bridge edge adds breakpoints, so the long benches pass edge=1u.
+
 .subckt seq_cosim tck trst_n ten
 + ctl0 ctl1 ctl2 ctl3 ctl4 ctl5 ctl6 ctl7 ctl8 ctl9 ctl10 ctl11 ctl12 ctl13
 + ctl14 ctl15 ctl16 ctl17 ctl18 ctl19 ctl20 ctl21 ctl22 ctl23 ctl24 ctl25 ctl26 ctl27
-+ params: vdd=1.0
++ params: vdd=1.0 edge=10n
 
 * ---- Models --------------------------------------------------------------------------------------
 .model seq_logic d_cosim    simulation="$ROOT/build/seq.so"
 .model seq_in    adc_bridge in_low={vdd/2} in_high={vdd/2}
-.model seq_out   dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10n t_fall=10n
+.model seq_out   dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise={edge} t_fall={edge}
 
 * ---- Bridges and logic ---------------------------------------------------------------------------
 ain  [ten trst_n tck] [ten_d trst_n_d tck_d] seq_in

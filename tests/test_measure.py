@@ -220,6 +220,17 @@ def test_normal_control():
     raises(measure.normal_control, time, line, 1.0, 2e-3, 3e-3)
 
 
+def test_time_points():
+    time = np.concatenate([[0.0], np.logspace(-9, -3, 40)])
+    assert measure.time_points(time) == 41
+    # points that print alike still count, as wrdata's ten digits can merge close steps late in a run
+    assert measure.time_points(np.concatenate([time[:20], time[19:]])) == 42
+    # a record that misses its start, and two runs written one after the other
+    raises(measure.time_points, time[1:])
+    raises(measure.time_points, np.concatenate([time, time]))
+    raises(measure.time_points, np.concatenate([time[:20], time[10:]]))
+
+
 def test_chain_command():
     folder = tempfile.mkdtemp()
     try:
@@ -235,6 +246,7 @@ def test_chain_command():
         figures = dict(line.split(" = ") for line in printed.getvalue().splitlines())
         close(float(figures["gain_db"]), -6.02, 0.02)
         close(float(figures["settle_err_pct"]), 0.2, 1e-4)
+        assert figures["points"] == str(len(time))
         # a sequencer view that never drove insw fails the bench
         dead = write(folder, "dead.txt", zip(time, stimulus, time, sample, time, clock, time, 0 * control))
         assert measure.main(["chain", dead, settle_path, "--vdd", "1.0", "--start", "0.05", "--stop", "0.15"]) == 1
@@ -497,6 +509,7 @@ def test_testmode_command_worst_in_both_orders():
             figures = dict(line.split(" = ") for line in printed.getvalue().splitlines() if " = " in line)
             close(float(figures["err_mv"]), 0.4, 1e-5)
             close(float(figures["g_bound_mv"]), 0.0625, 1e-5)
+            assert figures["points"] == str(len(time))
         short = write(folder, "short.txt", [(0, 1)] * 5)
         assert measure.main(["testmode", short, "--vdd", "1.0", "--g-unit", "40e-9", "--g-input", "40e-9"]) == 1
     finally:

@@ -1,9 +1,9 @@
 * ==================================================================================================
-* powerup.sp   Time-step breaks through the supply ramp
+* powerup.sp   Supply ramp for the benches that start from 0 V
 * ==================================================================================================
 *
-* A bench-only source whose corners every 2 us through the first millisecond keep the time step
-* small during power-up. With 20 us steps the transient stopped with "timestep too small" 35 us
-* to 50 us after the ramp, when the legs' enables switch on.
-vstep step 0 pulse(0 1 0 1u 1u 1u 4u 250)
-rstep step 0 1meg
+* A 1 ms ramp lets the bias lines and the legs' enables come up at the time step that the ramp
+* itself sets, with no forced breakpoints. A 100 us ramp stopped with "timestep too small" at the
+* IBIAS node about 36 us after its end at tt, once the step had grown to 20 us, and needed a
+* breakpoint every 2 us through the first millisecond, which cost about 4600 time points.
+vdd   VDD  0 pwl(0 0 1m {vdd})
