@@ -1,6 +1,6 @@
 * chain.sp   Whole IP from power-up: 10 Hz gain on the ADC samples, and settling
 * --------------------------------------------------------------------------------------------------
-* VDD ramps from 0 V in 1 ms with every node at 0 V, TEN held low and TRST_N following VDD, and
+* VDD ramps from 0 V in 100 us with every node at 0 V, TEN held low and TRST_N following VDD, and
 * TCK never toggles. The sequencer must hand the filter the normal word by itself. A 100 mV peak
 * differential tone at 10 Hz rises with the supply and stops at a zero crossing at 120 ms, after
 * which the input rests at its common mode. The gain is fitted to the samples of the one whole
@@ -15,11 +15,10 @@
 .include $ROOT/benches/lib/adc.sp
 .include $ROOT/benches/lib/powerup.sp
 
-* ---- Supply, reference and pins ------------------------------------------------------------------
+* ---- ADC supply and pins -------------------------------------------------------------------------
 * The sequencer's bridges have 1 us edges, since the filter needs nothing faster and each sharper
 * edge adds breakpoints and time steps to a long run.
 vadc  VDDA 0 {vdd}
-bib   IBIAS 0 i=10n*(temper+273.15)/300.15*(v(VDD)>0.5*{vdd} ? 1 : v(VDD)/(0.5*{vdd}))
 vten  TEN  0 0
 btrs  TRST_N 0 v=v(VDD)
 vtck  TCK  0 0

@@ -1,9 +1,20 @@
 * ==================================================================================================
-* powerup.sp   Supply ramp for the benches that start from 0 V
+* powerup.sp   Supply ramp and bias reference for the benches that start from 0 V
 * ==================================================================================================
 *
-* A 1 ms ramp lets the bias lines and the legs' enables come up at the time step that the ramp
-* itself sets, with no forced breakpoints. A 100 us ramp stopped with "timestep too small" at the
-* IBIAS node about 36 us after its end at tt, once the step had grown to 20 us, and needed a
-* breakpoint every 2 us through the first millisecond, which cost about 4600 time points.
-vdd   VDD  0 pwl(0 0 1m {vdd})
+* VDD ramps in 100 us. The gm_input units' kt node floats while their tail copy is off, and the
+* falling vbti pumps it to about -1.8 V. It snaps back 35 us to 50 us after the ramp, when the copy
+* turns on, and Newton fails there on steps of a few microseconds. The bench-only source below puts
+* a breakpoint every 1 us from 100 us to 300 us, which carried ten of ten mismatch samples through
+* the snap. Without it, three of ten stopped with "timestep too small" at the IBIAS node, and so
+* did one of ten with a 1 ms ramp. A grid through the whole first millisecond cost 4600 time points.
+vdd   VDD    0 pwl(0 0 100u {vdd})
+vstep step   0 pulse(0 1 100u 1u 1u 1u 4u 50)
+rstep step   0 1meg
+
+* IBIAS sinks 10 nA PTAT, scaled down below half the supply. The last factor is the compliance of
+* the reference's output sink in weak inversion, 1 - exp(-V/U_T), which is 1 to within 1e-9 in
+* operation. Without it the ideal sink pulls IBIAS below VSS while the reference diode cannot yet
+* carry the current (-0.19 V at tt during a 1 ms ramp).
+bib   IBIAS  0 i=10n*(temper+273.15)/300.15*(v(VDD)>0.5*{vdd} ? 1 : v(VDD)/(0.5*{vdd}))
++ *(1-exp(-max(v(IBIAS), -0.1)/(8.617e-5*(temper+273.15))))
