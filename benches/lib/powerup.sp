@@ -3,11 +3,12 @@
 * ==================================================================================================
 *
 * VDD ramps in 100 us. The gm_input units' kt node floats while their tail copy is off, and the
-* falling vbti pumps it to about -1.8 V. It snaps back 35 us to 50 us after the ramp, when the copy
+* falling vbti pumps it to about -1.8 V. It snaps back about 36 us after the ramp, when the copy
 * turns on, and Newton fails there on steps of a few microseconds. The bench-only source below puts
-* a breakpoint every 1 us from 100 us to 300 us, which carried ten of ten mismatch samples through
-* the snap. Without it, three of ten stopped with "timestep too small" at the IBIAS node, and so
-* did one of ten with a 1 ms ramp. A grid through the whole first millisecond cost 4600 time points.
+* a breakpoint every 1 us from 100 us to 300 us, which carried ten of ten test-mode samples through
+* the snap. With a 1 ms ramp and no breakpoints, one to three of ten stopped with "timestep too
+* small" at the IBIAS node, and a 2 us grid did not help. A grid through the whole first
+* millisecond costs 4600 time points.
 vdd   VDD    0 pwl(0 0 100u {vdd})
 vstep step   0 pulse(0 1 100u 1u 1u 1u 4u 50)
 rstep step   0 1meg
