@@ -15,10 +15,10 @@
 .include $ROOT/benches/lib/adc.sp
 .include $ROOT/benches/lib/powerup.sp
 
-* ---- Supply, reference and pins ------------------------------------------------------------------
-vdd   VDD  0 pwl(0 0 100u {vdd})
+* ---- ADC supply and pins -------------------------------------------------------------------------
+* The sequencer's bridges have 1 us edges, since the filter needs nothing faster and each sharper
+* edge adds breakpoints and time steps to a long run.
 vadc  VDDA 0 {vdd}
-bib   IBIAS 0 i=10n*(temper+273.15)/300.15*(v(VDD)>0.5*{vdd} ? 1 : v(VDD)/(0.5*{vdd}))
 vten  TEN  0 0
 btrs  TRST_N 0 v=v(VDD)
 vtck  TCK  0 0
@@ -32,7 +32,7 @@ bsn   sn   0 v=0.5*v(VDD)-v(d)/2
 rsp   sp   INP 10k
 rsn   sn   INN 10k
 
-xdut  VDD 0 INP INN OUTP OUTN IBIAS TCK TRST_N TEN leawell vdd={vdd}
+xdut  VDD 0 INP INN OUTP OUTN IBIAS TCK TRST_N TEN leawell vdd={vdd} edge=1u
 
 * ---- ADC A, 1 kS/s: reset 5 us, track 250 us, hold -----------------------------------------------
 * The track pulses are gated off from 120.6 ms to 130.9 ms, while the clock is low, so that B has
