@@ -12,7 +12,8 @@
 *
 * Two lone 5u/40u fingers, gate and drain on the source, at 0.18 V and 0.24 V of forward bias, are
 * scaled with the cores and show that the junction current follows the factor. The gain is read at
-* 10 Hz from an ac run at an input common mode of VDD/2, as the ac bench reads it.
+* 10 Hz from an ac run at an input common mode of VDD/2, as the ac bench reads it. A second pass
+* scales the cores' fingers alone and prints gain_x3_fingers_db and gain_x10_fingers_db.
 .include $ROOT/benches/lib/cells.sp
 .include $ROOT/benches/lib/adc.sp
 .include $ROOT/benches/lib/ctl_normal.sp
@@ -43,6 +44,11 @@ if $shellstatus > 0
   echo Error: the junction scaling script was not written
   quit 1
 end
+shell python3 $ROOT/benches/measure.py wells junction_logical.txt junction_expanded.txt junction_fingers --cell gm_core --cell finger --supply vdd --supply vdda --label fingers_only
+if $shellstatus > 0
+  echo Error: the fingers' scaling script was not written
+  quit 1
+end
 
 * ---- factors 1, 3 and 10 -------------------------------------------------------------------------
 * Each factor appends one row. The values are carried between plots as variables.
@@ -66,6 +72,31 @@ foreach factor 1 3 10
   let finger18 = $finger18
   let finger24 = $finger24
   wrdata junction.txt scale gain finger18 finger24
+end
+
+* ---- the cores' fingers alone ---------------------------------------------------------------------
+* The replicas then keep the kit's junctions, as if a model error struck the fingers only. These
+* gains are printed beside the row's, which scales every bulk-driven device alike.
+reset
+set previous = 1
+foreach factor 1 3 10
+  let step = $factor/$previous
+  set junction_step = $&step
+  set previous = $factor
+  if $factor > 1
+    junction_fingers
+  end
+  op
+  let current = i(vm18)
+  set finger18 = $&current
+  let current = i(vm24)
+  set finger24 = $&current
+  ac lin 1 10 10
+  let gain = db(v(smpp)-v(smpn))
+  let scale = $factor
+  let finger18 = $finger18
+  let finger24 = $finger24
+  wrdata junction_fingers.txt scale gain finger18 finger24
 end
 .endc
 .end

@@ -806,13 +806,18 @@ def command_wells(arguments):
     models = bulk_driven_models(arguments.expanded, instances, arguments.supply)
     with open(arguments.script, "w") as handle:
         handle.write(junction_script(models))
-    print(f"junction_devices = {len(models)}")
-    print(f"junction_unscaled = {len(other_wells(arguments.expanded, instances, arguments.supply))}")
+    print(f"{arguments.label}_devices = {len(models)}")
+    print(f"{arguments.label}_unscaled = {len(other_wells(arguments.expanded, instances, arguments.supply))}")
 
 
 def command_junction(arguments):
     data = read_table(arguments.file, 4)
     figures = junction_figures(data[:, 1], data[:, 2], data[:, 3:])
+    if arguments.fingers:
+        data = read_table(arguments.fingers, 4)
+        alone = junction_figures(data[:, 1], data[:, 2], data[:, 3:])
+        figures.update({name.replace("_db", "_fingers_db"): value for name, value in alone.items()
+                        if name.startswith("gain_x") and not name.startswith("gain_x1_")})
     for name, value in figures.items():
         for item in np.atleast_1d(value):
             print(f"{name} = {item:.6g}")
@@ -947,10 +952,12 @@ def main(argv=None):
     wells.add_argument("script")
     wells.add_argument("--cell", action="append", required=True, help="a subcircuit whose fingers are scaled")
     wells.add_argument("--supply", action="append", required=True, help="a supply net, one per option")
+    wells.add_argument("--label", default="junction", help="prefix of the printed device counts")
     wells.set_defaults(run=command_wells)
 
     junction = commands.add_parser("junction")
     junction.add_argument("file")
+    junction.add_argument("--fingers", help="the same record with the cores' fingers scaled alone")
     junction.set_defaults(run=command_junction)
 
     fingers = commands.add_parser("fingers")

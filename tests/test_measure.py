@@ -753,6 +753,18 @@ def test_junction_command():
             figures.setdefault(name, []).append(float(value))
         assert figures["gain_x3_db"] == [-3.19] and figures["gain_x10_db"] == [-10.99]
         assert figures["finger_x3_ratio"] == [3.0, 3.0]
+        assert "gain_x3_fingers_db" not in figures
+        alone = [(10, factor, 10, gain, 10, factor * 1e-11, 10, factor * 3e-11)
+                 for factor, gain in ((3, -4.25), (1, -0.84), (10, -12.5))]
+        alone_path = write(folder, "alone.txt", alone)
+        printed = io.StringIO()
+        with contextlib.redirect_stdout(printed):
+            assert measure.main(["junction", path, "--fingers", alone_path]) == 0
+        lines = printed.getvalue().splitlines()
+        assert "gain_x3_fingers_db = -4.25" in lines and "gain_x10_fingers_db = -12.5" in lines, lines
+        assert "gain_x3_db = -3.19" in lines and not any(line.startswith("gain_x1_fingers") for line in lines)
+        assert measure.main(["junction", path, "--fingers", write(folder, "alone_short.txt", alone[:2])]) == 1
+        assert measure.main(["junction", path, "--fingers", os.path.join(folder, "absent.txt")]) == 1
         assert measure.main(["junction", write(folder, "short.txt", rows[:2])]) == 1
         assert measure.main(["junction", os.path.join(folder, "absent.txt")]) == 1
     finally:
