@@ -267,3 +267,107 @@ insw kept closed in the states U2 to U9, and unit loads disabled at their gates.
 biases and the disabling at the gates went with DR-16, and the NMOS-diode reference with DR-15. The revised unit, input unit,
 bias cell, cmfb and vcm_ref had the review of section 4. The doublet core, the 28-bit word and the
 parking have still had none.
+
+6. Review of the signed-off circuit and of the revised plan
+------------------------------------------------------------
+
+The circuit of commit a61def0 was read against the specification over its whole supply and
+temperature range, and the plan revised for it was read again by a fresh reviewer. Those findings
+(DR-23 to DR-34) and the fixes in the plan are those of the Leawell design review, sections 4 and 5.
+The table gives what the circuit does about each now and the row that covers it. Rows marked
+pending stand in signoff/pending with their figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 9 32 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - What the circuit does
+     - Covered by
+   * - DR-23
+     - The internal units' forward V_SB came from a density ratio and was PTAT (0.244 V at tt 70 C,
+       0.274 V at ss 70 C), so their wells loaded X2 and X3 at 70 C and the 10 Hz gain fell by up
+       to 1.8 dB.
+     - blocker
+     - Fixed. A replica of half an internal unit in the bias cell holds its wells a self-cascode
+       stack below its common source, and every unit's level-shift sink copies the replica's
+       diode current finger for finger, so every unit takes the replica's V_SB. A PMOS junction
+       clamp on the replica's well pulls the stack down as the junction current rises, so V_SB
+       falls from about 0.21 V at 0 C to about 0.18 V at 70 C instead of rising.
+     - vsb_internal and vsb_internal_hot rows (icmr bench); icmr rows at 20 points; junction_margin
+   * - DR-24
+     - The lock judged the cutoff at three corners, not at the passives' crossings, where it spans
+       169.1 Hz to 318.5 Hz.
+     - major
+     - The lock now has five corners and judges the cutoff and the input-range rows at both supplies
+       and both temperatures. The flat V_SB narrowed the spread, but fast_wcs at 0 C and slow_bcs
+       at 70 C still leave the window (pending). The terms of the spread are in the design
+       failures, entry 44.
+     - cutoff row at 20 points; make spread
+   * - DR-25
+     - Supply current over the range reached 1.63 uA to 1.66 uA at ss 70 C.
+     - major
+     - Own row supply_range at 1.48 uA, 20 nA below the limit for the sequencer's leakage.
+     - supply_range row (supply bench, five corners, four range ends)
+   * - DR-26
+     - A disabled unit pulled its gate to VDD, so its level-shift diode and then its fingers
+       forward-biased into the node wells (0.70 nA a well at ff 1.1 V 70 C).
+     - major
+     - Fixed. A disabled core's common sources are parked on vcm by NMOS switches held at
+       V_GS = -vcm in normal mode, a PMOS ties its gate to them, its level-shift sink is lifted to
+       VDD, and a disabled input unit parks its fold nodes on vcm as well.
+     - state_leak row (states bench, every corner, 70 C, both supplies, both pin cases)
+   * - DR-27
+     - An open input switch leaked the pin's level into X1's loop in states U1a and U1b (-4.3 mV of
+       readout at tt 70 C with INN at VSS).
+     - major
+     - Fixed with the input T-switch of DR-32.
+     - pin_readout row (states bench, INN at VSS)
+   * - DR-28
+     - A test-mode sample took 10 to 50 minutes, with two thirds of its time steps at power-up and
+       at the TCK edges.
+     - major
+     - Fixed. The sequencer's bridges and TCK get 1 us edges in the long benches, the power-up has a
+       short breakpoint grid only where the legs switch on, and the test-mode deck no longer sets
+       abstol to 1e-14, which had made Newton fail on every step over about 50 ns after some TCK
+       edges (samples 5 and 7). A sample now takes about 4700 time points.
+     - testmode_points and chain_points rows
+   * - DR-29
+     - The sequencer is timed at the Liberty corners (1.08 V to 1.32 V), not at the IP's supply.
+     - minor
+     - Open. The datasheet says so; a transistor-level run of the routed sequencer is not built.
+     - signoff/pending (seq_transistor_run)
+   * - DR-30
+     - A ten-times junction margin does not fit direct drains.
+     - blocker
+     - As the plan says: three times binding, ten times printed. The clamp is a junction of the
+       same devices, so the bench scales it and the replicas with the fingers; the fingers alone
+       scaled three times are printed beside it.
+     - junction_margin row; junction_margin_x10 (stretch)
+   * - DR-31
+     - The cutoff budget did not close over the 20 points.
+     - major
+     - Measured term by term (make spread). See the design failures, entry 44.
+     - cutoff row (pending)
+   * - DR-32
+     - A pin at a rail reached X1 through the open feedback gates of U1 in states U2 to U4, and the
+       disabled U1a and U1b had their wells on the pin.
+     - major
+     - Fixed. insw is a T-switch: its pin side closes in normal operation only, its unit side on
+       ctl17 as before, and its midpoint rests on vcm in every test state. The control word is
+       unchanged, because ctl23 is high in every test state.
+     - pin_readout and state_leak rows (INN at VSS)
+   * - DR-33
+     - function and settling were judged at three of the five corners.
+     - major
+     - Both rows run at all five corners as locked.
+     - function, settling
+   * - DR-34
+     - The input units' V_SB could not follow a junction-referred shift.
+     - major
+     - The input units have a replica of their own on vlsi with a shallower stack, about 0.1 V at
+       mid-range. Over the input range their V_SB still spans about 0.08 V to 0.15 V, because the
+       unit's own level-shift sink leaves saturation at the bottom of the range (pending).
+     - vsb_input row (pending)

@@ -462,3 +462,81 @@ side). This was not checked with a transient probe. The thd bench at tt lost abo
 centred nodes. A sweep of the steering ratios (1/7 to 1/5 for the internal units, 1/3 to 1/2 for
 the input units) read -42.4 dB to -47.4 dB with no simple trend, and -47.4 dB needed X2 to X4
 about 15 mV above vcm at tt, which would put them about 40 mV above vcm at fast.
+
+37. Internal units' forward bias set by a density ratio
+--------------------------------------------------------
+
+The internal units' V_SB came from their level-shift diodes running at a quarter of the fingers'
+density (entry 1), so it rose with temperature and spread with the narrow vls copy: 0.142 V at
+fast 0 C to 0.283 V at slow 70 C over the five corners and the range's ends (icmr bench, commit
+db54a6d). At 70 C the wells' junction current, which rises about 50 times from 27 C, loaded X2 and
+X3, and the 10 Hz gain fell to -1.8 dB at ss 70 C. The level-shift current now comes from a
+replica of half a unit in the bias cell, whose wells sit a fixed stack below its common source.
+Six attempts led there, all read with signoff sim of the unit, icmr and thd benches.
+
+- A stack of two PTAT self-cascode cells alone gave 0.167 V at 27 C in the filter and a THD of
+  -28.1 dB, because V_SB is also the pairs' V_SD at the nodes' 80 mV peaks. The stack was raised
+  to 0.21 V at 27 C, and a 1200 um PMOS junction clamp on the replica's well now takes up to 6 nA of
+  the upper cell's 10 nA at 70 C, which holds V_SB near 0.18 V to 0.19 V there.
+- The replica first fed its one diode from a whole sink, while a unit's sink feeds two diodes, so
+  the units sat at 0.32 V against the replica's 0.24 V. Each unit's sink is now two fingers of the
+  replica's.
+- A copy of the tail enable in the replica, gate at VDD, leaked about 1 nA of gate current into the
+  sink at ff 70 C 1.1 V and made V_SB follow the supply. It was removed.
+- Sink fingers of 1.5u/300u lost 0.6 nA of the replica's 2.2 nA to gate leakage at ff 70 C and put
+  the units 56 mV above the replica, and 0.5u/100u fingers put them 16 mV below it through drain-
+  induced barrier lowering at unequal V_DS. 0.75u/150u fingers are kept.
+- Stack units of 0.5u/8u ran in moderate inversion with 50 mV of process spread, and 4u/4u units
+  stopped the icmr sweep with "timestep too small" at tt 0 C 0.9 V for a reason not found. 4u/8u
+  units converge everywhere.
+- Replica drains on an NMOS diode, to match the units' V_SD, pulled the units to 0.128 V at ff 70 C.
+  Abandoned.
+
+38. Disabled cores that forward-bias their wells
+------------------------------------------------
+
+A disabled unit pulled its core's gate to VDD, so the level-shift diode's drain forward-biased its
+well (the common source), and the fingers' sources then forward-biased into the node wells: 0.70 nA
+out of an input well at ff 1.1 V 70 C, and 91 pA to 612 pA a net at 70 C over the corners (states
+bench, commit db54a6d). The common sources are now parked on vcm and the gate tied to them. Floating
+fold nodes in a disabled input unit then held its drain junctions 0.3 V in reverse and drew 21 pA
+into each well, so the fold nodes are parked on vcm too, which gave 10.5 pA. The input units' wells
+also sat on the pins in the test states, 0.15 V above their parked sources at 1.1 V, and drew
+17.1 pA at ff 70 C (states bench), until the input T-switch put them on vcm. With it the worst net
+reads 6.2 pA at fast 70 C 1.1 V (signoff sim of the states bench, commit 29035a3).
+
+39. Test-mode samples held up by abstol
+----------------------------------------
+
+Samples 5 and 7 of the testmode bench took two to four times the others' time. A run of sample 5
+with every node saved put 9612 time points in the first millisecond of state U6, at about 20 ns a
+step, while no node's truncation error was above 1.6e-4 of its tolerance. The steps doubled and
+then fell by eight after each failed doubling, so Newton was failing to converge, on nodes such as
+the disabled U1a's fold nodes (4 uV of span) and U6's enable line (0.13 uV). The deck's
+abstol of 1e-14 was the cause. With the default, sample 5 fell from 26184 points and 47 minutes to
+6109 points and 70 s, and its readout moved by less than 0.2 uV. Raising itl4 to 50 did not help.
+
+Three other changes to the long benches failed on the way. A 1 ms supply ramp without breakpoints
+stopped one to three test-mode samples in ten with "timestep too small" at IBIAS. The trigger was
+gm_input's node kt, which floats while the unit's tail copy is off and is pumped to about -1.8 V by
+the falling vbti before it snaps back (tt, sample 2); 3 ms ramps, a 2 us grid and itl4 = 100 did not
+help, so the ramp stays at 100 us with a 1 us grid from 100 us to 300 us. ADC clock edges of 1 us cut
+the chain's points by only 5% and stopped it at IBIAS at 26 ms, so they stay at 10 ns. An ideal
+IBIAS sink pulled IBIAS to -0.19 V during a slow ramp, before the reference diode could carry its
+current, and now has a weak-inversion compliance factor that is 1 within 1e-9 in operation. The
+floating kt node itself is left in gm_input.
+
+40. Measuring the junction margin and the disabled wells
+---------------------------------------------------------
+
+Ammeters in series with each unit's inputs, in a copy of the filter, first measured the disabled
+wells. They also carried the 10 pS node shunt and the current of the well estimate's cap_cmim node,
+about 10 pA at mid-supply, so U1a's ammeter read +7 pA while its wells sourced 3 pA. The states
+bench now sums the fingers' own PSP bulk currents (ibe), found from the listing. In the junction
+bench, a loop of altermod over model and term names reached no device (ratio 1.000), and a reset
+reloads the kit's values, so a generated script of literal names scales the models in steps and the
+lone fingers must show 3.0 and 10.0 times their current or the run fails. The fingers were first
+chosen as PMOS whose well is on neither end, which missed U2 and U9, whose wells share a net with an
+output, and then as PMOS off the supply, which caught the cmfb and buffer pairs; they are now the
+devices under each gm_core instance. ngspice's compose read a list of negative gains as one
+expression, so each factor writes its own row.
