@@ -11,19 +11,17 @@
 * ---- reference -----------------------------------------------------------------------------
 xref  ibias ibias VDD VDD sg13_lv_pmos w=0.3u l=20u ng=1     ; the 10 nA PMOS unit, its gate is vbp
 
-* ---- tail bias vbt -------------------------------------------------------------------------
-xm1   n1 ibias VDD VDD sg13_lv_pmos w=0.75u l=20u ng=1       ; 25 nA
-xn1   n1 n1 VSS VSS sg13_lv_nmos w=0.375u l=40u ng=1         ; 25 nA NMOS diode
-xn2   vbt n1 VSS VSS sg13_lv_nmos w=0.375u l=40u ng=1        ; copies it
-xtr   vbt vbt VDD VDD sg13_lv_pmos w=1.5u l=80u ng=1         ; tail-sized diode, 25 nA
-
-* ---- input-unit tail bias vbti ----------------------------------------------------------------
-* U1a and U1b run 20% above the other units. Their extra G makes up the DC gain that the ten
-* units' output conductance takes from the ladder (about 5 go/G at G/go near 34).
-xm6   n2 ibias VDD VDD sg13_lv_pmos w=1.05u l=20u ng=1       ; 35 nA
-xn3   n2 n2 VSS VSS sg13_lv_nmos w=0.525u l=40u ng=1
-xn4   vbti n2 VSS VSS sg13_lv_nmos w=0.525u l=40u ng=1
-xti   vbti vbti VDD VDD sg13_lv_pmos w=1.5u l=80u ng=1       ; tail-sized diode, 30 nA
+* ---- tail bias vbt and vbti ------------------------------------------------------------------
+* Every copy of vbp is a whole reference unit, and the NMOS mirror sets the tails from whole
+* fingers of one device. The earlier 0.75u and 1.05u copies of the 0.3u unit gave 12% more at ss
+* than at tt. U1a and U1b run a third above the other units. Their extra G makes up the DC gain
+* that the ten units' output conductance takes from the ladder (about 5 go/G at G/go near 34).
+xm1   n1 ibias VDD VDD sg13_lv_pmos w=0.3u l=20u ng=1        ; one unit, 10 nA
+xn1   n1 n1 VSS VSS sg13_lv_nmos w=1.875u l=40u ng=5         ; five fingers, 2 nA each
+xn2   vbt n1 VSS VSS sg13_lv_nmos w=3.375u l=40u ng=9        ; nine fingers, 18 nA
+xtr   vbt vbt VDD VDD sg13_lv_pmos w=1.5u l=80u ng=1         ; tail-sized diode
+xn4   vbti n1 VSS VSS sg13_lv_nmos w=4.5u l=40u ng=12        ; twelve fingers, 24 nA
+xti   vbti vbti VDD VDD sg13_lv_pmos w=1.5u l=80u ng=1       ; tail-sized diode
 
 * ---- level-shift bias, internal units (vls) -------------------------------------------------
 * A replica of one half of gm_unit (its tail, six fingers, level-shift diode and one sink finger)

@@ -7,7 +7,8 @@
 .subckt buffer_core inp inn out vbp VDD VSS
 
 * Tail, two vbp units
-xm5   tail  vbp   VDD   VDD   sg13_lv_pmos  w=0.6u  l=20u  ng=1
+xm5a  tail  vbp   VDD   VDD   sg13_lv_pmos  w=0.3u  l=20u  ng=1
+xm5b  tail  vbp   VDD   VDD   sg13_lv_pmos  w=0.3u  l=20u  ng=1
 
 * Input pair
 * Wells sit on the tail. V_SG is about 0.33 V at the slow corner, and an input of VCM + 75 mV still
@@ -26,7 +27,11 @@ xm4   nm    nm    VSS   VSS   sg13_lv_nmos  w=1u    l=40u  ng=1
 * Five vbp units against five mirror widths, so the stage matches the mirror's current density and
 * adds little systematic offset.
 xm6   out   n1    VSS   VSS   sg13_lv_nmos  w=5u    l=40u  ng=1
-xm7   out   vbp   VDD   VDD   sg13_lv_pmos  w=1.5u  l=20u  ng=1
+xm7a  out   vbp   VDD   VDD   sg13_lv_pmos  w=0.3u  l=20u  ng=1
+xm7b  out   vbp   VDD   VDD   sg13_lv_pmos  w=0.3u  l=20u  ng=1
+xm7c  out   vbp   VDD   VDD   sg13_lv_pmos  w=0.3u  l=20u  ng=1
+xm7d  out   vbp   VDD   VDD   sg13_lv_pmos  w=0.3u  l=20u  ng=1
+xm7e  out   vbp   VDD   VDD   sg13_lv_pmos  w=0.3u  l=20u  ng=1
 
 * Miller capacitor and nulling resistor
 * 2 pF against the pair's 0.29 uS gives a unity-gain frequency near 20 kHz. The resistor is about

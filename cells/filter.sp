@@ -75,19 +75,19 @@ xcm3  x3p x3n vcm cmo3 vbp VDD VSS cmfb
 xcm4  x4p x4n vcm cmo4 vbp VDD VSS cmfb
 
 * ---- node capacitors, anti-parallel MIM halves -----------------------------------------------
-* C1 = C4 = 15.5 pF and C2 = C3 = 37.5 pF, each as two halves with the bottom plate on opposite
+* C1 = C4 = 13.9 pF and C2 = C3 = 33.6 pF, each as two halves with the bottom plate on opposite
 * nodes so that both sides see the same parasitic. Each node's grounded CM capacitance counts
-* as half its value across the node, so the floating parts are 13.0, 37.25, 37.25 and 14.0 pF,
-* all scaled by 0.946. That centres the cutoff between its lowest point, ff with wcs passives at
-* 0 C and 0.9 V, and its highest, ss with bcs passives at 70 C and 1.1 V.
-xc1a  x1p x1n cap_cmim w=64.0u  l=64.0u
-xc1b  x1n x1p cap_cmim w=64.0u  l=64.0u
-xc2a  x2p x2n cap_cmim w=108.4u l=108.4u
-xc2b  x2n x2p cap_cmim w=108.4u l=108.4u
-xc3a  x3p x3n cap_cmim w=108.4u l=108.4u
-xc3b  x3n x3p cap_cmim w=108.4u l=108.4u
-xc4a  x4p x4n cap_cmim w=66.4u  l=66.4u
-xc4b  x4n x4p cap_cmim w=66.4u  l=66.4u
+* as half its value across the node, so the floating parts are about 10.7, 31.4, 31.4 and
+* 11.6 pF. They are trimmed on the ac bench to centre the cutoff between its lowest point, ff
+* with wcs passives at 0 C and 0.9 V, and its highest, ss with bcs passives at 70 C and 1.1 V.
+xc1a  x1p x1n cap_cmim w=59.7u  l=59.7u
+xc1b  x1n x1p cap_cmim w=59.7u  l=59.7u
+xc2a  x2p x2n cap_cmim w=102.3u l=102.3u
+xc2b  x2n x2p cap_cmim w=102.3u l=102.3u
+xc3a  x3p x3n cap_cmim w=102.3u l=102.3u
+xc3b  x3n x3p cap_cmim w=102.3u l=102.3u
+xc4a  x4p x4n cap_cmim w=62.3u  l=62.3u
+xc4b  x4n x4p cap_cmim w=62.3u  l=62.3u
 
 * ---- CM capacitance ---------------------------------------------------------------------------
 * The node is the CM loop's dominant pole, and each unit's steering diode is its second. X1
