@@ -25,7 +25,7 @@ xcwp  inp VSS cap_cmim w=15.7u l=15.7u
 xcwn  inn VSS cap_cmim w=15.7u l=15.7u
 
 * ---- tails ---------------------------------------------------------------------------------
-xt1   t1 vbt VDD VDD sg13_lv_pmos w=1.5u l=80u ng=1    ; 30 nA from vbti
+xt1   t1 vbt VDD VDD sg13_lv_pmos w=1.5u l=80u ng=1    ; 24 nA from vbti
 xt2   t2 vbt VDD VDD sg13_lv_pmos w=1.5u l=80u ng=1
 xte1  s1 en_b t1 VDD sg13_lv_pmos w=0.5u l=2u ng=1
 xte2  s2 en_b t2 VDD sg13_lv_pmos w=0.5u l=2u ng=1
@@ -41,18 +41,19 @@ xlke  g en lk VSS sg13_lv_nmos w=0.3u l=4u ng=1
 xlu   lk en VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1      ; lifts lk when disabled, as in gm_unit
 
 * ---- disabled state --------------------------------------------------------------------------
-* As in gm_unit, the common sources park on vcm and the gate on them. At the bottom of the input
-* range the sources sit near vcm, and the parking NMOS still see V_GS of about -0.35 V.
-xpk1  s1 en_b vcm VSS sg13_lv_nmos w=0.3u l=1u ng=1
-xpk2  s2 en_b vcm VSS sg13_lv_nmos w=0.3u l=1u ng=1
+* The common sources and the fold nodes park on the wells of their own fingers, so a disabled
+* unit's junctions sit near zero bias wherever the pins are. Parked on vcm, they held the wells'
+* junctions in reverse by the pins' offset from vcm in states U2 to U9, which drew 17 pA from u1p
+* at ff 70 C and 1.1 V. The switches are PMOS, so in normal mode their gates at VDD keep them off
+* at any input level, and long, because their leakage there moves the tails' split.
+xpk1  s1 en inp VDD sg13_lv_pmos w=0.3u l=4u ng=1
+xpk2  s2 en inn VDD sg13_lv_pmos w=0.3u l=4u ng=1
 xpg   g  en   s1  s1  sg13_lv_pmos w=0.3u l=1u ng=1
-* The fold nodes, the fingers' drains, park on vcm as well. Left floating near 0.15 V they held
-* the drain junctions 0.3 V in reverse, which drew about 20 pA into each well at ff 70 C.
-xpf1  fp en_b vcm VSS sg13_lv_nmos w=0.3u l=2u ng=1
-xpf2  fn en_b vcm VSS sg13_lv_nmos w=0.3u l=2u ng=1
+xpf1  fp en inn VDD sg13_lv_pmos w=0.3u l=4u ng=1
+xpf2  fn en inp VDD sg13_lv_pmos w=0.3u l=4u ng=1
 
 * ---- fold sinks ----------------------------------------------------------------------------
-* Two 1u/200u devices a side, 400 um^2 at about 57 nA, sized for offset against gate leakage.
+* Two 1u/200u devices a side, 400 um^2, sized for offset against gate leakage.
 * Their gm over G (about 16) refers their mismatch and noise to the input. The gates on fg leak
 * about 1.2 pA/um^2 at ff 70 C, and that current leaves the replica leg before its diode: with
 * 1.5u/300u devices the sinks lost 5.8 nA a side there against 2.4 nA at tt, so X1 needed a third

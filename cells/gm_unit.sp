@@ -25,9 +25,9 @@ xcwn  inn VSS cap_cmim w=15.7u l=15.7u
 * ---- tails ---------------------------------------------------------------------------------
 * The doublet's sub-pairs split their tails 4:1 at rest, so 0.6 of any tail mismatch reaches the
 * output. Tails therefore run near strong inversion with 120 um^2 each, like the loads.
-xt1   t1 vbt VDD VDD sg13_lv_pmos w=1.5u l=80u ng=1    ; 25 nA from vbt, gm/ID about 10
+xt1   t1 vbt VDD VDD sg13_lv_pmos w=1.5u l=80u ng=1    ; 18 nA from vbt, gm/ID about 10
 xt2   t2 vbt VDD VDD sg13_lv_pmos w=1.5u l=80u ng=1
-xte1  s1 en_b t1 VDD sg13_lv_pmos w=0.5u l=2u ng=1     ; enable, 3 mV at 25 nA
+xte1  s1 en_b t1 VDD sg13_lv_pmos w=0.5u l=2u ng=1     ; enable, 2 mV at 18 nA
 xte2  s2 en_b t2 VDD sg13_lv_pmos w=0.5u l=2u ng=1
 
 * ---- gate level shift ----------------------------------------------------------------------
@@ -55,9 +55,9 @@ xpg   g  en   s1  s1  sg13_lv_pmos w=0.3u l=1u ng=1
 
 * ---- output loads --------------------------------------------------------------------------
 * Loads sit in moderate-to-strong inversion with 450 um^2 each, because their gm over G refers
-* their offset and noise to the input about five times over. They sink the pair's 23.2 nA and the
-* 2.7 nA that the CM steering adds at balance.
-xlp   outp lg VSS VSS sg13_lv_nmos w=1.5u l=300u ng=1   ; 26 nA main sink
+* their offset and noise to the input about five times over. They sink the pair's current and the
+* share that the CM steering adds at balance.
+xlp   outp lg VSS VSS sg13_lv_nmos w=1.5u l=300u ng=1   ; main sink, 1.05 of a tail
 xln   outn lg VSS VSS sg13_lv_nmos w=1.5u l=300u ng=1
 
 * ---- load bias leg -------------------------------------------------------------------------
@@ -88,7 +88,7 @@ xsm   sn cmc VSS VSS sg13_lv_nmos w=0.375u l=50u ng=1   ; half of cmfb's two-fin
 * filter's operating point from converging.
 xse   sn en_b cp VDD sg13_lv_pmos w=2u l=0.5u ng=1
 xsd   cp cp VDD VDD sg13_lv_pmos w=1u l=100u ng=2       ; two steering fingers
-xcp   outp cp VDD VDD sg13_lv_pmos w=0.5u l=100u ng=1   ; a quarter of d, 2.7 nA at tt
+xcp   outp cp VDD VDD sg13_lv_pmos w=0.5u l=100u ng=1   ; a quarter of d
 xcn   outn cp VDD VDD sg13_lv_pmos w=0.5u l=100u ng=1
 
 .ends gm_unit
