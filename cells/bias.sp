@@ -14,13 +14,13 @@ xref  ibias ibias VDD VDD sg13_lv_pmos w=0.3u l=20u ng=1     ; the 10 nA PMOS un
 * ---- tail bias vbt and vbti ------------------------------------------------------------------
 * Every copy of vbp is a whole reference unit, and the NMOS mirror sets the tails from whole
 * fingers of one device. The earlier 0.75u and 1.05u copies of the 0.3u unit gave 12% more at ss
-* than at tt. U1a and U1b run 35% above the other units. Their extra G makes up the DC gain
+* than at tt. U1a and U1b run 36% above the other units. Their extra G makes up the DC gain
 * that the ten units' output conductance takes from the ladder (about 5 go/G at G/go near 34).
 xm1   n1 ibias VDD VDD sg13_lv_pmos w=0.3u l=20u ng=1        ; one unit, 10 nA
-xn1   n1 n1 VSS VSS sg13_lv_nmos w=4.125u l=40u ng=11        ; eleven fingers, 0.91 nA each
-xn2   vbt n1 VSS VSS sg13_lv_nmos w=7.5u l=40u ng=20         ; twenty fingers, 18.2 nA
+xn1   n1 n1 VSS VSS sg13_lv_nmos w=2.25u l=40u ng=6          ; six fingers, 1.67 nA each
+xn2   vbt n1 VSS VSS sg13_lv_nmos w=4.125u l=40u ng=11       ; eleven fingers, 18.3 nA
 xtr   vbt vbt VDD VDD sg13_lv_pmos w=1.5u l=80u ng=1         ; tail-sized diode
-xn4   vbti n1 VSS VSS sg13_lv_nmos w=10.125u l=40u ng=27     ; 27 fingers, 24.5 nA
+xn4   vbti n1 VSS VSS sg13_lv_nmos w=5.625u l=40u ng=15      ; fifteen fingers, 25 nA
 xti   vbti vbti VDD VDD sg13_lv_pmos w=1.5u l=80u ng=1       ; tail-sized diode
 
 * ---- level-shift bias, internal units (vls) -------------------------------------------------
