@@ -75,19 +75,19 @@ xcm3  x3p x3n vcm cmo3 vbp VDD VSS cmfb
 xcm4  x4p x4n vcm cmo4 vbp VDD VSS cmfb
 
 * ---- node capacitors, anti-parallel MIM halves -----------------------------------------------
-* C1 = C4 = 13.9 pF and C2 = C3 = 33.6 pF, each as two halves with the bottom plate on opposite
+* C1 = C4 = 14.1 pF and C2 = C3 = 34.2 pF, each as two halves with the bottom plate on opposite
 * nodes so that both sides see the same parasitic. Each node's grounded CM capacitance counts
-* as half its value across the node, so the floating parts are about 10.7, 31.4, 31.4 and
-* 11.6 pF. They are trimmed on the ac bench to centre the cutoff between its lowest point, ff
+* as half its value across the node, so the floating parts are about 10.9, 32.0, 32.0 and
+* 11.8 pF. They are trimmed on the ac bench to centre the cutoff between its lowest point, ff
 * with wcs passives at 0 C and 0.9 V, and its highest, ss with bcs passives at 70 C and 1.1 V.
-xc1a  x1p x1n cap_cmim w=59.7u  l=59.7u
-xc1b  x1n x1p cap_cmim w=59.7u  l=59.7u
-xc2a  x2p x2n cap_cmim w=102.3u l=102.3u
-xc2b  x2n x2p cap_cmim w=102.3u l=102.3u
-xc3a  x3p x3n cap_cmim w=102.3u l=102.3u
-xc3b  x3n x3p cap_cmim w=102.3u l=102.3u
-xc4a  x4p x4n cap_cmim w=62.3u  l=62.3u
-xc4b  x4n x4p cap_cmim w=62.3u  l=62.3u
+xc1a  x1p x1n cap_cmim w=60.3u  l=60.3u
+xc1b  x1n x1p cap_cmim w=60.3u  l=60.3u
+xc2a  x2p x2n cap_cmim w=103.2u l=103.2u
+xc2b  x2n x2p cap_cmim w=103.2u l=103.2u
+xc3a  x3p x3n cap_cmim w=103.2u l=103.2u
+xc3b  x3n x3p cap_cmim w=103.2u l=103.2u
+xc4a  x4p x4n cap_cmim w=62.9u  l=62.9u
+xc4b  x4n x4p cap_cmim w=62.9u  l=62.9u
 
 * ---- CM capacitance ---------------------------------------------------------------------------
 * The node is the CM loop's dominant pole, and each unit's steering diode is its second. X1

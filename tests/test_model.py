@@ -266,8 +266,8 @@ def test_filter_capacitors_from_cell():
     assert "xc1a" in names and "xg4n" in names and "xp2p" in names
     values = {(w, l): 1e-15 * float(w[:-1]) * float(l[:-1]) for *_, w, l in capacitors}
     nodes = leawell.nodes_from_capacitors(capacitors, values)
-    # C1 halves are 59.7 um squares, a side of X1 has 57.7 um and 9.8 um squares to VSS
-    close(nodes[0].floating, 2 * 59.7 ** 2 * 1e-15, 1e-18)
+    # C1 halves are 60.3 um squares, a side of X1 has 57.7 um and 9.8 um squares to VSS
+    close(nodes[0].floating, 2 * 60.3 ** 2 * 1e-15, 1e-18)
     close(nodes[0].grounded, 2 * (57.7 ** 2 + 9.8 ** 2) * 1e-15, 1e-18)
     close(nodes[1].floating, nodes[2].floating, 1e-18)
 
