@@ -11,7 +11,7 @@
 *
 * Every bias gate of the fold comes from a leg of the unit's own, cut on the PMOS side by en_b.
 * In a disabled unit the legs' diodes then pull the sink and cascode gates to VSS, and the core
-* parks on vcm as in gm_unit.
+* parks on its own wells, so the vcm port is left unconnected inside.
 
 .subckt gm_input inp inn outp outn cmc en en_b vbt vls vcm VDD VSS
 
