@@ -302,22 +302,27 @@ pending stand in signoff/pending with their figures.
        169.1 Hz to 318.5 Hz.
      - major
      - The lock now has five corners and judges the cutoff and the input-range rows at both supplies
-       and both temperatures. The flat V_SB narrowed the spread, but fast_wcs at 0 C and slow_bcs
-       at 70 C still leave the window (pending). The terms of the spread are in the design
-       failures, entry 44.
+       and both temperatures. The replica-held V_SB narrowed the spread, and with the tails copied
+       from whole units and the node capacitors retrimmed the cutoff holds at all 20 points. The
+       terms of the spread are in the design failures, entry 44.
      - cutoff row at 20 points; make spread
    * - DR-25
      - Supply current over the range reached 1.63 uA to 1.66 uA at ss 70 C.
      - major
-     - Own row supply_range at 1.48 uA, 20 nA below the limit for the sequencer's leakage.
+     - Fixed. Every bias copy is now whole reference units and whole NMOS fingers, since the
+       narrow width ratios had run the tails near 22 nA instead of 25 nA and spread with process.
+       The tails run at 18.3 nA and the input units' at 25 nA, the node capacitors shrank by about
+       10%, and the own row supply_range holds 1.48 uA, 20 nA below the limit for the sequencer's
+       leakage.
      - supply_range row (supply bench, five corners, four range ends)
    * - DR-26
      - A disabled unit pulled its gate to VDD, so its level-shift diode and then its fingers
        forward-biased into the node wells (0.70 nA a well at ff 1.1 V 70 C).
      - major
      - Fixed. A disabled core's common sources are parked on vcm by NMOS switches held at
-       V_GS = -vcm in normal mode, a PMOS ties its gate to them, its level-shift sink is lifted to
-       VDD, and a disabled input unit parks its fold nodes on vcm as well.
+       V_GS = -vcm in normal mode, a PMOS ties its gate to them and its level-shift sink is lifted
+       to VDD. A disabled input unit parks its common sources and fold nodes on its own wells
+       through PMOS switches.
      - state_leak row (states bench, every corner, 70 C, both supplies, both pin cases)
    * - DR-27
      - An open input switch leaked the pin's level into X1's loop in states U1a and U1b (-4.3 mV of
@@ -350,7 +355,7 @@ pending stand in signoff/pending with their figures.
      - The cutoff budget did not close over the 20 points.
      - major
      - Measured term by term (make spread). See the design failures, entry 44.
-     - cutoff row (pending)
+     - cutoff row at 20 points; make spread
    * - DR-32
      - A pin at a rail reached X1 through the open feedback gates of U1 in states U2 to U4, and the
        disabled U1a and U1b had their wells on the pin.
@@ -371,3 +376,64 @@ pending stand in signoff/pending with their figures.
        mid-range. Over the input range their V_SB still spans about 0.08 V to 0.15 V, because the
        unit's own level-shift sink leaves saturation at the bottom of the range (pending).
      - vsb_input row (pending)
+
+7. Review of the replica level shift and the parked cores
+----------------------------------------------------------
+
+The replica-biased level shift and the parked disabled cores changed a block's topology, so they
+were read by one reviewer who had no part in them, before the bias copies were redrawn from whole
+units. The reviewer read the cells and benches and ran signoff sim of the benches and operating
+points of copies of the states deck, all with gm_core extracted and no mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 9 32 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - What the circuit does
+     - Covered by
+   * - DR-35
+     - The input switch was still one gate a pin. With INN at VSS and INP at mid-supply, the
+       readout moved by +0.67 mV (U1a, U1b), +0.83 mV (U2) and -0.82 mV (U4) at tt 27 C, and at
+       ff 1.1 V 70 C the disabled U1a and U1b, their sources parked and their wells at 0 V, drew
+       6.8 nA through INN and pulled vcm from 0.437 V to 0.327 V. With mid-supply pins, U1a and
+       U1b's wells sat 0.15 V above their parked sources and drew 17.1 pA.
+     - blocker
+     - Fixed with the T-switch of DR-32. The states bench walks every state with INN at VSS too.
+     - pin_readout and state_leak rows
+   * - DR-36
+     - The clamp lowers the internal units' V_SB from 0.214 V at tt 27 C to 0.189 V at tt 70 C,
+       and with it the pairs' V_SD at the nodes' peaks. The thd bench reads -30.5 dB at tt 70 C,
+       and no row judged it.
+     - major
+     - Open. The own row thd_range reads THD at 0 C and 70 C and is pending. A higher V_SB at
+       70 C costs junction_margin, which has about 0.1 dB left, so the two conflict with direct
+       drains (DR-30).
+     - thd_range row (pending)
+   * - DR-37
+     - junction_margin passes because the bench scales the replicas' and the clamp's junctions with
+       the fingers'. With the fingers alone scaled, the 10 Hz gain read -1.24 dB at slow 70 C
+       1.1 V.
+     - major
+     - Kept as built, because the plan asks for every bulk-driven device's junction current taken
+       three times, and the clamp and the fingers share the gate-edge Shockley-Read-Hall term that
+       carries almost all of the fingers' current (kit notes, section 2.19). The fingers-alone
+       gains are printed beside the row (gain_x3_fingers_db, gain_x10_fingers_db), so a reader can
+       see the other case.
+     - junction_margin row; the fingers-alone figures of the junction bench
+   * - DR-38
+     - The input replica's first stack feed kept 0.098 V at ss 0 C 0.9 V, below the 0.12 V of
+       rule 2, and the input units ran 14 mV above their replica.
+     - minor
+     - Not read again after the bias copies were redrawn. It adds to the input units' V_SB spread,
+       which is pending for its own cause.
+     - vsb_input row (pending)
+   * - DR-39
+     - The disabled input units' parked fold nodes drew 0.42 nA a device from vcm at ff 70 C 0.9 V
+       in state U2, and vcm fell from 0.436 V to 0.374 V.
+     - minor
+     - A disabled input unit now parks its sources and fold nodes on its own wells instead of vcm.
+       vcm in the test states was not read again.
+     - states bench (well currents); testmode row at tt

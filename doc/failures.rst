@@ -540,3 +540,54 @@ chosen as PMOS whose well is on neither end, which missed U2 and U9, whose wells
 output, and then as PMOS off the supply, which caught the cmfb and buffer pairs; they are now the
 devices under each gm_core instance. ngspice's compose read a list of negative gains as one
 expression, so each factor writes its own row.
+
+41. Supply current over the range
+---------------------------------
+
+Every current is PTAT, so the supply rises 14% from 27 C to 70 C, and with the replicas it reached
+1.59 uA at tt 70 C 1.1 V and 1.78 uA at ss 70 C 1.1 V against the own row's 1.48 uA (supply bench,
+signoff sim). Copying every bias from whole 0.3u/20u reference units and whole NMOS fingers, with
+the tails still at 25 nA, first made it worse: 1.765 uA at tt 70 C and 1.835 uA at slow 70 C, and the
+cutoff at tt 70 C 1.1 V rose from 261.7 Hz to 298.0 Hz. The old 0.75u and 1.05u copies of the 0.3u
+reference had given well below their width ratio, so the tails had run near 22 nA. The tails now
+run at 18.3 nA from eleven reference units' worth of NMOS fingers, the node capacitors shrank by
+about 10%, and the supply reads 1.206 uA at tt 27 C and 1.464 uA at worst (slow 70 C 1.1 V). Two
+steps failed on the way. An eleven-finger NMOS diode at 0.91 nA a finger raised the supply at fast
+70 C 1.1 V from 1.321 uA to 1.448 uA, likely through the thin fingers' leakage, so the mirror steps
+are six fingers at 1.67 nA. Input-unit tails at 1.33 times the others' left junction_margin at
+-1.08 dB at slow 70 C 0.9 V, because a lower G weighs the same junction current more, and a ratio of
+1.36 gives -0.89 dB.
+
+42. Resizing the junction clamp
+-------------------------------
+
+With the tails at 18 nA, resizing the clamp did not recover junction_margin at slow 70 C 0.9 V:
+-1.44 dB, -1.25 dB and -1.19 dB for 600 um, 800 um and 1800 um against -1.08 dB at 1200 um, and a
+doubled upper-cell feed gave -1.10 dB (1200 um) and -1.56 dB (2400 um). The junction bench triples
+the clamp's junction with the fingers', so a larger clamp starves the replica in that case. The
+clamp stays at 1200 um and the input-unit tail ratio closed the margin (entry 41).
+
+43. Input units' forward bias over the input range
+--------------------------------------------------
+
+The input units' V_SB spans about 0.084 V (bottom of the input range) to 0.151 V (top) over the
+five corners and the range's ends, against a 20 mV band near 0.10 V (icmr bench, signoff sim). At
+the bottom of the range the unit's own level-shift sink leaves saturation, with the gate near
+0.056 V, and the replica's first stack feed is short of headroom at ss 0 C 0.9 V (design review,
+DR-38). Doubling the level-shift diodes in the unit and its replica raised the bottom only from
+0.0835 V to 0.0859 V, and at slow 70 C icmr_gain went to 1.36 dB and icmr_high to 0.30 V, because the
+wider diodes take more of the tail and lower G. The row stays pending.
+
+45. Distortion at 70 C
+----------------------
+
+The junction clamp lowers the internal units' V_SB from about 0.21 V at 27 C to about 0.185 V at
+70 C, and that V_SB is also the pairs' V_SD, from which the nodes' 80 mV peaks take their share. The
+thd bench reads -30.5 dB at tt 70 C against -44.9 dB at 27 C (signoff sim, commit 29035a3), and at
+27 C it fell from -44.9 dB at 0.215 V to -39.1 dB at 0.194 V, -33.5 dB at 0.179 V and -28.1 dB at
+0.167 V. junction_margin, which holds the 10 Hz gain at 70 C with three times the junction
+current, has about 0.1 dB left at 0.17 V to 0.18 V and needs the lower V_SB. Direct drains cannot
+serve both (design review, DR-30 and DR-36). Folding the internal units, as the input units are
+folded, frees V_SB from V_SD at about 0.4 uA, which the supply over the range now lacks. Lower node
+swings through the ladder's scaling, or a clamp aimed to hold V_SB at its 27 C value with the
+junction margin found elsewhere, are the options left. The own row thd_range stays pending.

@@ -4,16 +4,17 @@ Leawell is a fourth-order, fully differential gm-C low-pass filter for the ECG c
 wearable patch chip. It has a 250 Hz cutoff, draws under 1.5 uA and runs from 0.9 V to 1.1 V and
 from 0 C to 70 C on IHP SG13G2 with sg13_lv devices only. Its ten transconductors are bulk-driven
 PMOS doublets, each input device in its own n-well, so the input common mode can reach far below
-what a gate-driven pair needs. Two unity-gain buffers drive the 2 pF sampling capacitors of the
-following ADC, and a test mode switches each transconductor into unity gain onto a bus so that a
-production tester can read its offset.
+what a gate-driven pair needs. Replicas in the bias cell hold the input devices' forward bias at a
+set value over process, supply and temperature. Two unity-gain buffers drive the 2 pF sampling
+capacitors of the following ADC, and a test mode switches each transconductor into unity gain onto
+a bus so that a production tester can read its offset.
 
 ## 1. Block diagram
 
 ```
- IBIAS --> bias --> vbt vbti vls vlsi (gate biases), vcm_ref --> vcm (PTAT CM reference)
+ IBIAS --> bias --> vbt vbti (tail biases), replicas --> vls vlsi (level shifts), vcm_ref --> vcm
 
- INP/INN --> insw --> U1a,U1b (folded) --> X1 <-- U2 (source termination)
+ INP/INN --> insw (T-switch) --> U1a,U1b (folded) --> X1 <-- U2 (source termination)
                                   X1 --> U4 --> X2 --> U6 --> X3 --> U8 --> X4 <-- U9 (load termination)
                                   X1 <-- U3 --- X2 <-- U5 --- X3 <-- U7 --- X4
                                   cmfb1         cmfb2         cmfb3         cmfb4
