@@ -578,6 +578,63 @@ DR-38). Doubling the level-shift diodes in the unit and its replica raised the b
 0.0835 V to 0.0859 V, and at slow 70 C icmr_gain went to 1.36 dB and icmr_high to 0.30 V, because the
 wider diodes take more of the tail and lower G. The row stays pending.
 
+44. Cutoff spread over the passives' crossings
+----------------------------------------------
+
+Under the five-corner lock the cutoff of the circuit of a61def0 spanned 169.1 Hz (fast_wcs, 0 C,
+0.9 V) to 318.5 Hz (slow_bcs, 70 C, 1.1 V), a ratio of 1.88 against the window's 1.67. make spread
+splits the spread into its terms, each moved alone from the typical point (tt, 1.0 V, 27 C, typical
+passives) with the ac bench and gm_core extracted. The table gives the ratio of the higher cutoff
+to the lower for each term, before (circuit of a61def0) and after the replica-held V_SB and the
+redrawn bias copies (make spread on acbc934, whose cells are those of the CI run of 01c7890).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Moved
+     - Before
+     - After
+     - Architecture, section 5
+   * - process
+     - ss and ff, 1.0 V, 27 C, typical passives
+     - 1.474 (291.1 Hz ss, 197.5 Hz ff)
+     - 1.092 (254.5 Hz ss, 233.1 Hz ff)
+     - 1.07 gamma, 1.05 gate leakage
+   * - passives (MIM)
+     - bcs and wcs at tt, 1.0 V, 27 C
+     - 1.203
+     - 1.199
+     - 1.22
+   * - supply
+     - 0.9 V and 1.1 V at tt, 27 C
+     - 1.038
+     - 1.053
+     - 1.04
+   * - temperature
+     - 0 C and 70 C at tt, 1.0 V
+     - 1.062
+     - 1.038
+     - 1.05
+   * - product of the terms
+     -
+     - 1.955
+     - 1.431
+     - 1.50
+   * - whole, over the 20 points
+     - five corners, both supplies and temperatures
+     - 1.883 (169.1 Hz to 318.5 Hz)
+     - 1.417 (203.4 Hz to 288.1 Hz)
+     - window 1.667
+
+The process term was the spread of the internal units' V_SB between corners (0.14 V at ff 0 C to
+0.28 V at ss 70 C), through the bulk coupling, and the vls copy's narrow-width spread. With every
+unit copying the replica's V_SB and every bias copy made of whole units, it fell to 1.09, about
+what gamma's spread through the oxide predicts. The passives' term is the kit's MIM spread and
+stays. The whole spread now sits inside the window, and the node capacitors centre it: the
+geometric mean of 203.4 Hz and 288.1 Hz is 242.1 Hz, the window's own. The terms do not multiply
+exactly, because the extremes pair ss with bcs at 70 C and 1.1 V, and ff with wcs at 0 C and 0.9 V.
+
 45. Distortion at 70 C
 ----------------------
 
