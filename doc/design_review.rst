@@ -437,3 +437,51 @@ points of copies of the states deck, all with gm_core extracted and no mismatch.
      - A disabled input unit now parks its sources and fold nodes on its own wells instead of vcm.
        vcm in the test states was not read again.
      - states bench (well currents); testmode row at tt
+
+8. Review of the input T-switch
+-------------------------------
+
+The T-switch changed insw's topology as the plan's section 6 asks, so it was read by a second
+reviewer who had no part in it. The reviewer ran signoff sim of the icmr, noise, thd, testmode
+(two samples) and states benches and probe copies of the states deck, all with gm_core extracted,
+and found the input range at the slow corner, the noise, the THD and the test-mode readout as
+before, the pins cut off in every test state, and U1a and U1b's wells on vcm to 70 uV in Z and U2
+to U9. The findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 9 32 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - What the circuit does
+     - Covered by
+   * - DR-40
+     - With INN at VSS in a test state, the pin-side NMOS of insw is off at V_GS = 0 with vcm
+       across it (rule 6). It draws 2.2 nA out of vcm through the park gate at ff 0.9 V 70 C, and
+       vcm, fed by 5 nA, falls by 42 mV to 49 mV (34 mV to 40 mV at 1.1 V). The readout moves by
+       2.5 uV only, because Z and the unit states sag alike.
+     - major
+     - Open. A longer or stacked device leaks 0.7 nA to 1.0 nA still, so the midpoint needs a
+       stiffer parking level than vcm_ref's output.
+     - pin_readout row (the readout); signoff/pending (vcm_park_level)
+   * - DR-41
+     - In normal mode with a pin at VSS (an electrode lead-off, outside the input range), the park
+       gate joins the pin-driven midpoint to vcm at V_GS = 0, and vcm falls from 0.435 V to 0.392 V
+       at ff 0.9 V 70 C.
+     - minor
+     - Open, with DR-40. The input range of the specification is not affected.
+     - signoff/pending (vcm_park_level)
+   * - DR-42
+     - vcm depends on the test state with both pins at mid-supply: 0.435 V in Z, 0.390 V in U1a and
+       0.363 V in U2 at ff 0.9 V 70 C, and X1 sits 41 mV above vcm in U1a.
+     - minor
+     - Open. The cause was not found; the parked nodes' off loads drain vcm (DR-39).
+     - signoff/pending (vcm_park_level); testmode row at tt
+   * - DR-43
+     - testmode_points rose from about 4770 to about 4850 with the T-switch (tt, two samples), 3%
+       below the row's 5000.
+     - minor
+     - Accepted. The ten samples of the CI run give the margin.
+     - testmode_points row
