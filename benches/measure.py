@@ -832,52 +832,19 @@ def command_fingers(arguments):
         handle.write(columns)
 
 
-def readouts(states, outputs):
-    """Test-mode readout of each unit, OUTP - OUTN in state Z less that in the unit's own state."""
-    levels = {}
-    for index, output in zip(states, outputs):
-        index = int(round(index))
-        if not 1 <= index <= len(STATES) or STATES[index - 1] in levels:
-            raise MeasureError(f"state index {index} is no test state or appears twice")
-        levels[STATES[index - 1]] = output
-    missing = [state for state in STATES if state not in levels]
-    if missing:
-        raise MeasureError(f"no output in state {', '.join(missing)}")
-    return {unit: levels["Z"] - levels[unit] for unit in STATES[1:]}
-
-
-def pin_shift(reference, shifted):
-    """Largest change of a unit's readout between two pin conditions, as (volts, unit)."""
-    first, second = readouts(*reference), readouts(*shifted)
-    unit = max(first, key=lambda name: abs(second[name] - first[name]))
-    return abs(second[unit] - first[unit]), unit
-
-
-def state_figures(path, columns, vdd):
-    """Well current of the disabled units and the outputs, one row a test state."""
-    units = len(STATES) - 1
-    data = read_table(path, 2 + units + len(columns))
-    states = data[:, 1]
-    if len(set(states)) != len(states):
-        raise MeasureError(f"{path}: a state appears twice")
-    enables = data[:, 2:2 + units]
-    net, finger = disabled_well_current(states, enables, data[:, 2 + units:-1], columns, vdd)
-    return net, finger, (states, data[:, -1])
-
-
 def command_states(arguments):
     columns = read_columns(arguments.columns)
-    cases = {"pins at mid-supply": arguments.file, "INN at VSS": arguments.pin}
-    outputs = {}
-    for case, path in cases.items():
-        net, finger, outputs[case] = state_figures(path, columns, arguments.vdd)
-        print(f"# {case}, largest well: {net[3]} of {net[2]} in state {net[1]}")
-        print(f"# {case}, largest finger: {finger[3]} in state {finger[1]}")
-        print(f"state_leak_pa = {net[0] * 1e12:.6g}")
-        print(f"finger_leak_pa = {finger[0] * 1e12:.6g}")
-    shift, unit = pin_shift(*outputs.values())
-    print(f"# readout moved most for {unit}")
-    print(f"pin_shift_mv = {shift * 1e3:.6g}")
+    units = len(STATES) - 1
+    data = read_table(arguments.file, 1 + units + len(columns))
+    states = data[:, 1]
+    if len(set(states)) != len(states):
+        raise MeasureError(f"{arguments.file}: a state appears twice")
+    enables = data[:, 2:2 + units]
+    net, finger = disabled_well_current(states, enables, data[:, 2 + units:], columns, arguments.vdd)
+    print(f"# largest well: {net[3]} of {net[2]} in state {net[1]}")
+    print(f"# largest finger: {finger[3]} in state {finger[1]}")
+    print(f"state_leak_pa = {net[0] * 1e12:.6g}")
+    print(f"finger_leak_pa = {finger[0] * 1e12:.6g}")
 
 
 def main(argv=None):
@@ -973,7 +940,6 @@ def main(argv=None):
     states.add_argument("file")
     states.add_argument("columns")
     states.add_argument("--vdd", type=float, required=True)
-    states.add_argument("--pin", required=True, help="the same record with INN held at VSS")
     states.set_defaults(run=command_states)
 
     arguments = parser.parse_args(argv)

@@ -5,9 +5,7 @@
 * of gm_core whose well is not on VDD, so it finds the input fingers of a drawn or an extracted core
 * alike. The measurement sums them on each input net of every unit whose enable is low, which is
 * the current that the unit's wells draw from the node (state_leak_pa), and gives the largest single
-* device (finger_leak_pa), which is one finger in the extracted core and five in the schematic. The
-* states are walked twice, with both pins at mid-supply and with INN at VSS, and pin_shift_mv is the
-* most that any unit's readout moves between the two.
+* device (finger_leak_pa), which is one finger in the extracted core and five in the schematic.
 *
 * The 10 pS node shunt is needed for the operating points, but it would flow through an ammeter in
 * series with a unit's input, about 10 pA at mid-supply because the net's cap_cmim adds a node of
@@ -30,36 +28,15 @@ if $shellstatus > 0
   quit 1
 end
 
-* ---- every test state, pins at mid-supply ----------------------------------------------------------
+* ---- every test state ----------------------------------------------------------------------------
 set appendwrite
 foreach state 1 2 3 4 5 6 7 8 9 10 11
   alterparam state = $state
   reset
   op
   let index = $state
-  let outd = v(smpp)-v(smpn)
   states_fingers
-  wrdata states.txt index v(ctl0) v(ctl1) v(ctl2) v(ctl3) v(ctl4) v(ctl5) v(ctl6) v(ctl7) v(ctl8) v(ctl9) $fingers outd
+  wrdata states.txt index v(ctl0) v(ctl1) v(ctl2) v(ctl3) v(ctl4) v(ctl5) v(ctl6) v(ctl7) v(ctl8) v(ctl9) $fingers
 end
-
-* ---- every test state again, INP at mid-supply and INN at VSS -------------------------------------
-* A tester or an electrode may hold a pin at a rail. The readout (outd in Z less outd in the unit's
-* state) must not follow it, and the disabled wells must stay as silent.
-let level = v(VDD)/4
-set quarter = $&level
-let level = v(VDD)/2
-set half = $&level
-foreach state 1 2 3 4 5 6 7 8 9 10 11
-  alterparam state = $state
-  reset
-  alter vcmin dc = $quarter
-  alter vd dc = $half
-  op
-  let index = $state
-  let outd = v(smpp)-v(smpn)
-  states_fingers
-  wrdata states_pin.txt index v(ctl0) v(ctl1) v(ctl2) v(ctl3) v(ctl4) v(ctl5) v(ctl6) v(ctl7) v(ctl8) v(ctl9) $fingers outd
-end
-print v(INN) v(INP)
 .endc
 .end

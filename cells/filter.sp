@@ -4,28 +4,18 @@
 *
 * Leapfrog of the doubly terminated Butterworth ladder with C = 20.3 pF per unit of G/wc, sized for
 * the measured G of the units at the typical corner and trimmed for the parasitics of the nodes. A "-" unit is wired with its inputs crossed.
-* c0..c9 enable U1a, U1b, U2..U9; c10..c16 close the feedback of U1, U3..U8; c17 closes insw's unit
-* side, and c23, high in every test state, opens its pin side and parks its midpoint on vcm.
+* c0..c9 enable U1a, U1b, U2..U9; c10..c16 close the feedback of U1, U3..U8; c17 closes insw.
 * Each node's CM loop leaves through cmo1..cmo4 and returns through cmi1..cmi4. The IP ties each
 * pair together, and the stability bench breaks them there.
 
 .subckt filter inp inn x1p x1n x2p x2n x3p x3n x4p x4n
-+ c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c23
++ c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17
 + cmo1 cmo2 cmo3 cmo4 cmi1 cmi2 cmi3 cmi4
 + vbp vbt vbti vls vlsi vcm VDD VSS
 
-* ---- input T-switch --------------------------------------------------------------------------
-* The pin side closes in normal operation only, so a pin held near a rail in test mode reaches
-* neither U1's wells nor X1 through an off gate with the rail across it. Its midpoint then rests on
-* vcm, and the unit side passes vcm to U1a and U1b's wells in Z and U2 to U9.
-xi23p n23 c23 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-xi23n n23 c23 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-xinp  inp  midp n23 VDD VSS tgate
-xinn  inn  midn n23 VDD VSS tgate
-xiup  midp u1p  c17 VDD VSS tgate
-xiun  midn u1n  c17 VDD VSS tgate
-xipp  midp vcm  c23 VDD VSS tgate
-xipn  midn vcm  c23 VDD VSS tgate
+* ---- input switch --------------------------------------------------------------------------
+xinp  inp u1p c17 VDD VSS tgate
+xinn  inn u1n c17 VDD VSS tgate
 
 * ---- units ---------------------------------------------------------------------------------
 *     inp  inn  outp outn cmc  en  en_b vbt  vls  vcm

@@ -14,7 +14,7 @@
 xbias IBIAS vbt vbti vls vlsi vcm VDD VSS bias
 
 xfilt INP INN x1p x1n x2p x2n x3p x3n x4p x4n
-+ ctl0 ctl1 ctl2 ctl3 ctl4 ctl5 ctl6 ctl7 ctl8 ctl9 ctl10 ctl11 ctl12 ctl13 ctl14 ctl15 ctl16 ctl17 ctl23
++ ctl0 ctl1 ctl2 ctl3 ctl4 ctl5 ctl6 ctl7 ctl8 ctl9 ctl10 ctl11 ctl12 ctl13 ctl14 ctl15 ctl16 ctl17
 + cmo1 cmo2 cmo3 cmo4 cmi1 cmi2 cmi3 cmi4
 + IBIAS vbt vbti vls vlsi vcm VDD VSS filter
 

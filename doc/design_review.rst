@@ -328,8 +328,8 @@ pending stand in signoff/pending with their figures.
      - An open input switch leaked the pin's level into X1's loop in states U1a and U1b (-4.3 mV of
        readout at tt 70 C with INN at VSS).
      - major
-     - Fixed with the input T-switch of DR-32.
-     - pin_readout row (states bench, INN at VSS)
+     - Open, with DR-32.
+     - signoff/pending (insw_tswitch)
    * - DR-28
      - A test-mode sample took 10 to 50 minutes, with two thirds of its time steps at power-up and
        at the TCK edges.
@@ -360,10 +360,12 @@ pending stand in signoff/pending with their figures.
      - A pin at a rail reached X1 through the open feedback gates of U1 in states U2 to U4, and the
        disabled U1a and U1b had their wells on the pin.
      - major
-     - Fixed. insw is a T-switch: its pin side closes in normal operation only, its unit side on
-       ctl17 as before, and its midpoint rests on vcm in every test state. The control word is
-       unchanged, because ctl23 is high in every test state.
-     - pin_readout and state_leak rows (INN at VSS)
+     - Open. A T-switch (pin side closed in normal operation only, unit side on ctl17, midpoint
+       on vcm in every test state, driven from ctl23 so that the control word stays) was built and
+       held the readout within 84 uV with INN at VSS, but it left several test states' CM loops
+       with no loop gain at slow and slow_bcs and sagged vcm through its off pin-side gate
+       (section 8), so it was taken out (design failures, entry 46).
+     - signoff/pending (insw_tswitch)
    * - DR-33
      - function and settling were judged at three of the five corners.
      - major
@@ -401,8 +403,9 @@ points of copies of the states deck, all with gm_core extracted and no mismatch.
        6.8 nA through INN and pulled vcm from 0.437 V to 0.327 V. With mid-supply pins, U1a and
        U1b's wells sat 0.15 V above their parked sources and drew 17.1 pA.
      - blocker
-     - Fixed with the T-switch of DR-32. The states bench walks every state with INN at VSS too.
-     - pin_readout and state_leak rows
+     - Open. The T-switch of DR-32 was built and taken out. With both pins at mid-supply the
+       disabled U1a and U1b now park their sources on their own wells, and state_leak holds.
+     - state_leak row (pins at mid-supply); signoff/pending (insw_tswitch)
    * - DR-36
      - The clamp lowers the internal units' V_SB from 0.214 V at tt 27 C to 0.189 V at tt 70 C,
        and with it the pairs' V_SD at the nodes' peaks. The thd bench reads -30.5 dB at tt 70 C,
@@ -441,8 +444,8 @@ points of copies of the states deck, all with gm_core extracted and no mismatch.
 8. Review of the input T-switch
 -------------------------------
 
-The T-switch changed insw's topology as the plan's section 6 asks, so it was read by a second
-reviewer who had no part in it. The reviewer ran signoff sim of the icmr, noise, thd, testmode
+The T-switch, since taken out (DR-32), changed insw's topology as the plan's section 6 asks, so it
+was read by a second reviewer who had no part in it. The findings stay here for the next T-switch. The reviewer ran signoff sim of the icmr, noise, thd, testmode
 (two samples) and states benches and probe copies of the states deck, all with gm_core extracted,
 and found the input range at the slow corner, the noise, the THD and the test-mode readout as
 before, the pins cut off in every test state, and U1a and U1b's wells on vcm to 70 uV in Z and U2
@@ -463,25 +466,25 @@ to U9. The findings are below.
        vcm, fed by 5 nA, falls by 42 mV to 49 mV (34 mV to 40 mV at 1.1 V). The readout moves by
        2.5 uV only, because Z and the unit states sag alike.
      - major
-     - Open. A longer or stacked device leaks 0.7 nA to 1.0 nA still, so the midpoint needs a
-       stiffer parking level than vcm_ref's output.
-     - pin_readout row (the readout); signoff/pending (vcm_park_level)
+     - Taken out with the T-switch. A longer or stacked device leaks 0.7 nA to 1.0 nA still, so
+       the next midpoint needs a stiffer parking level than vcm_ref's output.
+     - signoff/pending (insw_tswitch)
    * - DR-41
      - In normal mode with a pin at VSS (an electrode lead-off, outside the input range), the park
        gate joins the pin-driven midpoint to vcm at V_GS = 0, and vcm falls from 0.435 V to 0.392 V
        at ff 0.9 V 70 C.
      - minor
-     - Open, with DR-40. The input range of the specification is not affected.
-     - signoff/pending (vcm_park_level)
+     - Taken out with the T-switch.
+     - signoff/pending (insw_tswitch)
    * - DR-42
      - vcm depends on the test state with both pins at mid-supply: 0.435 V in Z, 0.390 V in U1a and
        0.363 V in U2 at ff 0.9 V 70 C, and X1 sits 41 mV above vcm in U1a.
      - minor
      - Open. The cause was not found; the parked nodes' off loads drain vcm (DR-39).
-     - signoff/pending (vcm_park_level); testmode row at tt
+     - testmode row at tt
    * - DR-43
      - testmode_points rose from about 4770 to about 4850 with the T-switch (tt, two samples), 3%
        below the row's 5000.
      - minor
-     - Accepted. The ten samples of the CI run give the margin.
+     - Gone with the T-switch; the CI run of 01c7890, with it, read at most 4850 points.
      - testmode_points row

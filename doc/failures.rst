@@ -502,8 +502,9 @@ bench, commit db54a6d). The common sources are now parked on vcm and the gate ti
 fold nodes in a disabled input unit then held its drain junctions 0.3 V in reverse and drew 21 pA
 into each well, so the fold nodes are parked on vcm too, which gave 10.5 pA. The input units' wells
 also sat on the pins in the test states, 0.15 V above their parked sources at 1.1 V, and drew
-17.1 pA at ff 70 C (states bench), until the input T-switch put them on vcm. With it the worst net
-reads 6.2 pA at fast 70 C 1.1 V (signoff sim of the states bench, commit 29035a3).
+17.1 pA at ff 70 C (states bench). A disabled input unit now parks its common sources and fold
+nodes on its own wells through PMOS switches, so its junctions see no bias whatever the pins do,
+and the worst net reads 5.1 pA at fast 70 C 1.1 V (signoff sim of the states bench).
 
 39. Test-mode samples held up by abstol
 ----------------------------------------
@@ -648,3 +649,21 @@ serve both (design review, DR-30 and DR-36). Folding the internal units, as the 
 folded, frees V_SB from V_SD at about 0.4 uA, which the supply over the range now lacks. Lower node
 swings through the ladder's scaling, or a clamp aimed to hold V_SB at its 27 C value with the
 junction margin found elsewhere, are the options left. The own row thd_range stays pending.
+
+46. Input T-switch on vcm
+-------------------------
+
+A T-switch for insw was built as the architecture's section 6 describes: a pin-side gate closed in
+normal operation only (the inverse of ctl23), the unit-side gate on ctl17, and the midpoint parked
+on vcm in every test state. The states bench walked every state a second time with INN at VSS. On
+its own commit (29035a3, before the bias copies were redrawn) it read 2.5 uV of readout shift and
+6.2 pA of disabled well current at fast 70 C. In the CI run of 01c7890, with the redrawn bias and
+the input units parked on their own wells, the readout shift reached 84 uV at fast_wcs 70 C 0.9 V,
+and the CM-loop bench found no loop gain (0.01 to 0.08 at DC) in four test states at slow and in six
+at slow_bcs, whose transistors are the same, while the same bench on the cells without the
+T-switch read 57.8 deg at slow. Every operating point there converged only by gmin stepping, so the
+test states with U1a and U1b's whole parked network hung on vcm_ref's high-impedance output have more
+than one solution or a poorly conditioned one. A second review also found the off pin-side gate
+drawing 2.2 nA out of vcm with INN at VSS (design review, DR-40). The T-switch was taken out, and
+insw is one gate a pin again. The next attempt needs a parking level stiffer than vcm_ref's output,
+and the CM-loop bench at slow and slow_bcs before anything else.

@@ -835,33 +835,6 @@ def test_disabled_well_current_bad_records():
     raises(measure.disabled_well_current, states, enables, currents, unknown, 1.1)
 
 
-def test_readout_shift_known_answer():
-    states = np.arange(1, 12)
-    outputs = np.linspace(0.010, 0.020, 11)
-    shifted = outputs.copy()
-    shifted[0] += 0.2e-3                                            # Z moves every readout alike
-    shifted[5] -= 0.9e-3                                            # U4 moves by 0.2 + 0.9 mV
-    shifted[2] += 0.5e-3                                            # U1b moves by 0.2 - 0.5 mV
-    value, unit = measure.pin_shift((states, outputs), (states, shifted))
-    close(value, 1.1e-3, 1e-12)
-    assert unit == "U4"
-    close(measure.readouts(states, outputs)["U9"], 0.010 - 0.020, 1e-12)
-    # the other order of the rows, and of the two shifts
-    value, unit = measure.pin_shift((states[::-1], outputs[::-1]), (states[::-1], shifted[::-1]))
-    assert unit == "U4"
-    shifted[5], shifted[2] = outputs[5], outputs[2] - 1.5e-3
-    value, unit = measure.pin_shift((states, outputs), (states, shifted))
-    close(value, 1.7e-3, 1e-12)
-    assert unit == "U1b"
-
-
-def test_readout_shift_bad_records():
-    states, outputs = np.arange(1, 12), np.zeros(11)
-    raises(measure.readouts, states[1:], outputs[1:])                 # no state Z
-    raises(measure.readouts, np.r_[states[:-1], 2], outputs)          # U1a twice, no U9
-    raises(measure.readouts, states + 1, outputs)                     # beyond the table
-
-
 def test_finger_script_known_answer():
     instances = measure.cell_instances(os.path.join(CASES, "logical.txt"), ["gm_core"])
     devices = measure.bulk_driven_devices(os.path.join(CASES, "expanded.txt"), instances, ["vdd"])
@@ -883,42 +856,25 @@ def test_states_command():
         states, enables, currents, columns = state_record(vdd=1.0)
         currents[7, column(columns, "U5", "n", 1)] = 604.56e-12
         currents[7, column(columns, "U5", "n", 2)] = 0.0
-        outputs = np.full(11, 0.004)
-
-        def record(name, currents, outputs):
-            rows = [[value for item in [state] + list(enable) + list(current) + [output] for value in (1.0, item)]
-                    for state, enable, current, output in zip(states, enables, currents, outputs)]
-            return write(folder, name, rows)
-
-        path = record("states.txt", currents, outputs)
-        pinned = currents.copy()
-        pinned[3, column(columns, "U3", "p", 2)] = 700e-12              # state U2, U3 off: 700 + 2 pA
-        shifted = outputs.copy()
-        shifted[6] += 0.25e-3
-        pin_path = record("pin.txt", pinned, shifted)
+        rows = [[value for item in [state] + list(enable) + list(current) for value in (1.0, item)]
+                for state, enable, current in zip(states, enables, currents)]
+        path = write(folder, "states.txt", rows)
         map_path = os.path.join(folder, "columns.txt")
         with open(map_path, "w") as handle:
             handle.write("".join(" ".join(entry) + "\n" for entry in columns))
         printed = io.StringIO()
         with contextlib.redirect_stdout(printed):
-            assert measure.main(["states", path, map_path, "--vdd", "1.0", "--pin", pin_path]) == 0
+            assert measure.main(["states", path, map_path, "--vdd", "1.0"]) == 0
         lines = printed.getvalue().splitlines()
-        assert lines[0] == "# pins at mid-supply, largest well: xdut.w_u5n of U5 in state U6", lines
+        assert lines[0] == "# largest well: xdut.w_u5n of U5 in state U6"
         assert lines[2] == "state_leak_pa = 604.56" and lines[3] == "finger_leak_pa = 604.56"
-        assert lines[6] == "state_leak_pa = 702" and lines[7] == "finger_leak_pa = 700", lines
-        assert lines[8:] == ["# readout moved most for U5", "pin_shift_mv = 0.25"], lines
-        assert measure.main(["states", path, map_path, "--vdd", "2.0", "--pin", pin_path]) == 1
-        assert measure.main(["states", path, os.path.join(folder, "absent.txt"), "--vdd", "1.0", "--pin", pin_path]) == 1
-        assert measure.main(["states", path, map_path, "--vdd", "1.0", "--pin", os.path.join(folder, "absent.txt")]) == 1
-        twice = record("twice.txt", currents, outputs)
-        with open(twice) as handle:
-            lines = handle.readlines()
-        with open(twice, "w") as handle:
-            handle.writelines(lines[:3] + lines[2:3])
-        assert measure.main(["states", twice, map_path, "--vdd", "1.0", "--pin", pin_path]) == 1
+        assert measure.main(["states", path, map_path, "--vdd", "2.0"]) == 1
+        assert measure.main(["states", path, os.path.join(folder, "absent.txt"), "--vdd", "1.0"]) == 1
+        assert measure.main(["states", write(folder, "twice.txt", rows[:3] + rows[2:3]), map_path,
+                             "--vdd", "1.0"]) == 1
         with open(map_path, "a") as handle:
             handle.write("n.extra xdut.xfilt.xu2\n")
-        assert measure.main(["states", path, map_path, "--vdd", "1.0", "--pin", pin_path]) == 1
+        assert measure.main(["states", path, map_path, "--vdd", "1.0"]) == 1
     finally:
         shutil.rmtree(folder)
 

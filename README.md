@@ -14,7 +14,7 @@ a bus so that a production tester can read its offset.
 ```
  IBIAS --> bias --> vbt vbti (tail biases), replicas --> vls vlsi (level shifts), vcm_ref --> vcm
 
- INP/INN --> insw (T-switch) --> U1a,U1b (folded) --> X1 <-- U2 (source termination)
+ INP/INN --> insw --> U1a,U1b (folded) --> X1 <-- U2 (source termination)
                                   X1 --> U4 --> X2 --> U6 --> X3 --> U8 --> X4 <-- U9 (load termination)
                                   X1 <-- U3 --- X2 <-- U5 --- X3 <-- U7 --- X4
                                   cmfb1         cmfb2         cmfb3         cmfb4
