@@ -33,59 +33,60 @@ the kit's stock OpenROAD flow. The datasheet is doc/datasheet.rst.
 
 ## 2. Results
 
-The table lists every row of the specification as locked, with the worst figure and where it
-occurred. Every figure comes from the CI run of commit cb09299 (.ci/run on a clean clone beside a
-copy of the shared folder, with an empty HOME). Transistor figures have gm_core extracted and the
-other blocks schematic. The datasheet (doc/datasheet.rst) gives the minimum, typical and maximum
-of each row from the same run.
+The table lists every row of the specification as locked, and the project's own rows, with the
+worst figure and where it occurred. Every figure comes from the CI run of commit 217af5a (.ci/run
+on a clean clone beside a copy of the shared folder, with an empty HOME). Transistor figures have
+gm_core extracted and the other blocks schematic. Rows judged over the supply and temperature
+range give their least and greatest figure over all their points. The datasheet (doc/datasheet.rst)
+gives the minimum, typical and maximum of each row from the same run.
 
-| Row | Limit | Worst figure | Where | Source | Status |
-|---|---|---|---|---|---|
-| cutoff | 187.5 Hz to 312.5 Hz | 231.4 Hz (tt 253.3 Hz, slow 252.0 Hz) | fast | ac | met |
-| icmr_low | at most 0.25 V | 0.15 V | fast | icmr | met |
-| icmr_high | at most 0.25 V | 0.20 V | slow and fast | icmr | met |
-| icmr_gain | at most 1 dB | 0.54 dB | tt | icmr | met |
-| icmr_bulk | at most 2 nA | 0.35 nA | slow, 70 C | icmr | met |
-| offset | sigma at most 5 mV | 3.14 mV | tt, 30 samples | offset | met |
-| testmode | at most 0.5 mV | 0.081 mV (0.046 mV to 0.081 mV over 10 samples) | tt, sample 3 | testmode | met |
-| noise | at most 80 uVrms | 70.1 uVrms | tt | noise | met |
-| thd | at most -40 dB | -46.4 dB | tt | thd | met |
-| thd_stretch | at most -50 dB | -46.4 dB | tt | thd | missed (stretch) |
-| supply | at most 1.5 uA | 1.28 uA | tt | supply | met |
-| function_tt | -1 dB to 1 dB | 0.31 dB | tt | chain | met |
-| function | -1 dB to 1 dB | -0.60 dB (slow 0.16 dB) | fast | chain | met |
-| settling | at most 0.1 % | 0.069 % | fast | chain | met |
-| cmfb_pm | at least 45 deg | 52.5 deg (tt 56.3, slow 59.7) | fast | cmfb_loop | met |
-| buffer_pm | at least 60 deg | 64.9 deg | fast | buffer_loop | met |
-| bus_ron | at most 1000 kOhm | 300 kOhm | slow | bus | met |
-| model_cutoff | at most 5 % | 1.34 % (slow 1.01 %, fast 0.53 %) | tt | model, Python model against transistors | met |
-| seq_bench | 0 failures | 0 | | seq_tb (Icarus) | met |
-| seq_route | 0 violations | 0 | | seq_flow (routed block) | met |
-| seq_setup | at least 0 ns | 28.73 ns | slow corner of the flow | seq_flow | met |
-| seq_hold | at least 0 ns | 0.175 ns | fast corner of the flow | seq_flow | met |
-| gm_core cutoff (signoff/gm_core.toml) | 187.5 Hz to 312.5 Hz | 231.4 Hz, with DRC, LVS and extraction passing | fast | ac | SIGNOFF PASS |
+| Row | Limit | Figures | Source | Status |
+|---|---|---|---|---|
+| cutoff | 187.5 Hz to 312.5 Hz | 203.4 Hz (fast_wcs, 0 C, 0.9 V) to 288.1 Hz (slow_bcs, 70 C, 1.1 V), 20 points | ac | met |
+| icmr_low | at most 0.25 V | 0.20 V worst (fast, 0 C, 0.9 V), 20 points | icmr | met |
+| icmr_high | at most 0.25 V | 0.225 V worst (tt, 70 C, 0.9 V), 20 points | icmr | met |
+| icmr_gain | at most 1 dB | 0.37 dB (tt, 70 C, 0.9 V) to 0.91 dB (fast_wcs, 0 C, 1.1 V), 20 points | icmr | met |
+| icmr_bulk | at most 2 nA | 0.25 nA worst (fast, 70 C, 1.1 V), 20 points | icmr | met |
+| offset | sigma at most 5 mV | 3.83 mV | offset, tt, 30 samples | met |
+| testmode | at most 0.5 mV | 0.060 mV to 0.137 mV over 10 samples (worst sample 2) | testmode, tt | met |
+| noise | at most 80 uVrms | 73.7 uVrms | noise, tt | met |
+| thd | at most -40 dB | -44.6 dB | thd, tt | met |
+| thd_stretch | at most -50 dB | -44.6 dB | thd, tt | missed (stretch) |
+| supply | at most 1.5 uA | 1.206 uA | supply, tt | met |
+| function_tt | -1 dB to 1 dB | 0.49 dB | chain, tt | met |
+| function | -1 dB to 1 dB | -0.02 dB (fast) to 0.49 dB (tt), five corners | chain | met |
+| settling | at most 0.1 % | 0.046 % worst (fast) | chain | met |
+| cmfb_pm | at least 45 deg | 52.8 deg worst (slow_bcs) | cmfb_loop | met |
+| buffer_pm | at least 60 deg | 69.2 deg worst (fast) | buffer_loop | met |
+| bus_ron | at most 1000 kOhm | 300 kOhm | bus, slow | met |
+| model_cutoff | at most 5 % | 2.18 % worst (tt) | model, Python model against transistors | met |
+| seq_bench | 0 failures | 0 | seq_tb (Icarus) | met |
+| seq_route | 0 violations | 0 | seq_flow (routed block) | met |
+| seq_setup | at least 0 ns | 28.73 ns | seq_flow, slow corner of the flow | met |
+| seq_hold | at least 0 ns | 0.175 ns | seq_flow, fast corner of the flow | met |
+| gm_core cutoff (signoff/gm_core.toml) | 187.5 Hz to 312.5 Hz | 203.4 Hz to 288.1 Hz, with DRC, LVS and extraction passing | ac | SIGNOFF PASS |
+| supply_range (own) | at most 1.48 uA | 1.024 uA (fast, 0 C, 0.9 V) to 1.464 uA (slow, 70 C, 1.1 V) | supply | met |
+| vsb_internal (own) | 0.165 V to 0.215 V | 0.168 V (fast, 70 C, 0.9 V) to 0.202 V (slow, 0 C, 1.1 V) | icmr | met |
+| vsb_internal_hot (own) | at most 0.20 V at 70 C | 0.190 V worst (slow, 70 C, 1.1 V) | icmr | met |
+| vsb_input (own) | 0.09 V to 0.11 V | 0.084 V (tt, 0 C, 1.1 V) to 0.151 V (fast, 70 C, 1.1 V) | icmr | missed, pending |
+| junction_margin (own) | -1 dB to 1 dB | -0.89 dB worst (slow, 70 C, 0.9 V) | junction | met |
+| junction_margin_x10 (own) | -1 dB to 1 dB | -5.98 dB worst (tt, 70 C, 0.9 V) | junction | missed (stretch) |
+| state_leak (own) | at most 10 pA | 5.07 pA worst (fast_wcs, 70 C, 1.1 V) | states | met |
+| thd_range (own) | at most -40 dB | -44.0 dB at 0 C, -29.5 dB at 70 C | thd, tt | missed, pending |
+| testmode_points (own) | at most 5000 | 4752 to 4846 over 10 samples | testmode, tt | met |
+| chain_points (own) | at most 57000 | 47510 (slow_bcs) to 49700 (slow) | chain | met |
 
-The model's own figures at tt are a cutoff of 249.9 Hz, a passband gain of 0.33 dB and
-74.3 uVrms of input-referred noise (model bench, same run). The unit bench (`make unit`, no row
-reads it) prints vcm_v and each unit kind's G, g_out, G/g_out and HD3, and the input unit's V_SD
-margins. The crossings of the specification's ranges are recorded in the crossings document
-(doc/crossings.rst), where ss at 0.9 V and 70 C misses the input-range rows.
-
-The limits are the specification's. What is open, and why, is in signoff/pending.
+The model's own figures at tt and the unit bench's figures are given in the datasheet. The
+crossings of the specification's ranges are recorded in the crossings document (doc/crossings.rst).
+The limits are the specification's. What is open, and why, is in signoff/pending: the input units'
+forward-bias band, THD at 70 C, the input T-switch and the sequencer's transistor-level run.
 
 ## 3. Run time
 
-The long benches were timed on this machine, one thread each. The chain bench (131.3 ms) takes
-about 3.3 s of wall time per simulated ms at tt. A testmode sample (167 ms) takes 12 to 25
-minutes, except samples 5 and 7, which take about 50 minutes each with the centred CM loops
-(`signoff sim` of all ten, 55 minutes at -j 5), so the bench allows 90 minutes a sample. The
-model bench takes about 16 s a corner, and the sequencer's flow (seq_flow, synthesis to routing
-and the kit's DRC) about 1 minute.
-
-The whole .ci/run of commit cb09299, both configurations with their faults, took 78 minutes of
-wall time on a clean clone, against an aim of 30 minutes. Both configurations ended SIGNOFF PASS.
-The leawell rows took 47 minutes, most of it the ten testmode samples, and its five faults 30
-minutes, most of it the settling fault's three chain runs.
+The long benches were timed on this machine, one thread each. A testmode sample (167 ms, about
+4800 time points) takes about 1.5 minutes, and the chain bench (131.3 ms, about 49000 points) 9 to
+10 minutes a corner, most of its steps at the ADC's 1 kS/s switch edges. The model bench takes about
+16 s a corner, and the sequencer's flow about 1 minute.
 
 ## 4. Use
 
