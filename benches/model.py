@@ -275,14 +275,14 @@ def read_raw(path):
 
 # Device classes by instance name inside each block, as cells/ names them
 UNIT_CLASSES = [
-    ("input pair", r"xcore\."), ("tails", r"xte?[12]\."), ("level shift", r"x(ls[12]|lk|lke|goff)\."),
+    ("input pair", r"xcore\."), ("tails", r"xte?[12]\."), ("level shift", r"x(ls[12]|lk|lke|lu)\."),
     ("loads", r"xl[pn]\."), ("load leg", r"xl(t|te|d)\."), ("steering", r"x(sm|se|sd|cp|cn)\."),
     ("fold sinks", r"xf[pn][12]\."), ("cascodes", r"xk[pn]\."), ("output sources", r"xo(p|n|pe|ne)\."),
-    ("cascode leg", r"xk(t|te|d)\."), ("fold leg", r"xf(t|te|r)\."),
+    ("cascode leg", r"xk(t|te|d)\."), ("fold leg", r"xf(t|te|r)\."), ("park switches", r"x(pk[12]|pg|pf[12])\."),
 ]
 BUFFER_CLASSES = [
-    ("input pair", r"xcore\.xm[12]\."), ("mirror", r"xcore\.xm[34]\."), ("tail", r"xcore\.xm5\."),
-    ("second stage", r"xcore\.xm[67]\."), ("nulling resistor", r"xcore\.xrz\."),
+    ("input pair", r"xcore\.xm[12]\."), ("mirror", r"xcore\.xm[34]\."), ("tail", r"xcore\.xm5[ab]?\."),
+    ("second stage", r"xcore\.xm(6|7[a-e]?)\."), ("nulling resistor", r"xcore\.xrz\."),
 ]
 
 
