@@ -22,7 +22,8 @@ import tomllib
 import numpy as np
 
 GENERATOR = "doc/make_figures.py"
-CORNERS = ("tt", "slow", "fast")
+CORNERS = ("tt", "slow", "fast", "slow_bcs", "fast_wcs")
+COLORS = ("black", "tab:blue", "tab:red", "tab:cyan", "tab:orange")
 
 
 class FigureError(Exception):
@@ -324,6 +325,18 @@ def bench_table(run, bench, corner, name, columns):
     return read_table(os.path.join(run, "spec", bench, corner, name), columns)
 
 
+def corner_points(run, bench, corner):
+    """Run folders of one corner's points (tt_temp_0_vdd_0.9 and so on), or the corner's own."""
+    folder = os.path.join(run, "spec", bench)
+    if os.path.isdir(os.path.join(folder, corner)):
+        return [corner]
+    points = sorted(name for name in os.listdir(folder) if name.startswith(corner + "_temp_")) \
+        if os.path.isdir(folder) else []
+    if not points:
+        raise FigureError(f"{folder}: no run of corner {corner}")
+    return points
+
+
 def read_record(path, names, sweep=None):
     """A model record: a CSV with a header holding `names`, optionally the lines of one sweep."""
     rows = record_rows(path)
@@ -366,9 +379,11 @@ def save(plot, path, run):
 
 def plot_response(run, out, name):
     plot, axes = figure()
-    for corner in CORNERS:
-        table = bench_table(run, "ac", corner, "ac.txt", 2)
-        axes.semilogx(table[:, 0], table[:, 1], label=corner)
+    for corner, color in zip(CORNERS, COLORS):
+        for number, point in enumerate(corner_points(run, "ac", corner)):
+            table = bench_table(run, "ac", point, "ac.txt", 2)
+            axes.semilogx(table[:, 0], table[:, 1], color=color, linewidth=0.8,
+                          label=corner if number == 0 else None)
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Gain (dB)")
     axes.set_ylim(-60, 5)
@@ -388,17 +403,17 @@ def plot_noise(run, out, name):
 
 
 def plot_icmr(run, out, name):
-    """Gain at each corner's own temperature, and pin current at both ends of the range."""
+    """Gain and the larger pin current at every corner and point of the supply and temperature range."""
     import matplotlib.pyplot as plt
     plt.close("all")
     plot, (gain, bulk) = plt.subplots(2, 1, figsize=(6.0, 5.0), dpi=100, sharex=True)
-    for corner in CORNERS:
-        table = bench_table(run, "icmr", corner, "icmr.txt", 6)
-        gain.plot(table[:, 0], table[:, 1], label=corner)
-        for temp in ("0", "70"):
-            table = bench_table(run, "icmr", f"{corner}_temp_{temp}", "icmr.txt", 6)
+    for corner, color in zip(CORNERS, COLORS):
+        for number, point in enumerate(corner_points(run, "icmr", corner)):
+            table = bench_table(run, "icmr", point, "icmr.txt", 6)
+            label = corner if number == 0 else None
+            gain.plot(table[:, 0], table[:, 1], color=color, linewidth=0.8, label=label)
             worst = np.max(np.abs(table[:, [3, 5]]), axis=1)
-            bulk.semilogy(table[:, 0], np.maximum(1e9 * worst, 1e-6), label=f"{corner}, {temp} C")
+            bulk.semilogy(table[:, 0], np.maximum(1e9 * worst, 1e-6), color=color, linewidth=0.8, label=label)
     for axes in (gain, bulk):
         axes.grid(True, which="both", linewidth=0.4, alpha=0.6)
         axes.axvline(0.25, color="grey", linewidth=0.8, linestyle="--")
@@ -407,7 +422,7 @@ def plot_icmr(run, out, name):
     bulk.set_ylabel("Input pin current (nA)")
     bulk.set_xlabel("Input common mode (V)")
     gain.legend(fontsize=8)
-    bulk.legend(fontsize=7, ncol=3)
+    bulk.legend(fontsize=7, ncol=5)
     save(plot, os.path.join(out, "icmr.png"), name)
 
 

@@ -167,7 +167,19 @@ def test_model_table_rows():
         with open(os.path.join(run, "spec", "model", corner, "command.log"), "w") as handle:
             handle.write(MODEL_LOG)
     text = make_figures.model_table(run, "the test run")
-    assert text.count("   * - ") == 4 and "     - 35.0\n" in text and "     - 249.7\n" in text, text
+    assert text.count("   * - ") == 1 + len(make_figures.CORNERS) and "     - 35.0\n" in text, text
+    assert "     - 249.7\n" in text, text
+
+
+def test_corner_points():
+    run = tempfile.mkdtemp()
+    for name in ("slow_temp_70_vdd_0.9", "slow_temp_0_vdd_1.1", "slow_bcs_temp_0_vdd_0.9", "tt"):
+        os.makedirs(os.path.join(run, "spec", "ac", name))
+    assert make_figures.corner_points(run, "ac", "slow") == ["slow_temp_0_vdd_1.1", "slow_temp_70_vdd_0.9"]
+    assert make_figures.corner_points(run, "ac", "slow_bcs") == ["slow_bcs_temp_0_vdd_0.9"]
+    assert make_figures.corner_points(run, "ac", "tt") == ["tt"]
+    raises(make_figures.corner_points, run, "ac", "fast")
+    raises(make_figures.corner_points, run, "icmr", "tt")
 
 
 # ---- model records -------------------------------------------------------------------------------
