@@ -575,9 +575,18 @@ The input units' V_SB spans about 0.084 V (bottom of the input range) to 0.151 V
 five corners and the range's ends, against a 20 mV band near 0.10 V (icmr bench, signoff sim). At
 the bottom of the range the unit's own level-shift sink leaves saturation, with the gate near
 0.056 V, and the replica's first stack feed is short of headroom at ss 0 C 0.9 V (design review,
-DR-38). Doubling the level-shift diodes in the unit and its replica raised the bottom only from
-0.0835 V to 0.0859 V, and at slow 70 C icmr_gain went to 1.36 dB and icmr_high to 0.30 V, because the
-wider diodes take more of the tail and lower G. The row stays pending.
+DR-38). Three attempts are recorded, each read with the icmr bench at the five corners and the
+range's ends:
+
+1. The density-ratio level shift from a fixed vlsi copy (circuit of a61def0): 0.034 V (fast 0 C)
+   to 0.166 V (slow 1.1 V).
+2. A replica of the input unit on vbti with a shallower well stack, which feeds vlsi: 0.083 V to
+   0.153 V, and 0.084 V to 0.151 V once the bias copies were redrawn (CI run of 217af5a).
+3. As 2 with the level-shift diodes doubled in the unit and its replica: the bottom rose only from
+   0.0835 V to 0.0859 V, and at slow 70 C icmr_gain went to 1.36 dB and icmr_high to 0.30 V,
+   because the wider diodes take more of the tail and lower G. Reverted.
+
+The row stays pending at the figures of attempt 2.
 
 44. Cutoff spread over the passives' crossings
 ----------------------------------------------
