@@ -88,6 +88,16 @@ The long benches were timed on this machine, one thread each. A testmode sample 
 10 minutes a corner, most of its steps at the ADC's 1 kS/s switch edges. The model bench takes about
 16 s a corner, and the sequencer's flow about 1 minute.
 
+The whole .ci/run of commit 217af5a, both configurations with their faults, took 72 minutes
+(4339 s) of wall time on a clean clone, against an aim of 30 minutes. gm_core ended SIGNOFF PASS.
+leawell ended SIGNOFF FAIL, because its planted fault cmfb_polarity crashed at two cutoff points
+instead of missing the window; that fault now stands in signoff/pending, and every other fault was
+caught. Its rows missed only the pending ones. The leawell rows took 18 minutes (1057 s), the ten
+testmode samples among them in a few minutes. Its faults took most of the rest, and the settling
+fault most of those: it reruns the chain bench at all five corners one after another, about 10
+minutes each, although it is caught at the second (slow, 0.122%). A short settling bench of its own
+would take most of that time out.
+
 ## 4. Use
 
 The project needs the sign-off command `signoff`, which judges every bench against the locked
@@ -102,7 +112,9 @@ Run the project's own tests (this is what .ci/run calls, before it runs the sign
 
     make test
 
-`make crossings` runs each block's shortest bench at the crossings (outside CI, about 10 minutes).
+`make crossings` runs each block's shortest bench at the crossings (outside CI, about 15 minutes),
+and `make spread` splits the cutoff's spread into its process, passive, supply and temperature
+terms (outside CI, about 2 minutes).
 `make model-thd`, `make model-noise` and `make model-offset` write the model's records into
 build/model (outside CI, about 5 minutes in all), and `make figures` then writes the datasheet's
 generated tables and curves from the last `make signoff` run and those records.
