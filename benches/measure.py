@@ -558,8 +558,9 @@ def bulk_driven_models(path, instances, supplies=("vdd",)):
 def other_wells(path, instances, supplies=("vdd",)):
     """PMOS devices outside the given instances whose well is on neither a supply nor their own ends.
 
-    None is expected today. A device found here (a replica well, say) is bulk-driven but is not
-    scaled, so the bench prints how many there are.
+    A device found here is bulk-driven but is not scaled, so the bench prints how many there are:
+    none when the bias cell's replicas are scaled with the cores, and the replicas' own wells when
+    the cores' fingers are scaled alone.
     """
     prefixes = tuple(f"n.{name.lower()}." for name in instances)
     supplies = {supply.lower() for supply in supplies}
