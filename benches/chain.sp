@@ -53,6 +53,10 @@ xadb  OUTP smpb clkb rstb VDDA 0 adc_model
 .save v(xdut.xcore.x3p) v(xdut.xcore.x3n) v(xdut.xcore.x4p) v(xdut.xcore.x4n)
 
 .control
+* reltol 1e-3 here, against 1e-4 for the other benches, takes a third of the time points. Over the
+* first 12 ms at tt the held samples moved by at most 9 uV and the track ends by 6 uV, against the
+* 370 uV that the settling limit allows.
+option reltol=1e-3
 tran 5u 131.3m 0 20u
 let smpd = v(smpp)-v(smpn)
 let vdiff = v(d)
