@@ -56,8 +56,8 @@ HEADER = """* testmode.sp   Test-mode readout of every unit against its own offs
 * The sign-off options put 1 pS from every node to ground, device-internal nodes included, and a
 * unit in unity gain reads the shunts' current as error, 27 uV a picoampere for an input unit. A
 * disabled input unit parks its gate net on inp alone, so in the other input unit's state the shunts
-* on that net drew about 3 pA from one side of X1, 0.08 mV of readout. The power-up operating point
-* needs no shunt, so the deck keeps 0.01 pS, which leaves 1 uV of that term.
+* on that net drew about 6 pA from one side of X1, which read as 0.08 mV. The power-up operating
+* point needs no shunt, so the deck keeps 0.01 pS, which leaves about 1 uV of that term.
 .option rshunt=1e14
 
 * ---- ADC supply and tester pins ------------------------------------------------------------------
