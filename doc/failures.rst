@@ -676,3 +676,58 @@ than one solution or a poorly conditioned one. A second review also found the of
 drawing 2.2 nA out of vcm with INN at VSS (design review, DR-40). The T-switch was taken out, and
 insw is one gate a pin again. The next attempt needs a parking level stiffer than vcm_ref's output,
 and the CM-loop bench at slow and slow_bcs before anything else.
+
+47. Run time of the settling fault
+----------------------------------
+
+The clean-clone CI run of 217af5a took 72 minutes, of which the faults took 54. The settling fault
+reruns the chain bench at the five corners one after another on one thread, and a chain run took
+10 to 12 minutes there (about 48700 time points at tt). Three ways to fewer time points were tried
+on the first 12 ms of the chain at tt (extracted core).
+
+1. ADC clock edges of 100 ns instead of 10 ns gave 5436 points against 5498.
+2. ADC reset edges of 1 us stopped the run with "timestep too small" at IBIAS at the first, third or
+   fifth rising reset edge, as 1 us clock edges had done before (entry 39). The edges stay at 10 ns.
+3. A 100 us step limit instead of 20 us saved 10% of the points but moved the held samples by up
+   to 182 uV, so the limit stays.
+
+A relative tolerance of 1e-3 for the chain alone, against 1e-4 for the other benches, took a third
+of the points off (3658 against 5498), and moved the held samples by at most 9 uV and the track
+ends by at most 6 uV. Over the whole bench at the five corners (signoff sim, extracted core) it
+reads 29328 to 30794 points and about 7 minutes a corner. Against the CI run of 217af5a the gain
+moved by at most 0.0003 dB, and the settling error by at most 0.0028% of the step (0.04631% to
+0.04906% at fast, against 0.1%).
+
+48. Test-mode readout and the node shunt
+----------------------------------------
+
+The testmode bench read up to 0.137 mV (sample 2, U1a, tt, extracted core) against 0.081 mV before
+the flat level shift and the parked disabled units were built. The readout agreed with the voltage
+between U1a's inputs to 1 uV, so the error was the unit's residual output current, -5.08 pA,
+over its G. Summing every device current at X1's nodes found 6.5 pA drawn from one input by the
+disabled U1b's park switch xpk1 against 0.39 pA by xpk2, passed on through xpg into the gate net,
+where no device current accounted for it. The sign-off options put 1 pS from every node to ground,
+device-internal nodes included, and U1b's twelve fingers and the gate net, parked on one input,
+draw about 5.4 pA of it. At a61def0 the disabled gate sat on VDD, which supplied that current.
+
+Sweeping the shunt on sample 2 gave 0.877 mV at 10 pS, 0.137 mV at 1 pS, 0.062 mV at 0.1 pS and
+0.055 mV at 0.01 pS and below. The testmode deck starts from power-up and needs no shunt for its
+operating point, so it now sets 0.01 pS, and the ten samples read 0.038 mV to 0.058 mV (signoff
+sim at tt, extracted core). Moving the disabled input unit's gate onto vcm removed the term in the
+circuit too, but left state U1b's CM loop without a solution at slow_bcs, as the T-switch had
+(entry 46), and was dropped.
+
+49. Catching the swapped CM sense
+---------------------------------
+
+The planted fault cmfb_polarity turns every CM loop into positive feedback. In the CI run of
+217af5a the ac deck's operating point stopped with "timestep too small" at two of the cutoff's
+twenty points, and a run that stops is no catch. The ideal IBIAS sink of the ac benches was the
+first suspect, because source stepping does not scale a B-source. A sink with the reference's
+compliance gave 11.4 Hz at both failing points but left tt 0 C 1.1 V in a transient operating point
+that had not ended after 30 minutes. Transient operating points of 20 ms (optran, with gmin and
+source stepping or without) and of 10 ms with a 2 ms supply ramp ended in NaN at tt 0 C, reported at
+IBIAS. A circuit whose loops run away has no single operating point to find, so the ac bench keeps
+its ideal sink and the fault stays open against the cutoff row. The same patch is caught by the
+chain bench, which starts from power-up and solves no operating point: function_tt reads -67.5 dB
+(signoff sim on the patched copy at tt), and it is planted a second time against that row.

@@ -7,10 +7,7 @@
 
 vdd   VDD   0 {vdd}
 vadc  VDDA  0 {vdd}
-* The IBIAS sink has the weak-inversion compliance of the reference's output device, so it can
-* never pull IBIAS below VSS. An ideal sink stopped the operating point of a filter whose CM loops
-* had lost their gain, because source stepping does not scale it.
-bib   IBIAS 0 i=10n*(temper+273.15)/300.15*(1-exp(-max(v(IBIAS), -0.1)/(8.617e-5*(temper+273.15))))
+bib   IBIAS 0 i=10n*(temper+273.15)/300.15
 
 vcmin cmin 0 {vdd/2}
 vd    d    0 dc 0 ac 1
