@@ -696,7 +696,9 @@ of the points off (3658 against 5498), and moved the held samples by at most 9 u
 ends by at most 6 uV. Over the whole bench at the five corners (signoff sim, extracted core) it
 reads 29328 to 30794 points and about 7 minutes a corner. Against the CI run of 217af5a the gain
 moved by at most 0.0003 dB, and the settling error by at most 0.0028% of the step (0.04631% to
-0.04906% at fast, against 0.1%).
+0.04906% at fast, against 0.1%). The CI run of 28f47a7 then took 46 minutes, 34 of them in the
+faults, which is inside the hour but not the 30-minute aim. The settling fault's five chain runs,
+one after another, are still the longest part.
 
 48. Test-mode readout and the node shunt
 ----------------------------------------

@@ -34,7 +34,7 @@ the kit's stock OpenROAD flow. The datasheet is doc/datasheet.rst.
 ## 2. Results
 
 The table lists every row of the specification as locked, and the project's own rows, with the
-worst figure and where it occurred. Every figure comes from the CI run of commit 217af5a (.ci/run
+worst figure and where it occurred. Every figure comes from the CI run of commit 28f47a7 (.ci/run
 on a clean clone beside a copy of the shared folder, with an empty HOME). Transistor figures have
 gm_core extracted and the other blocks schematic. Rows judged over the supply and temperature
 range give their least and greatest figure over all their points. The datasheet (doc/datasheet.rst)
@@ -48,14 +48,14 @@ gives the minimum, typical and maximum of each row from the same run.
 | icmr_gain | at most 1 dB | 0.37 dB (tt, 70 C, 0.9 V) to 0.91 dB (fast_wcs, 0 C, 1.1 V), 20 points | icmr | met |
 | icmr_bulk | at most 2 nA | 0.25 nA worst (fast, 70 C, 1.1 V), 20 points | icmr | met |
 | offset | sigma at most 5 mV | 3.83 mV | offset, tt, 30 samples | met |
-| testmode | at most 0.5 mV | 0.060 mV to 0.137 mV over 10 samples (worst sample 2) | testmode, tt | met |
+| testmode | at most 0.5 mV | 0.038 mV to 0.058 mV over 10 samples (worst sample 3) | testmode, tt | met |
 | noise | at most 80 uVrms | 73.7 uVrms | noise, tt | met |
 | thd | at most -40 dB | -44.6 dB | thd, tt | met |
 | thd_stretch | at most -50 dB | -44.6 dB | thd, tt | missed (stretch) |
 | supply | at most 1.5 uA | 1.206 uA | supply, tt | met |
 | function_tt | -1 dB to 1 dB | 0.49 dB | chain, tt | met |
 | function | -1 dB to 1 dB | -0.02 dB (fast) to 0.49 dB (tt), five corners | chain | met |
-| settling | at most 0.1 % | 0.046 % worst (fast) | chain | met |
+| settling | at most 0.1 % | 0.049 % worst (fast) | chain | met |
 | cmfb_pm | at least 45 deg | 52.8 deg worst (slow_bcs) | cmfb_loop | met |
 | buffer_pm | at least 60 deg | 69.2 deg worst (fast) | buffer_loop | met |
 | bus_ron | at most 1000 kOhm | 300 kOhm | bus, slow | met |
@@ -73,30 +73,31 @@ gives the minimum, typical and maximum of each row from the same run.
 | junction_margin_x10 (own) | -1 dB to 1 dB | -5.98 dB worst (tt, 70 C, 0.9 V) | junction | missed (stretch) |
 | state_leak (own) | at most 10 pA | 5.07 pA worst (fast_wcs, 70 C, 1.1 V) | states | met |
 | thd_range (own) | at most -40 dB | -44.0 dB at 0 C, -29.5 dB at 70 C | thd, tt | missed, pending |
-| testmode_points (own) | at most 5000 | 4752 to 4846 over 10 samples | testmode, tt | met |
-| chain_points (own) | at most 57000 | 47510 (slow_bcs) to 49700 (slow) | chain | met |
+| testmode_points (own) | at most 5000 | 4768 to 4857 over 10 samples | testmode, tt | met |
+| chain_points (own) | at most 36000 | 29330 (fast) to 30790 (slow) | chain | met |
 
 The model's own figures at tt and the unit bench's figures are given in the datasheet. The
 crossings of the specification's ranges are recorded in the crossings document (doc/crossings.rst).
 The limits are the specification's. What is open, and why, is in signoff/pending: the input units'
-forward-bias band, THD at 70 C, the input T-switch and the sequencer's transistor-level run.
+forward-bias band, THD at 70 C, the input T-switch, the sequencer's transistor-level run, and the
+cutoff row's catch of the swapped CM sense.
 
 ## 3. Run time
 
 The long benches were timed on this machine, one thread each. A testmode sample (167 ms, about
-4800 time points) takes about 1.5 minutes, and the chain bench (131.3 ms, about 49000 points) 9 to
-10 minutes a corner, most of its steps at the ADC's 1 kS/s switch edges. The model bench takes about
-16 s a corner, and the sequencer's flow about 1 minute.
+4800 time points) takes about 1.5 minutes, and the chain bench (131.3 ms, about 30000 points) 6 to
+8 minutes a corner, most of its steps at the ADC's 1 kS/s switch edges. The chain runs at a
+relative tolerance of 1e-3, against 1e-4 elsewhere, which took a third of its points off and moved
+its figures by at most 0.0003 dB and 0.003% of settling (design failures, entry 47). The model
+bench takes about 16 s a corner, and the sequencer's flow about 1 minute.
 
-The whole .ci/run of commit 217af5a, both configurations with their faults, took 72 minutes
-(4339 s) of wall time on a clean clone, against an aim of 30 minutes. gm_core ended SIGNOFF PASS.
-leawell ended SIGNOFF FAIL, because its planted fault cmfb_polarity crashed at two cutoff points
-instead of missing the window; that fault now stands in signoff/pending, and every other fault was
-caught. Its rows missed only the pending ones. The leawell rows took 18 minutes (1057 s), the ten
-testmode samples among them in a few minutes. Its faults took most of the rest, and the settling
-fault most of those: it reruns the chain bench at all five corners one after another, about 10
-minutes each, although it is caught at the second (slow, 0.122%). A short settling bench of its own
-would take most of that time out.
+The whole .ci/run of commit 28f47a7, both configurations with their faults, took 46 minutes
+(2767 s) of wall time on a clean clone, against an aim of 30 minutes. gm_core ended SIGNOFF PASS
+and leawell SIGNOFF OPEN: everything that failed stands in signoff/pending. The leawell rows took
+11 minutes (658 s) and its faults 34 minutes (2067 s). The settling fault takes most of that,
+because it reruns the chain bench at all five corners one after another on one thread. Five of its
+six faults were caught. The swapped CM sense is caught from power-up by function_tt, but its ac
+runs still stop at two cutoff points, so that catch stays open.
 
 ## 4. Use
 
