@@ -34,7 +34,7 @@ the kit's stock OpenROAD flow. The datasheet is doc/datasheet.rst.
 ## 2. Results
 
 The table lists every row of the specification as locked, and the project's own rows, with the
-worst figure and where it occurred. Every figure comes from the CI run of commit 28f47a7 (.ci/run
+worst figure and where it occurred. Every figure comes from the CI run of commit 3e82f9c (.ci/run
 on a clean clone beside a copy of the shared folder, with an empty HOME). Transistor figures have
 gm_core extracted and the other blocks schematic. Rows judged over the supply and temperature
 range give their least and greatest figure over all their points. The datasheet (doc/datasheet.rst)
@@ -91,10 +91,10 @@ relative tolerance of 1e-3, against 1e-4 elsewhere, which took a third of its po
 its figures by at most 0.0003 dB and 0.003% of settling (design failures, entry 47). The model
 bench takes about 16 s a corner, and the sequencer's flow about 1 minute.
 
-The whole .ci/run of commit 28f47a7, both configurations with their faults, took 46 minutes
-(2767 s) of wall time on a clean clone, against an aim of 30 minutes. gm_core ended SIGNOFF PASS
+The whole .ci/run of commit 3e82f9c, both configurations with their faults, took 45 minutes
+(2681 s) of wall time on a clean clone, against an aim of 30 minutes. gm_core ended SIGNOFF PASS
 and leawell SIGNOFF OPEN: everything that failed stands in signoff/pending. The leawell rows took
-11 minutes (658 s) and its faults 34 minutes (2067 s). The settling fault takes most of that,
+10 minutes (626 s) and its faults 34 minutes (2014 s). The settling fault takes most of that,
 because it reruns the chain bench at all five corners one after another on one thread. Five of its
 six faults were caught. The swapped CM sense is caught from power-up by function_tt, but its ac
 runs still stop at two cutoff points, so that catch stays open.
