@@ -729,7 +729,10 @@ first suspect, because source stepping does not scale a B-source. A sink with th
 compliance gave 11.4 Hz at both failing points but left tt 0 C 1.1 V in a transient operating point
 that had not ended after 30 minutes. Transient operating points of 20 ms (optran, with gmin and
 source stepping or without) and of 10 ms with a 2 ms supply ramp ended in NaN at tt 0 C, reported at
-IBIAS. A circuit whose loops run away has no single operating point to find, so the ac bench keeps
-its ideal sink and the fault stays open against the cutoff row. The same patch is caught by the
+IBIAS. Raising itl1, gminsteps and srcsteps, a larger gmin or a looser reltol did not help at fast
+0 C 0.9 V either. Only a 1 nS node shunt found a solution there, and it is a thousand times the
+benches' shunt and 3% of a unit's G, so it would move the cutoff itself. A circuit whose loops run
+away has no single operating point to find, so the ac bench keeps its ideal sink and the fault
+stays open against the cutoff row. The same patch is caught by the
 chain bench, which starts from power-up and solves no operating point: function_tt reads -67.5 dB
 (signoff sim on the patched copy at tt), and it is planted a second time against that row.
