@@ -224,6 +224,27 @@ def settle_samples(time, short_sample, long_sample, clock, long_clock, reset, de
     return np.interp(short_end + delay, time, short_sample), np.interp(long_end + delay, time, long_sample)
 
 
+def track_end_errors(time, output, sample, clock, before=50e-9, count=5):
+    """Each track's last value against the output's unloaded value at the operating point.
+
+    Signed, in percent of the step from VSS, and positive where the sample ends high. The track
+    must be open at the operating point, and each track must start from a sample reset to VSS.
+    """
+    threshold = 0.5 * (clock.max() + clock.min())
+    if clock[0] > threshold:
+        raise MeasureError("the track is closed at the operating point, so the output is loaded there")
+    unloaded = output[0]
+    if unloaded <= 0:
+        raise MeasureError("unloaded output is not above VSS")
+    starts, ends = rising_edges(time, clock), falling_edges(time, clock)
+    if len(ends) < count or len(starts) < len(ends):
+        raise MeasureError(f"{len(ends)} complete tracks, {count} expected")
+    if np.any(np.interp(starts - 1e-6, time, sample) > 0.05 * unloaded):
+        raise MeasureError("a track starts from a sample that was not reset to VSS")
+    values = np.interp(ends - before, time, sample)
+    return 100 * (values - unloaded) / unloaded
+
+
 def normal_control(time, line, vdd, start, stop):
     """Checks that a control line is high over a window of normal operation."""
     window = (time >= start) & (time <= stop)
@@ -724,6 +745,30 @@ def command_chain(arguments):
     print(f"points = {points}")
 
 
+def command_track(arguments):
+    try:
+        levels = [float(level) for level in arguments.levels.split(",")]
+    except ValueError:
+        raise MeasureError(f"levels {arguments.levels!r} are not numbers")
+    if len(arguments.files) != len(levels):
+        raise MeasureError(f"{len(arguments.files)} records against {len(levels)} input levels")
+    worst, points = None, 0
+    for path, level in zip(arguments.files, levels):
+        label = f"{1e3 * level:+.0f} mV"
+        data = read_table(path, 5)
+        time = data[:, 0]
+        points = max(points, time_points(time))
+        for name, output, sample in (("OUTP", data[:, 1], data[:, 3]), ("OUTN", data[:, 2], data[:, 4])):
+            errors = track_end_errors(time, output, sample, data[:, 5], count=arguments.count)
+            index = int(np.argmax(np.abs(errors)))
+            print(f"# {label} {name}: " + " ".join(f"{value:+.4f}" for value in errors) + " %")
+            if worst is None or abs(errors[index]) > abs(worst[0]):
+                worst = (errors[index], label, name, index + 1)
+    print(f"# worst: {worst[2]} at {worst[1]}, sample {worst[3]}")
+    print(f"err_pct = {abs(worst[0]):.5f}")
+    print(f"points = {points}")
+
+
 def command_icmr(arguments):
     data = read_table(arguments.file, 1 + arguments.bulk + arguments.vsb)
     common_mode, gain = data[:, 0], data[:, 1]
@@ -876,6 +921,12 @@ def main(argv=None):
     chain.add_argument("--start", type=float, required=True)
     chain.add_argument("--stop", type=float, required=True)
     chain.set_defaults(run=command_chain)
+
+    track = commands.add_parser("track")
+    track.add_argument("files", nargs="+", help="one record for each input level")
+    track.add_argument("--levels", required=True, help="differential input of each record, V, with commas")
+    track.add_argument("--count", type=int, required=True, help="complete tracks each record must hold")
+    track.set_defaults(run=command_track)
 
     icmr = commands.add_parser("icmr")
     icmr.add_argument("file")

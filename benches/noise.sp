@@ -9,7 +9,9 @@
 
 .control
 op
-noise v(smpp,smpn) vd dec 20 1 250
+* 1 Hz steps end the sweep at 250 Hz. A sweep by decades stops at its last point below the end,
+* 223.9 Hz at 20 points a decade, and leaves the top of the band out of inoise_total.
+noise v(smpp,smpn) vd lin 250 1 250
 setplot noise1
 wrdata noise.txt inoise_spectrum
 setplot noise2

@@ -11,11 +11,15 @@ xm5a  tail  vbp   VDD   VDD   sg13_lv_pmos  w=0.3u  l=20u  ng=1
 xm5b  tail  vbp   VDD   VDD   sg13_lv_pmos  w=0.3u  l=20u  ng=1
 
 * Input pair
-* Wells sit on the tail. V_SG is about 0.33 V at the slow corner, and an input of VCM + 75 mV still
-* leaves 0.2 V across the tail, so the wells need no forward bias. The 392 um^2 gates keep flicker
-* noise low.
-xm1   n1    inp   tail  tail  sg13_lv_pmos  w=28u   l=14u  ng=1
-xm2   nm    inn   tail  tail  sg13_lv_pmos  w=28u   l=14u  ng=1
+* Wells sit on VDD, not on the tail. When the ADC's reset capacitor pulls the output down, the tail
+* dips with it, and with the wells on the tail the gate-to-well capacitance kicked X4's common
+* mode by 39 mV at tt, more than cmfb4 returns within a track at full swing. On VDD the body
+* effect raises V_SG by 34 mV at the slow corner and 0.9 V, so each side is two 28u fingers, which
+* leave 0.13 V across the tail at VCM + 75 mV there. A single 56u finger reads 60 mV more V_SG in
+* the kit's model. The pair now loads X4 with about 1.5 pF a side to VDD, and its 784 um^2 of gate
+* keeps flicker noise low.
+xm1   n1    inp   tail  VDD   sg13_lv_pmos  w=56u   l=14u  ng=2
+xm2   nm    inn   tail  VDD   sg13_lv_pmos  w=56u   l=14u  ng=2
 
 * Mirror load
 * Long devices in moderate inversion, because their flicker noise dominates the buffer's at

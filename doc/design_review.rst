@@ -488,3 +488,42 @@ to U9. The findings are below.
      - minor
      - Gone with the T-switch; the CI run of 01c7890, with it, read at most 4850 points.
      - testmode_points row
+
+9. Review of the buffers' input wells
+-------------------------------------
+
+Moving the buffer pair's wells from the tail to VDD changes a block's voltage plan, so the change
+was read by a reviewer who had no part in it. The reviewer ran signoff sim on a copy with gm_core
+extracted: buffer_loop over 0.10 V to 0.60 V of input at the twenty points, ac at the twenty
+points, supply at slow and fast, cmfb_loop at tt and slow_bcs, chain at slow and fast, settle_full
+at three points, testmode (two samples), thd at tt, and operating points in normal mode and the
+test states Z, U2 and U9. No blocker or major fault was found. The buffer's tail keeps 0.127 V at
+full scale at the slow corner and 0.9 V, the loaded margin is 66.5 degrees at worst, and the pair's
+gate current is at most 24 pA. The offset row, testmode samples 3 to 10, model_cutoff, icmr,
+junction, states and bus were not run in the review, and the sign-off run judges them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 9 32 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - What the circuit does
+     - Covered by
+   * - DR-49
+     - At a full-scale input, the ADC's reset capacitor dipped the buffer's tail, whose wells kicked
+       X4 by 39 mV, leaving outputs up to 0.24% high.
+     - major
+     - Wells on VDD, two 28u/14u fingers a side (design failures, entry 50).
+     - settling_full row
+   * - DR-50
+     - The pair's gate-to-well capacitance, 1.4 pF to 1.6 pF a buffer, now couples VDD into X4.
+     - minor
+     - Not measured. No row covers supply rejection.
+     - none
+   * - DR-51
+     - settling_full runs twenty transients of about a minute each on every sign-off run.
+     - minor
+     - Four tracks a level, and the settle_full_points row holds the run's time points.
+     - settle_full_points row

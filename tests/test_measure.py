@@ -210,6 +210,84 @@ def test_settle_samples_shared_output():
     raises(measure.settle_samples, *(column[keep] for column in settle_record()))
 
 
+def track_record(unloaded=0.4, error_pct=0.2, tracks=6, closed_at_start=False, reset=True):
+    """Continuous 1 kS/s sampling: reset 5 us, track 250 us, each track ending error_pct high."""
+    time = np.arange(0, (tracks - 1) * 1e-3 + 0.3e-3, 0.5e-6)
+    phase = np.mod(time, 1e-3)
+    clock = np.where((phase > 5.1e-6) & (phase < 255.1e-6), 1.0, 0.0)
+    if closed_at_start:
+        clock[:5] = 1.0
+    ending = unloaded * (1 + error_pct / 100)
+    output = np.where(clock > 0, ending - (ending - 0.5 * unloaded) * np.exp(-(phase - 5.1e-6) / 10e-6), unloaded)
+    sample = np.zeros_like(time)
+    for i in range(1, len(time)):
+        if clock[i] > 0:
+            sample[i] = output[i]
+        elif reset and phase[i] < 5e-6:
+            sample[i] = 0.0
+        else:
+            sample[i] = sample[i - 1]
+    return time, output, sample, clock
+
+
+def test_track_end_known_answer():
+    time, output, sample, clock = track_record(error_pct=0.2)
+    errors = measure.track_end_errors(time, output, sample, clock)
+    assert len(errors) == 6
+    for value in errors:
+        close(value, 0.2, 1e-3)
+    # half the error reads half, and a sample that ends low keeps its sign
+    close(measure.track_end_errors(*track_record(error_pct=0.1))[0], 0.1, 1e-3)
+    close(measure.track_end_errors(*track_record(error_pct=-0.1))[-1], -0.1, 1e-3)
+
+
+def test_track_end_bad_records():
+    # the operating point sees a closed track, no reset before a track, too few tracks
+    raises(measure.track_end_errors, *track_record(closed_at_start=True))
+    raises(measure.track_end_errors, *track_record(reset=False))
+    raises(measure.track_end_errors, *track_record(tracks=3))
+    time, output, sample, clock = track_record()
+    raises(measure.track_end_errors, time, -output, sample, clock)
+
+
+def test_track_command():
+    folder = tempfile.mkdtemp()
+    try:
+        def record(name, error_p, error_n):
+            time, outp, smpp, clock = track_record(error_pct=error_p)
+            _, outn, smpn, _ = track_record(unloaded=0.3, error_pct=error_n)
+            columns = [value for pair in zip([time] * 5, (outp, outn, smpp, smpn, clock)) for value in pair]
+            return write(folder, name, zip(*columns))
+
+        def run(*arguments):
+            printed = io.StringIO()
+            with contextlib.redirect_stdout(printed):
+                status = measure.main(["track", *arguments, "--count", "5"])
+            lines = [line for line in printed.getvalue().splitlines() if not line.startswith("#")]
+            return status, dict(line.split(" = ") for line in lines)
+
+        small = record("small.txt", 0.02, -0.05)
+        large_p = record("large_p.txt", 0.3, 0.1)
+        large_n = record("large_n.txt", 0.1, -0.3)
+        # the worst output is found in either column, and in either file of either order
+        for files, worst in (([small, large_p], 0.3), ([large_p, small], 0.3), ([small, large_n], 0.3),
+                             ([large_n, small], 0.3), ([small, small], 0.05)):
+            status, figures = run(*files, "--levels=0.15,-0.15")
+            assert status == 0
+            close(float(figures["err_pct"]), worst, 1e-3)
+            assert figures["points"] == str(len(track_record()[0]))
+        # a missing or garbled record, and levels that do not match the records
+        assert run(small, os.path.join(folder, "absent.txt"), "--levels=0.15,-0.15")[0] == 1
+        garbled = os.path.join(folder, "garbled.txt")
+        with open(small) as source, open(garbled, "w") as handle:
+            handle.write(source.read().replace("e-", "x-", 1))
+        assert run(garbled, "--levels=0.15")[0] == 1
+        assert run(small, large_p, "--levels=0.15")[0] == 1
+        assert run(small, "--levels=high")[0] == 1
+    finally:
+        shutil.rmtree(folder)
+
+
 def test_normal_control():
     time = np.linspace(0, 1e-3, 101)
     measure.normal_control(time, np.full_like(time, 1.0), 1.0, 0.2e-3, 0.8e-3)
