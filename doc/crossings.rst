@@ -9,6 +9,8 @@ specification's ranges allow beyond the three sign-off corners. They are defined
 flow/crossings.toml, outside signoff/, and ``make crossings`` runs each block's shortest bench at
 all six. The figures below come from the run of ``make crossings`` on commit 217af5a, whose cells
 are those of the CI run of the same commit, with gm_core extracted and the other blocks schematic.
+The cutoff and buffer_pm columns come from ``make crossings CROSSING_BENCHES="ac buffer_loop"`` on
+commit e931cb4, whose buffers have their input wells on VDD.
 The table lists the six crossings.
 
 .. list-table::
@@ -73,7 +75,7 @@ figure over each crossing's four points.
      - input V_SB (V)
    * - ss, wcs
      - slow_hot, slow_high
-     - 218.0 to 240.2
+     - 217.8 to 240.0
      - 0 to 0.175
      - 0.175 to 0.225
      - 0.57 to 0.59
@@ -82,7 +84,7 @@ figure over each crossing's four points.
      - 0.085 to 0.147
    * - ff, bcs
      - fast_low, fast_low_cold
-     - 244.0 to 268.2
+     - 243.7 to 267.9
      - 0.10 to 0.20
      - 0.15 to 0.20
      - 0.52 to 0.90
@@ -91,7 +93,7 @@ figure over each crossing's four points.
      - 0.087 to 0.151
    * - ss, bcs
      - slow_bcs
-     - 261.8 to 288.1
+     - 261.5 to 287.8
      - 0 to 0.175
      - 0.175 to 0.225
      - 0.57 to 0.59
@@ -100,7 +102,7 @@ figure over each crossing's four points.
      - 0.085 to 0.147
    * - ff, wcs
      - fast_wcs
-     - 203.4 to 223.8
+     - 203.2 to 223.6
      - 0.10 to 0.20
      - 0.15 to 0.20
      - 0.52 to 0.91
@@ -137,7 +139,7 @@ pair and tail V_SD over an input common mode of 0.25 V to VDD - 0.25 V.
      - input tail V_SD min (V)
    * - slow_hot
      - 60.2
-     - 83.5
+     - 80.7
      - 195
      - 0.188
      - 34.0
@@ -146,7 +148,7 @@ pair and tail V_SD over an input common mode of 0.25 V to VDD - 0.25 V.
      - 0.153
    * - slow_high
      - 57.2
-     - 75.5
+     - 69.9
      - 105
      - 0.202
      - 32.1
@@ -155,7 +157,7 @@ pair and tail V_SD over an input common mode of 0.25 V to VDD - 0.25 V.
      - 0.161
    * - fast_low
      - 53.7
-     - 69.2
+     - 67.4
      - 76
      - 0.169
      - 30.8
@@ -164,7 +166,7 @@ pair and tail V_SD over an input common mode of 0.25 V to VDD - 0.25 V.
      - 0.149
    * - fast_low_cold
      - 51.5
-     - 74.7
+     - 73.0
      - 78
      - 0.193
      - 31.4
@@ -173,7 +175,7 @@ pair and tail V_SD over an input common mode of 0.25 V to VDD - 0.25 V.
      - 0.153
    * - slow_bcs
      - 52.8
-     - 74.7
+     - 73.2
      - 300
      - 0.202
      - 31.7
@@ -182,7 +184,7 @@ pair and tail V_SD over an input common mode of 0.25 V to VDD - 0.25 V.
      - 0.152
    * - fast_wcs
      - 57.9
-     - 84.3
+     - 80.9
      - 55
      - 0.176
      - 32.7

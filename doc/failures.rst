@@ -743,7 +743,8 @@ chain bench, which starts from power-up and solves no operating point: function_
 With the input held at +150 mV or -150 mV differential and both ADCs sampling at 1 kS/s, each
 output ended its 250 us track high by 0.057% (fast, 70 C, 1.1 V) to 0.235% (slow, 0 C, 0.9 V),
 against 0.1%, at 14 of the 20 points of the five corners at 0.9 V and 1.1 V and 0 C and 70 C
-(settle_full bench, extracted core, six tracks a level). The chain bench takes its settling sample
+(signoff sim of the settle_full bench on the cells of d7d1438, extracted core, six tracks a
+level). The chain bench takes its settling sample
 after the tone has stopped, so no bench had sampled the outputs with a level at X4.
 
 When a track switch closes, the reset capacitor pulls the output down, and the buffer's tail
@@ -755,16 +756,19 @@ side, which drives cmfb4's weak-inversion pairs out of their linear range and ta
 loop's gain, so X4 was still 0.6 mV above its level at the end of the track.
 
 The pair's wells are now on VDD, which takes the tail's dip off X4 (1.7 mV of kick at tt). The body
-effect raised V_SG by 33 mV at the slow corner and left 0.113 V across the tail at VCM + 75 mV and
+effect raised V_SG by 34 mV at the slow corner and left 0.113 V across the tail at VCM + 75 mV and
 0.9 V, below the 0.12 V that the plan keeps across current sources, so each side became two 28u/14u
 fingers, which read 0.129 V there. One 56u/14u finger read 60 mV more V_SG in the kit's model than
-two 28u fingers. With one 28u finger on VDD the figure was 0.0067% at worst over the 20 points, and
-with two it is 0.0077% (tt, 0 C, 1.1 V), both from signoff sim with the extracted core.
+two 28u fingers. With one 28u finger on VDD the figure was 0.0067% at worst over the 20 points
+(signoff sim, six tracks a level), and with two fingers the CI run of e931cb4 reads 0.0014% to
+0.0073% (tt, 0 C, 1.1 V) with four tracks a level, both with the extracted core.
 
 The planted slow buffer, whose settling row read 0.101% at tt before, reads 0.031% there with the
-kick gone, so it no longer fails that row. It moves the full-scale figure to 0.29% to 0.80% at tt
-over 0.9 V to 1.1 V and 0 C to 70 C, and it now stands against the settling_full row.
+kick gone (signoff sim of the chain on the patched copy), so it no longer fails that row. It now
+stands against the settling_full row, which it moves to 0.108% to 2.13% over the twenty points
+(CI run of e931cb4).
 
-The noise bench's sweep of 20 points a decade from 1 Hz ended at 223.9 Hz and left out the last
-tenth of the band. It now sweeps 1 Hz steps from 1 Hz to 250 Hz, which reads 78.4 uVrms at tt
-against 73.7 uVrms before, and a 0.1 Hz grid reads 78.3 uVrms.
+The noise bench's sweep of 20 points a decade from 1 Hz ended at 223.9 Hz and left out the top of
+the band. It now sweeps 1 Hz steps from 1 Hz to 250 Hz and reads 78.4 uVrms at tt (CI run of
+e931cb4), against 73.5 uVrms with the old sweep on the same cells, and a 0.1 Hz grid reads
+78.3 uVrms (signoff sim). The wider buffer pair took 0.15 uVrms off.

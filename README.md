@@ -34,7 +34,7 @@ the kit's stock OpenROAD flow. The datasheet is doc/datasheet.rst.
 ## 2. Results
 
 The table lists every row of the specification as locked, and the project's own rows, with the
-worst figure and where it occurred. Every figure comes from the CI run of commit 3e82f9c (.ci/run
+worst figure and where it occurred. Every figure comes from the CI run of commit e931cb4 (.ci/run
 on a clean clone beside a copy of the shared folder, with an empty HOME). Transistor figures have
 gm_core extracted and the other blocks schematic. Rows judged over the supply and temperature
 range give their least and greatest figure over all their points. The datasheet (doc/datasheet.rst)
@@ -42,39 +42,41 @@ gives the minimum, typical and maximum of each row from the same run.
 
 | Row | Limit | Figures | Source | Status |
 |---|---|---|---|---|
-| cutoff | 187.5 Hz to 312.5 Hz | 203.4 Hz (fast_wcs, 0 C, 0.9 V) to 288.1 Hz (slow_bcs, 70 C, 1.1 V), 20 points | ac | met |
+| cutoff | 187.5 Hz to 312.5 Hz | 203.2 Hz (fast_wcs, 0 C, 0.9 V) to 287.8 Hz (slow_bcs, 70 C, 1.1 V), 20 points | ac | met |
 | icmr_low | at most 0.25 V | 0.20 V worst (fast, 0 C, 0.9 V), 20 points | icmr | met |
 | icmr_high | at most 0.25 V | 0.225 V worst (tt, 70 C, 0.9 V), 20 points | icmr | met |
-| icmr_gain | at most 1 dB | 0.37 dB (tt, 70 C, 0.9 V) to 0.91 dB (fast_wcs, 0 C, 1.1 V), 20 points | icmr | met |
-| icmr_bulk | at most 2 nA | 0.25 nA worst (fast, 70 C, 1.1 V), 20 points | icmr | met |
-| offset | sigma at most 5 mV | 3.83 mV | offset, tt, 30 samples | met |
-| testmode | at most 0.5 mV | 0.038 mV to 0.058 mV over 10 samples (worst sample 3) | testmode, tt | met |
-| noise | at most 80 uVrms | 73.7 uVrms | noise, tt | met |
-| thd | at most -40 dB | -44.6 dB | thd, tt | met |
-| thd_stretch | at most -50 dB | -44.6 dB | thd, tt | missed (stretch) |
+| icmr_gain | at most 1 dB | 0.37 dB (tt, 70 C, 0.9 V) to 0.90 dB (fast, 0 C, 1.1 V), 20 points | icmr | met |
+| icmr_bulk | at most 2 nA | 0.25 nA worst (fast_wcs, 70 C, 1.1 V), 20 points | icmr | met |
+| offset | sigma at most 5 mV | 3.90 mV | offset, tt, 30 samples | met |
+| testmode | at most 0.5 mV | 0.039 mV to 0.061 mV over 10 samples (worst sample 3) | testmode, tt | met |
+| noise | at most 80 uVrms | 78.4 uVrms | noise, tt | met |
+| thd | at most -40 dB | -44.5 dB | thd, tt | met |
+| thd_stretch | at most -50 dB | -44.5 dB | thd, tt | missed (stretch) |
 | supply | at most 1.5 uA | 1.206 uA | supply, tt | met |
-| function_tt | -1 dB to 1 dB | 0.49 dB | chain, tt | met |
-| function | -1 dB to 1 dB | -0.02 dB (fast) to 0.49 dB (tt), five corners | chain | met |
-| settling | at most 0.1 % | 0.049 % worst (fast) | chain | met |
+| function_tt | -1 dB to 1 dB | 0.48 dB | chain, tt | met |
+| function | -1 dB to 1 dB | -0.03 dB (fast) to 0.48 dB (tt), five corners | chain | met |
+| settling | at most 0.1 % | 0.0029 % worst (fast_wcs) | chain | met |
 | cmfb_pm | at least 45 deg | 52.8 deg worst (slow_bcs) | cmfb_loop | met |
-| buffer_pm | at least 60 deg | 69.2 deg worst (fast) | buffer_loop | met |
+| buffer_pm | at least 60 deg | 67.2 deg worst (fast) | buffer_loop | met |
 | bus_ron | at most 1000 kOhm | 300 kOhm | bus, slow | met |
-| model_cutoff | at most 5 % | 2.18 % worst (tt) | model, Python model against transistors | met |
+| model_cutoff | at most 5 % | 2.17 % worst (tt) | model, Python model against transistors | met |
 | seq_bench | 0 failures | 0 | seq_tb (Icarus) | met |
 | seq_route | 0 violations | 0 | seq_flow (routed block) | met |
 | seq_setup | at least 0 ns | 28.73 ns | seq_flow, slow corner of the flow | met |
 | seq_hold | at least 0 ns | 0.175 ns | seq_flow, fast corner of the flow | met |
-| gm_core cutoff (signoff/gm_core.toml) | 187.5 Hz to 312.5 Hz | 203.4 Hz to 288.1 Hz, with DRC, LVS and extraction passing | ac | SIGNOFF PASS |
+| gm_core cutoff (signoff/gm_core.toml) | 187.5 Hz to 312.5 Hz | 203.2 Hz to 287.8 Hz, with DRC, LVS and extraction passing | ac | SIGNOFF PASS |
 | supply_range (own) | at most 1.48 uA | 1.024 uA (fast, 0 C, 0.9 V) to 1.464 uA (slow, 70 C, 1.1 V) | supply | met |
 | vsb_internal (own) | 0.165 V to 0.215 V | 0.168 V (fast, 70 C, 0.9 V) to 0.202 V (slow, 0 C, 1.1 V) | icmr | met |
-| vsb_internal_hot (own) | at most 0.20 V at 70 C | 0.190 V worst (slow, 70 C, 1.1 V) | icmr | met |
+| vsb_internal_hot (own) | at most 0.20 V at 70 C | 0.189 V worst (slow, 70 C, 1.1 V) | icmr | met |
 | vsb_input (own) | 0.09 V to 0.11 V | 0.084 V (tt, 0 C, 1.1 V) to 0.151 V (fast, 70 C, 1.1 V) | icmr | missed, pending |
 | junction_margin (own) | -1 dB to 1 dB | -0.89 dB worst (slow, 70 C, 0.9 V) | junction | met |
 | junction_margin_x10 (own) | -1 dB to 1 dB | -5.98 dB worst (tt, 70 C, 0.9 V) | junction | missed (stretch) |
-| state_leak (own) | at most 10 pA | 5.07 pA worst (fast_wcs, 70 C, 1.1 V) | states | met |
-| thd_range (own) | at most -40 dB | -44.0 dB at 0 C, -29.5 dB at 70 C | thd, tt | missed, pending |
-| testmode_points (own) | at most 5000 | 4768 to 4857 over 10 samples | testmode, tt | met |
-| chain_points (own) | at most 36000 | 29330 (fast) to 30790 (slow) | chain | met |
+| state_leak (own) | at most 10 pA | 5.08 pA worst (fast, 70 C, 1.1 V) | states | met |
+| thd_range (own) | at most -40 dB | -43.9 dB at 0 C, -29.4 dB at 70 C | thd, tt | missed, pending |
+| testmode_points (own) | at most 5000 | 4739 to 4863 over 10 samples | testmode, tt | met |
+| chain_points (own) | at most 36000 | 28327 (fast) to 29006 (fast_wcs) | chain | met |
+| settling_full (own) | at most 0.1 % | 0.0014 % (fast_wcs, 70 C, 0.9 V) to 0.0073 % (tt, 0 C, 1.1 V), 20 points, input at +150 mV and -150 mV | settle_full | met |
+| settle_full_points (own) | at most 1000 | 800 (fast, 70 C, 0.9 V) to 877 (slow, 0 C, 1.1 V) | settle_full | met |
 
 The model's own figures at tt and the unit bench's figures are given in the datasheet. The
 crossings of the specification's ranges are recorded in the crossings document (doc/crossings.rst).
@@ -85,19 +87,23 @@ cutoff row's catch of the swapped CM sense.
 ## 3. Run time
 
 The long benches were timed on this machine, one thread each. A testmode sample (167 ms, about
-4800 time points) takes about 1.5 minutes, and the chain bench (131.3 ms, about 30000 points) 6 to
+4800 time points) takes about 1.5 minutes, and the chain bench (131.3 ms, about 29000 points) 6 to
 8 minutes a corner, most of its steps at the ADC's 1 kS/s switch edges. The chain runs at a
 relative tolerance of 1e-3, against 1e-4 elsewhere, which took a third of its points off and moved
-its figures by at most 0.0003 dB and 0.003% of settling (design failures, entry 47). The model
-bench takes about 16 s a corner, and the sequencer's flow about 1 minute.
+its figures by at most 0.0003 dB and 0.003% of settling (design failures, entry 47). The
+settle_full bench (two levels of 3.3 ms, about 850 points each) takes about a minute a point, the
+model bench about 16 s a corner, and the sequencer's flow about 1 minute.
 
-The whole .ci/run of commit 3e82f9c, both configurations with their faults, took 45 minutes
-(2681 s) of wall time on a clean clone, against an aim of 30 minutes. gm_core ended SIGNOFF PASS
+The whole .ci/run of commit e931cb4, both configurations with their faults, took 51 minutes
+(3064 s) of wall time on a clean clone, against an aim of 30 minutes. gm_core ended SIGNOFF PASS
 and leawell SIGNOFF OPEN: everything that failed stands in signoff/pending. The leawell rows took
-10 minutes (626 s) and its faults 34 minutes (2014 s). The settling fault takes most of that,
-because it reruns the chain bench at all five corners one after another on one thread. Five of its
-six faults were caught. The swapped CM sense is caught from power-up by function_tt, but its ac
-runs still stop at two cutoff points, so that catch stays open.
+25 minutes (1496 s), while the model's records and a crossings run (about four cores) shared the
+machine, and its faults another 25 minutes (1496 s). The faults run side by side, each rerunning
+its row's points one after another on one thread. The swapped CM sense against the cutoff row is
+the longest, because its ac runs at positive feedback solve slowly, and the slow buffer's twenty
+settle_full runs took 19 minutes. Five of the six faults were caught. The swapped CM sense is
+caught from power-up by function_tt, but its ac runs still stop at two cutoff points, so that
+catch stays open.
 
 ## 4. Use
 
