@@ -12,11 +12,11 @@ xm5b  tail  vbp   VDD   VDD   sg13_lv_pmos  w=0.3u  l=20u  ng=1
 
 * Input pair
 * Wells sit on VDD, not on the tail. When the ADC's reset capacitor pulls the output down, the tail
-* dips with it, and with the wells on the tail the gate-to-well capacitance kicked X4's common
-* mode by 39 mV at tt, more than cmfb4 returns within a track at full swing. On VDD the body
-* effect raises V_SG by 34 mV at the slow corner and 0.9 V, so each side is two 28u fingers, which
-* leave 0.13 V across the tail at VCM + 75 mV there. A single 56u finger reads 60 mV more V_SG in
-* the kit's model. The pair now loads X4 with about 1.5 pF a side to VDD, and its 784 um^2 of gate
+* dips with it, and wells on the tail would carry the dip into X4 through the gate-to-well
+* capacitance (39 mV of CM kick at tt), more than cmfb4 returns within a track at full swing. The
+* body effect raises V_SG by 34 mV at the slow corner and 0.9 V, so each side is two 28u fingers,
+* which leave 0.13 V across the tail at VCM + 75 mV there. A single 56u finger reads 60 mV more V_SG
+* in the kit's model. The pair loads X4 with about 1.5 pF a side to VDD, and its 784 um^2 of gate
 * keeps flicker noise low.
 xm1   n1    inp   tail  VDD   sg13_lv_pmos  w=56u   l=14u  ng=2
 xm2   nm    inn   tail  VDD   sg13_lv_pmos  w=56u   l=14u  ng=2
