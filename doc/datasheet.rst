@@ -55,7 +55,8 @@ The IP has ten pins. Levels are those of the specification's supply range.
      - filter input, on the n-wells of the two input units
    * - OUTP, OUTN
      - analog output
-     - common mode near the internal VCM (about 0.3 V at tt)
+     - common mode at the internal VCM: about 0.39 V at tt, and from 0.344 V to 0.452 V over the
+       corners and the supply and temperature range (vcm bench, ADC drive in section 8)
      - buffered filter output for the ADC's 2 pF sampling capacitors, or the test bus in test mode
    * - IBIAS
      - current sink
@@ -330,7 +331,9 @@ ADC drive
   within 0.0073% of the unloaded output (settling_full row of section 4). Each buffer's input pair
   has its wells on VDD, so that the dip of its tail when the reset capacitor connects does not
   reach the filter, and it loads X4 with about 1.5 pF a side to VDD. The output common mode is the
-  internal vcm, about 0.3 V, not mid-supply.
+  internal vcm, not mid-supply: about 0.39 V at tt, and from 0.344 V to 0.452 V over the corners
+  and the supply and temperature range, lowest at fast 0 C and highest at slow 70 C (vcm bench,
+  signoff sim at the five corners and the four range ends on commit f4a6113, schematic).
 
 Test mode
   TEN must be held low in normal operation. TCK, TRST_N and TEN are plain CMOS inputs at VDD levels.
