@@ -806,8 +806,16 @@ def command_loop(arguments):
             raise MeasureError(f"{path}: the two injections have different frequencies")
         loop = double_injection(voltage[:, 1] + 1j * voltage[:, 2], current[:, 1] + 1j * current[:, 2])
         margins[os.path.basename(path)[:-len("_v.txt")]] = phase_margin(voltage[:, 0], loop)
+    worst = {}
+    for group in arguments.groups.split(",") if arguments.groups else []:
+        members = [value for name, value in margins.items() if name.startswith(f"loop_{group}_")]
+        if not members:
+            raise MeasureError(f"no loop-gain file of group {group!r} in {arguments.folder}")
+        worst[group] = min(members)
     for name, value in margins.items():
         print(f"# {name}: {value:.2f} deg")
+    for group, value in worst.items():
+        print(f"pm_{group}_deg = {value:.3f}")
     print(f"pm_deg = {min(margins.values()):.3f}")
 
 
@@ -943,6 +951,7 @@ def main(argv=None):
     loop = commands.add_parser("loop")
     loop.add_argument("folder")
     loop.add_argument("--count", type=int, required=True)
+    loop.add_argument("--groups", help="comma-separated name prefixes, each reported on its own")
     loop.set_defaults(run=command_loop)
 
     probes = commands.add_parser("probes")

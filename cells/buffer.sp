@@ -38,11 +38,13 @@ xm7d  out   vbp   VDD   VDD   sg13_lv_pmos  w=0.3u  l=20u  ng=1
 xm7e  out   vbp   VDD   VDD   sg13_lv_pmos  w=0.3u  l=20u  ng=1
 
 * Miller capacitor and nulling resistor
-* 2 pF against the pair's 0.29 uS gives a unity-gain frequency near 20 kHz. The resistor is about
-* 2.7 MOhm at typical and puts the left-half-plane zero near the output pole that the 2 pF sampling
-* capacitor makes, which holds the margin at the fast corner.
-xrz   n1    nz    VSS   rhigh         w=0.5u   l=900u
-xcc   nz    out   cap_cmim      w=36.5u  l=36.5u
+* The output drives the 2 pF sampling capacitor and the inverting gate's 1.5 pF to its VDD well.
+* 2.9 pF against the pair's 0.29 uS gives gm/C near 16 kHz, and the resistor (2.75 MOhm at typical)
+* puts the left-half-plane zero under the output pole, which lifts the crossing to about 20 kHz.
+* Near 4 MOhm the zero holds the unloaded gain flat at 0 dB up to the mirror's pole, and that
+* margin falls by 30 degrees, so the resistor stays at 3.7 MOhm with wcs passives at 0 C.
+xrz   n1    nz    VSS   rhigh         w=0.5u   l=850u
+xcc   nz    out   cap_cmim      w=44u    l=44u
 
 * Estimated parasitics
 * The schematic has no wiring and the kit's MIM model no bottom plate, so small cap_cmim devices to
@@ -53,7 +55,7 @@ xcw2  n1    VSS   cap_cmim      w=3.65u  l=3.65u
 xcw3  nm    VSS   cap_cmim      w=3.65u  l=3.65u
 xcw4  nz    VSS   cap_cmim      w=3.65u  l=3.65u
 xcw5  out   VSS   cap_cmim      w=3.65u  l=3.65u
-xcbp  out   VSS   cap_cmim      w=3.16u  l=3.16u
+xcbp  out   VSS   cap_cmim      w=3.6u   l=3.6u
 
 .ends buffer_core
 

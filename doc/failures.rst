@@ -772,3 +772,28 @@ The noise bench's sweep of 20 points a decade from 1 Hz ended at 223.9 Hz and le
 the band. It now sweeps 1 Hz steps from 1 Hz to 250 Hz and reads 78.4 uVrms at tt (CI run of
 e931cb4), against 73.5 uVrms with the old sweep on the same cells, and a 0.1 Hz grid reads
 78.3 uVrms (signoff sim). The wider buffer pair took 0.15 uVrms off.
+
+51. Buffer margin read without the inverting input's load
+---------------------------------------------------------
+
+The buffer_loop bench broke the loop at the inverting input with 1 TH to the output and 1 F to the
+test source, so the test source drove that gate and the output never carried its capacitance. With
+one 28u finger a side and its well on the tail that load was small and partly bootstrapped, and the
+break agreed with double injection within about a degree. The wells on VDD and the second finger
+(entry 50) put about 1.5 pF of gate-to-well capacitance on the output beside the 2 pF sampling
+capacitor, while the Miller capacitor (2.0 pF) and the nulling resistor (2.9 MOhm at typical) kept
+the values sized for the old load. The old break still read 67.2 degrees at fast.
+
+The bench now breaks the wire from the output to the inverting input by Middlebrook's double
+injection and reads the input at the corner's vcm and 75 mV either side. On the cells of f4a6113 it
+reads 54.5 degrees loaded at slow_bcs 1.1 V 70 C and 55.2 degrees at fast 0.9 V 70 C, below 60 at
+five of the twenty points (signoff sim, schematic buffer).
+
+A longer nulling resistor was tried first. At 1200 um the unloaded margin fell to 30 degrees at
+fast_wcs 0 C 1.1 V, where the zero held the unloaded gain flat near 0 dB up to the mirror's pole,
+and with a 42u Miller capacitor a resistor of 1000 um still left 52 degrees there. Raising the
+Miller capacitor alone gave 60.1 degrees loaded at 39u and 66.1 at 42u. The cell now has a 44u/44u
+Miller capacitor (2.9 pF) and an 850 um resistor (2.75 MOhm at typical), which read 68.3 degrees
+loaded and 80.2 unloaded at worst, both at slow_bcs 0.9 V 70 C (signoff sim at the twenty points,
+schematic buffer). The unloaded margin at fast_wcs 0 C 1.1 V falls to 61 degrees with a 950 um
+resistor, so the resistor keeps about 10% below that edge.
