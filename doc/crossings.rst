@@ -9,8 +9,10 @@ specification's ranges allow beyond the three sign-off corners. They are defined
 flow/crossings.toml, outside signoff/, and ``make crossings`` runs each block's shortest bench at
 all six. The figures below come from the run of ``make crossings`` on commit 217af5a, whose cells
 are those of the CI run of the same commit, with gm_core extracted and the other blocks schematic.
-The cutoff and buffer_pm columns come from ``make crossings CROSSING_BENCHES="ac buffer_loop"`` on
-commit e931cb4, whose buffers have their input wells on VDD.
+The cutoff column comes from ``make crossings CROSSING_BENCHES="ac buffer_loop"`` on commit e931cb4,
+whose buffers have their input wells on VDD, and the buffer_pm column from
+``make crossings CROSSING_BENCHES="buffer_loop"`` on commit 1321208, whose bench keeps the
+inverting input's load on the output.
 The table lists the six crossings.
 
 .. list-table::
@@ -139,7 +141,7 @@ pair and tail V_SD over an input common mode of 0.25 V to VDD - 0.25 V.
      - input tail V_SD min (V)
    * - slow_hot
      - 60.2
-     - 80.7
+     - 86.6
      - 195
      - 0.188
      - 34.0
@@ -148,7 +150,7 @@ pair and tail V_SD over an input common mode of 0.25 V to VDD - 0.25 V.
      - 0.153
    * - slow_high
      - 57.2
-     - 69.9
+     - 87.5
      - 105
      - 0.202
      - 32.1
@@ -157,7 +159,7 @@ pair and tail V_SD over an input common mode of 0.25 V to VDD - 0.25 V.
      - 0.161
    * - fast_low
      - 53.7
-     - 67.4
+     - 68.8
      - 76
      - 0.169
      - 30.8
@@ -166,7 +168,7 @@ pair and tail V_SD over an input common mode of 0.25 V to VDD - 0.25 V.
      - 0.149
    * - fast_low_cold
      - 51.5
-     - 73.0
+     - 74.9
      - 78
      - 0.193
      - 31.4
@@ -175,7 +177,7 @@ pair and tail V_SD over an input common mode of 0.25 V to VDD - 0.25 V.
      - 0.153
    * - slow_bcs
      - 52.8
-     - 73.2
+     - 74.9
      - 300
      - 0.202
      - 31.7
@@ -184,7 +186,7 @@ pair and tail V_SD over an input common mode of 0.25 V to VDD - 0.25 V.
      - 0.152
    * - fast_wcs
      - 57.9
-     - 80.9
+     - 87.0
      - 55
      - 0.176
      - 32.7

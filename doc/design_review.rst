@@ -96,8 +96,8 @@ otherwise, and name the sign-off bench that made them.
    * - DR-13
      - A Miller buffer without a nulling resistor has 52 degrees of margin.
      - minor
-     - Kit rhigh nulling resistor of about 2.7 MOhm.
-     - buffer_pm row (buffer_loop bench, 78.3 degrees at tt)
+     - Kit rhigh nulling resistor of 2.75 MOhm at typical beside a 2.9 pF Miller capacitor.
+     - buffer_pm row (buffer_loop bench, 82.8 degrees at tt)
 
 2. Cases of the second review
 -----------------------------
@@ -527,3 +527,10 @@ junction, states and bus were not run in the review, and the sign-off run judges
      - minor
      - Four tracks a level, and the settle_full_points row holds the run's time points.
      - settle_full_points row
+   * - DR-52
+     - The loop break left the inverting gate's 1.5 pF off the output and hid a 54.5-degree loaded
+       margin.
+     - major
+     - Double injection, and a 2.9 pF Miller capacitor with an 850 um resistor (design failures,
+       entry 51).
+     - buffer_pm_range row

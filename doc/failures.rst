@@ -796,4 +796,7 @@ Miller capacitor alone gave 60.1 degrees loaded at 39u and 66.1 at 42u. The cell
 Miller capacitor (2.9 pF) and an 850 um resistor (2.75 MOhm at typical), which read 68.3 degrees
 loaded and 80.2 unloaded at worst, both at slow_bcs 0.9 V 70 C (signoff sim at the twenty points,
 schematic buffer). The unloaded margin at fast_wcs 0 C 1.1 V falls to 61 degrees with a 950 um
-resistor, so the resistor keeps about 10% below that edge.
+resistor, so the resistor keeps about 10% below that edge. The loaded loop now crosses unity at
+16.6 kHz (slow_bcs 0.9 V 70 C) to 27.5 kHz, against 21.9 kHz to 33.1 kHz before, read from the same
+runs' loop gain on a 50-point-a-decade grid. That is under the 20 kHz that the plan gives for
+settling, and settle_full still reads at most 0.0082% at the twenty points (signoff sim).
