@@ -184,7 +184,7 @@ It has no CM loop, and its capacitances and buffers are linear.
 
 .. include:: model.rst
 
-Against the transistors at tt, in the CI run of e931cb4 and the model's records named below, the
+Against the transistors at tt, in the CI run of f9f0283 and the model's records named below, the
 model's noise (78.6 uVrms) is 0.3% above the noise bench's 78.4 uVrms, its THD at 300 mVpp and 50 Hz
 (-45.4 dB) is 0.9 dB below the thd bench's -44.5 dB, and its offset sigma from 20 samples (3.35 mV)
 is 14% below the offset bench's 3.90 mV from 30 samples, about two thirds of the combined sampling
@@ -328,7 +328,7 @@ ADC drive
   OUTP and OUTN each drive a 2 pF sampling capacitor through a transmission gate, reset to VSS
   between samples, sampled at 1 kS/s with 250 us of track. The output settles within 0.1% of the
   step within 250 us, also with the input held at either full-scale peak, where each track ends
-  within 0.0073% of the unloaded output (settling_full row of section 4). Each buffer's input pair
+  within 0.0082% of the unloaded output (settling_full row of section 4). Each buffer's input pair
   has its wells on VDD, so that the dip of its tail when the reset capacitor connects does not
   reach the filter, and it loads X4 with about 1.5 pF a side to VDD. The output common mode is the
   internal vcm, not mid-supply: about 0.39 V at tt, and from 0.344 V to 0.452 V over the corners
@@ -347,14 +347,14 @@ is signed off. Two configurations are run: signoff/gm_core.toml holds the drawn 
 extraction and the cutoff with every gm_core extracted), and signoff/leawell.toml holds every
 other row, the model's agreement, the sequencer's bench and flow, and the planted faults.
 
-In the CI run of commit e931cb4 (.ci/run on a clean clone beside a copy of the shared folder, with
+In the CI run of commit f9f0283 (.ci/run on a clean clone beside a copy of the shared folder, with
 an empty HOME), gm_core ended SIGNOFF PASS and leawell SIGNOFF OPEN. Every locked row was met at its
 corners and points, and the only rows missed are own rows listed in signoff/pending. Five of the six
 planted faults of leawell and the one of gm_core were caught: the internal units' tail bias copy
 drawn at seven of its eleven fingers (caught by the cutoff row, and moving the model's cutoff with
-it), a slow buffer (caught by the settling_full row, 0.108% to 2.13% over its twenty points), two
+it), a slow buffer (caught by the settling_full row, 0.139% to 0.958% over its twenty points), two
 slips in the sequencer (caught by its bench), and the swapped CM sense of every cmfb (caught by
-function_tt at -97.2 dB). The gm_core fault swaps an input device's well and is caught by LVS. The
+function_tt at -96.8 dB). The gm_core fault swaps an input device's well and is caught by LVS. The
 same swapped CM sense, planted against the cutoff row, stopped the ac deck's operating point at two
 of its twenty points instead of missing the window, which is no catch, so it stands open in
 signoff/pending.

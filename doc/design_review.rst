@@ -498,8 +498,9 @@ extracted: buffer_loop over 0.10 V to 0.60 V of input at the twenty points, ac a
 points, supply at slow and fast, cmfb_loop at tt and slow_bcs, chain at slow and fast, settle_full
 at three points, testmode (two samples), thd at tt, and operating points in normal mode and the
 test states Z, U2 and U9. No blocker or major fault was found. The buffer's tail keeps 0.127 V at
-full scale at the slow corner and 0.9 V, the loaded margin is 66.5 degrees at worst, and the pair's
-gate current is at most 24 pA. The offset row, testmode samples 3 to 10, model_cutoff, icmr,
+full scale at the slow corner and 0.9 V, and the pair's gate current is at most 24 pA. The review's
+loaded margin of 66.5 degrees came from the bench's old loop break, which left the inverting input's
+load off the output (DR-52). The offset row, testmode samples 3 to 10, model_cutoff, icmr,
 junction, states and bus were not run in the review, and the sign-off run judges them.
 
 .. list-table::

@@ -800,3 +800,7 @@ resistor, so the resistor keeps about 10% below that edge. The loaded loop now c
 16.6 kHz (slow_bcs 0.9 V 70 C) to 27.5 kHz, against 21.9 kHz to 33.1 kHz before, read from the same
 runs' loop gain on a 50-point-a-decade grid. That is under the 20 kHz that the plan gives for
 settling, and settle_full still reads at most 0.0082% at the twenty points (signoff sim).
+
+The CI run of f9f0283 reads buffer_pm at 69.0 degrees at worst (fast), buffer_pm_range at 68.3 to
+88.2 degrees and settling_full at 0.0018% to 0.0082%. The planted slow buffer moves settling_full
+to 0.139% to 0.958% over the twenty points in the same run.

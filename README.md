@@ -34,7 +34,7 @@ the kit's stock OpenROAD flow. The datasheet is doc/datasheet.rst.
 ## 2. Results
 
 The table lists every row of the specification as locked, and the project's own rows, with the
-worst figure and where it occurred. Every figure comes from the CI run of commit e931cb4 (.ci/run
+worst figure and where it occurred. Every figure comes from the CI run of commit f9f0283 (.ci/run
 on a clean clone beside a copy of the shared folder, with an empty HOME). Transistor figures have
 gm_core extracted and the other blocks schematic. Rows judged over the supply and temperature
 range give their least and greatest figure over all their points. The datasheet (doc/datasheet.rst)
@@ -45,7 +45,7 @@ gives the minimum, typical and maximum of each row from the same run.
 | cutoff | 187.5 Hz to 312.5 Hz | 203.2 Hz (fast_wcs, 0 C, 0.9 V) to 287.8 Hz (slow_bcs, 70 C, 1.1 V), 20 points | ac | met |
 | icmr_low | at most 0.25 V | 0.20 V worst (fast, 0 C, 0.9 V), 20 points | icmr | met |
 | icmr_high | at most 0.25 V | 0.225 V worst (tt, 70 C, 0.9 V), 20 points | icmr | met |
-| icmr_gain | at most 1 dB | 0.37 dB (tt, 70 C, 0.9 V) to 0.90 dB (fast, 0 C, 1.1 V), 20 points | icmr | met |
+| icmr_gain | at most 1 dB | 0.37 dB (tt, 70 C, 0.9 V) to 0.90 dB (fast_wcs, 0 C, 1.1 V), 20 points | icmr | met |
 | icmr_bulk | at most 2 nA | 0.25 nA worst (fast_wcs, 70 C, 1.1 V), 20 points | icmr | met |
 | offset | sigma at most 5 mV | 3.90 mV | offset, tt, 30 samples | met |
 | testmode | at most 0.5 mV | 0.039 mV to 0.061 mV over 10 samples (worst sample 3) | testmode, tt | met |
@@ -55,9 +55,9 @@ gives the minimum, typical and maximum of each row from the same run.
 | supply | at most 1.5 uA | 1.206 uA | supply, tt | met |
 | function_tt | -1 dB to 1 dB | 0.48 dB | chain, tt | met |
 | function | -1 dB to 1 dB | -0.03 dB (fast) to 0.48 dB (tt), five corners | chain | met |
-| settling | at most 0.1 % | 0.0029 % worst (fast_wcs) | chain | met |
+| settling | at most 0.1 % | 0.0032 % worst (fast_wcs) | chain | met |
 | cmfb_pm | at least 45 deg | 52.8 deg worst (slow_bcs) | cmfb_loop | met |
-| buffer_pm | at least 60 deg | 67.2 deg worst (fast) | buffer_loop | met |
+| buffer_pm | at least 60 deg | 69.0 deg worst (fast) | buffer_loop | met |
 | bus_ron | at most 1000 kOhm | 300 kOhm | bus, slow | met |
 | model_cutoff | at most 5 % | 2.17 % worst (tt) | model, Python model against transistors | met |
 | seq_bench | 0 failures | 0 | seq_tb (Icarus) | met |
@@ -73,10 +73,11 @@ gives the minimum, typical and maximum of each row from the same run.
 | junction_margin_x10 (own) | -1 dB to 1 dB | -5.98 dB worst (tt, 70 C, 0.9 V) | junction | missed (stretch) |
 | state_leak (own) | at most 10 pA | 5.08 pA worst (fast, 70 C, 1.1 V) | states | met |
 | thd_range (own) | at most -40 dB | -43.9 dB at 0 C, -29.4 dB at 70 C | thd, tt | missed, pending |
-| testmode_points (own) | at most 5000 | 4739 to 4863 over 10 samples | testmode, tt | met |
-| chain_points (own) | at most 36000 | 28327 (fast) to 29006 (fast_wcs) | chain | met |
-| settling_full (own) | at most 0.1 % | 0.0014 % (fast_wcs, 70 C, 0.9 V) to 0.0073 % (tt, 0 C, 1.1 V), 20 points, input at +150 mV and -150 mV | settle_full | met |
-| settle_full_points (own) | at most 1000 | 800 (fast, 70 C, 0.9 V) to 877 (slow, 0 C, 1.1 V) | settle_full | met |
+| testmode_points (own) | at most 5000 | 4752 to 4865 over 10 samples | testmode, tt | met |
+| chain_points (own) | at most 36000 | 27874 (fast) to 28814 (fast_wcs) | chain | met |
+| settling_full (own) | at most 0.1 % | 0.0018 % (fast, 70 C, 0.9 V) to 0.0082 % (slow, 0 C, 0.9 V), 20 points, input at +150 mV and -150 mV | settle_full | met |
+| buffer_pm_range (own) | at least 60 deg | 68.3 deg (slow_bcs, 70 C, 0.9 V) to 88.2 deg (slow, 0 C, 0.9 V), 20 points | buffer_loop | met |
+| settle_full_points (own) | at most 1000 | 788 (fast, 70 C, 0.9 V) to 865 (slow, 0 C, 1.1 V) | settle_full | met |
 
 The model's own figures at tt and the unit bench's figures are given in the datasheet. The
 crossings of the specification's ranges are recorded in the crossings document (doc/crossings.rst).
@@ -94,16 +95,15 @@ its figures by at most 0.0003 dB and 0.003% of settling (design failures, entry 
 settle_full bench (two levels of 3.3 ms, about 850 points each) takes about a minute a point, the
 model bench about 16 s a corner, and the sequencer's flow about 1 minute.
 
-The whole .ci/run of commit e931cb4, both configurations with their faults, took 51 minutes
-(3064 s) of wall time on a clean clone, against an aim of 30 minutes. gm_core ended SIGNOFF PASS
+The whole .ci/run of commit f9f0283, both configurations with their faults, took 59 minutes
+(3531 s) of wall time on a clean clone, against an aim of 30 minutes. gm_core ended SIGNOFF PASS
 and leawell SIGNOFF OPEN: everything that failed stands in signoff/pending. The leawell rows took
-25 minutes (1496 s), while the model's records and a crossings run (about four cores) shared the
-machine, and its faults another 25 minutes (1496 s). The faults run side by side, each rerunning
-its row's points one after another on one thread. The swapped CM sense against the cutoff row is
-the longest, because its ac runs at positive feedback solve slowly, and the slow buffer's twenty
-settle_full runs took 19 minutes. Five of the six faults were caught. The swapped CM sense is
-caught from power-up by function_tt, but its ac runs still stop at two cutoff points, so that
-catch stays open.
+26 minutes (1568 s) and its faults another 31 minutes (1887 s), while the model's records shared
+the machine. The faults run side by side, each rerunning its row's points one after another on one
+thread. The swapped CM sense against the cutoff row is the longest (31 minutes), because its ac
+runs at positive feedback solve slowly, and the slow buffer's twenty settle_full runs took 21
+minutes. Five of the six faults were caught. The swapped CM sense is caught from power-up by
+function_tt, but its ac runs still stop at two cutoff points, so that catch stays open.
 
 ## 4. Use
 
