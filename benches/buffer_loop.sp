@@ -28,14 +28,14 @@ vjl    inn_load  out_load  dc 0 ac 0
 ijl    0      out_load  dc 0 ac 0
 xadc   out_load  smp  VDD  0  VDD  0  adc_model
 
-* ---- Unloaded -----------------------------------------------------------------------------------
+* ---- Unloaded ------------------------------------------------------------------------------------
 
 xbf    vbf    vbnf    VDD  0  bias_bench
 xfree  inp    inn_free  out_free  vbf  VDD  0  buffer_core
 vjf    inn_free  out_free  dc 0 ac 0
 ijf    0      out_free  dc 0 ac 0
 
-* ---- Loop gain at each level -----------------------------------------------------------------------
+* ---- Loop gain at each level ---------------------------------------------------------------------
 
 .control
 set num_threads=1
