@@ -778,11 +778,11 @@ e931cb4), against 73.5 uVrms with the old sweep on the same cells, and a 0.1 Hz 
 
 The buffer_loop bench broke the loop at the inverting input with 1 TH to the output and 1 F to the
 test source, so the test source drove that gate and the output never carried its capacitance. With
-one 28u finger a side and its well on the tail that load was small and partly bootstrapped, and the
-break agreed with double injection within about a degree. The wells on VDD and the second finger
-(entry 50) put about 1.5 pF of gate-to-well capacitance on the output beside the 2 pF sampling
-capacitor, while the Miller capacitor (2.0 pF) and the nulling resistor (2.9 MOhm at typical) kept
-the values sized for the old load. The old break still read 67.2 degrees at fast.
+one 28u finger a side and its well on the tail that load was small and partly bootstrapped. The
+wells on VDD and the second finger (entry 50) put about 1.5 pF of gate-to-well capacitance on the
+output beside the 2 pF sampling capacitor, while the Miller capacitor (2.0 pF) and the nulling
+resistor (2.9 MOhm at typical) kept the values sized for the old load. The old break still read 67.2
+degrees at fast.
 
 The bench now breaks the wire from the output to the inverting input by Middlebrook's double
 injection and reads the input at the corner's vcm and 75 mV either side. On the cells of f4a6113 it

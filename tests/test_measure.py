@@ -477,13 +477,14 @@ def test_loop_picks_worst_in_both_orders():
     finally:
         shutil.rmtree(folder)
 
+
 def test_loop_groups_keep_the_input_load():
     folder = tempfile.mkdtemp()
     try:
         frequency = np.logspace(0, 8, 2001)
         s = 2j * math.pi * frequency
         # a two-stage amplifier as a Thevenin gain behind 1 MOhm, its inverting input 1.5 pF
-        amplifier = 3e4 / ((1 + s / (2 * math.pi * 1.0)) * (1 + s / (2 * math.pi * 2e5)))
+        amplifier = two_pole(frequency, 3e4, 1.0, 2e5)
         source = 1e6
         loads = {"load": 1 / (s * 1.5e-12), "noload": 1 / (s * 1e-16)}
         loops = {group: amplifier * load / (source + load) for group, load in loads.items()}
@@ -496,7 +497,7 @@ def test_loop_groups_keep_the_input_load():
                 for level in ("l0", "l1"):
                     # the other level has 1.5 times the amplifier's second pole frequency
                     factor = 1.0 if level == worse else 1.5
-                    gain = 3e4 / ((1 + s / (2 * math.pi * 1.0)) * (1 + s / (2 * math.pi * 2e5 * factor)))
+                    gain = two_pole(frequency, 3e4, 1.0, 2e5 * factor)
                     voltage_ratio, current_ratio = injections(gain * load / (source + load), source, load)
                     write(folder, f"loop_{group}_{level}_v.txt", zip(frequency, voltage_ratio.real, voltage_ratio.imag))
                     write(folder, f"loop_{group}_{level}_i.txt", zip(frequency, current_ratio.real, current_ratio.imag))
